@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# build.tcl : cell build, extraction and LVS in keyed run folders
+# ------------------------------------------------------------------------------
+
+package require sha256
+
+# ---- run folder key ----------------------------------------------------------
+
+# Sizes and every source that shapes the layout go into the key, so an edited
+# script or a planted patch always gets a folder of its own.
+proc ::ogsp::run_key {info sizes} {
+    variable root
+    set sources [list [dict get $info cdl] [dict get $info layout] \
+        [file join $root tech template.tcl.out] [file join $root ogsparse.tcl]]
+    lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib] *.tcl]]
+    lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib magic] *.tcl]]
+    set token [sha2::SHA256Init]
+    sha2::SHA256Update $token "[dict get $info name]\n"
+    foreach name [lsort [dict keys $sizes]] {
+        sha2::SHA256Update $token "$name [dict get $sizes $name]\n"
+    }
+    foreach path $sources {
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+        sha2::SHA256Update $token "[file tail $path]\n[read_file $path]\n"
+    }
+    return [string range [sha2::SHA256Final $token] 0 15]
+}
+
+proc ::ogsp::run_folder {cell key} {
+    variable root
+    return [file join $root build runs $cell $key]
+}
+
+# ---- Magic driver --------------------------------------------------------------
+
+proc ::ogsp::magic_driver {info sizes} {
+    variable root
+    set cell [dict get $info name]
+    return [join [list \
+        "set root [list $root]" \
+        "set cellname [list $cell]" \
+        "set sizes [list $sizes]" \
+        "source [list [file join $root tech template.tcl.out]]" \
+        "source [list [dict get $info layout]]" \
+        "" \
+        "# ---- views" \
+        "load $cell" \
+        "select top cell" \
+        "property LEFclass CORE" \
+        "property LEFsite \[dict get \$template site_name\]" \
+        "property LEFsymmetry {X Y}" \
+        "save $cell" \
+        "gds write $cell.gds" \
+        "lef write $cell.lef" \
+        "" \
+        "# ---- extraction" \
+        "extract all" \
+        "ext2spice lvs" \
+        "ext2spice -o $cell.lvs.spice" \
+        "ext2spice cthresh 0" \
+        "ext2spice -o $cell.pex.spice" \
+        "quit -noprompt" \
+        ""] \n]
+}
+
+proc ::ogsp::run_magic {folder} {
+    set magicrc [file join [kit_root] libs.tech magic ihp-sg13g2.magicrc]
+    set status [catch {
+        exec -ignorestderr magic -dnull -noconsole -rcfile $magicrc driver.tcl \
+            >& [file join $folder magic.log] </dev/null
+    } message]
+    set log [read_file [file join $folder magic.log]]
+    set errors [regexp -all -inline -line {^.*(?:Error|error while|can't read|invalid command).*$} $log]
+    if {$status || [llength $errors]} {
+        set first [lindex [concat $errors [list $message]] 0]
+        fail "magic failed in $folder: [string trim $first]"
+    }
+}
+
+# ---- LVS against the sized schematic -----------------------------------------------
+
+proc ::ogsp::run_netgen {folder cell} {
+    set setup [file join [kit_root] libs.tech netgen ihp-sg13g2_setup.tcl]
+    catch {
+        exec netgen -batch lvs "$cell.lvs.spice $cell" "$cell.cdl $cell" $setup lvs.out \
+            >& [file join $folder netgen.log] </dev/null
+    }
+    set report [file join $folder lvs.out]
+    if {![file readable $report]} {
+        fail "netgen wrote no report in $folder"
+    }
+    set text [read_file $report]
+    if {![regexp {Final result:\s+Circuits match uniquely\.} $text] \
+            || [regexp {Property errors were found} $text]} {
+        fail "$cell layout does not match its sized CDL (see $report)"
+    }
+}
+
+# ---- cell build --------------------------------------------------------------------
+
+# Returns the finished run folder of one sizing. A finished folder of the same
+# key is reused; a half-written one never is, because it lives under a temporary
+# name until every step has passed.
+proc ::ogsp::cell_build {cell sizes} {
+    set info [cell_info $cell]
+    set key [run_key $info $sizes]
+    set folder [run_folder $cell $key]
+    if {[file exists [file join $folder done]]} {
+        return $folder
+    }
+    require_tools {magic netgen}
+
+    set work [file join [file dirname $folder] .$key.[pid]]
+    file delete -force $work
+    file mkdir $work
+    write_file [file join $work $cell.cdl] [sized_cdl $info $sizes]
+    write_file [file join $work driver.tcl] [magic_driver $info $sizes]
+    set here [pwd]
+    cd $work
+    set status [catch {
+        run_magic $work
+        run_netgen $work $cell
+    } message options]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
+
+    lassign [lef_size [file join $work $cell.lef]] width height
+    write_file [file join $work done] [join [list \
+        "cell    $cell" \
+        "key     $key" \
+        "width   $width" \
+        "height  $height" \
+        "sizes   [list $sizes]" ""] \n]
+    file delete -force $folder
+    file rename $work $folder
+    return $folder
+}
+
+proc ::ogsp::lef_size {path} {
+    if {![file readable $path] || ![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} [read_file $path] -> width height]} {
+        fail "$path has no SIZE"
+    }
+    return [list $width $height]
+}
+
+proc ::ogsp::cell_build_command {words} {
+    if {![llength $words]} {
+        fail "cell build needs a cell name"
+    }
+    set words [lassign $words name]
+    set cell [resolve_cell $name]
+    set info [cell_info $cell]
+    set defaults [dict get $info sizing]
+    set options [parse_options $words [dict create \
+        -wn [dict get $defaults wn] -wp [dict get $defaults wp] -l [dict get $defaults l]]]
+    dict with options {}
+    check_sizing ${-wn} ${-wp} ${-l}
+    set sizes [sized_devices $info ${-wn} ${-wp} ${-l}]
+    kit_root
+    set folder [cell_build $cell $sizes]
+    lassign [lef_size [file join $folder $cell.lef]] width height
+    say [format "%-12s %s" cell $cell]
+    say [format "%-12s %s" folder $folder]
+    say [format "%-12s %.2f x %.2f um, %.4f um2" size $width $height [expr {$width * $height}]]
+    return $folder
+}

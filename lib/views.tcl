@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# views.tcl : library views of every cell
+# ------------------------------------------------------------------------------
+
+namespace eval ::ogsp {
+    variable corners {
+        typ_1p20V_25C   {name typ_1p20V_25C   process tt section mos_tt vdd 1.20 temp 25}
+        slow_1p08V_125C {name slow_1p08V_125C process ss section mos_ss vdd 1.08 temp 125}
+    }
+    variable typical typ_1p20V_25C
+}
+
+proc ::ogsp::build_path {args} {
+    variable root
+    return [file join $root build {*}$args]
+}
+
+proc ::ogsp::no_options {command words} {
+    if {[llength $words]} {
+        fail "'$command' takes no options, not '[join $words]'"
+    }
+}
+
+# ---- layout views --------------------------------------------------------------
+
+# Builds every cell at its library sizing and copies GDS and LEF where the
+# sign-off configuration reads them
+proc ::ogsp::views_layout {words} {
+    variable library
+    no_options "views layout" $words
+    kit_root
+    set built {}
+    foreach cell $library {
+        set info [cell_info $cell]
+        set sizing [dict get $info sizing]
+        set sizes [sized_devices $info [dict get $sizing wn] [dict get $sizing wp] [dict get $sizing l]]
+        set folder [cell_build $cell $sizes]
+        file mkdir [build_path gds] [build_path views lef]
+        file copy -force [file join $folder $cell.gds] [build_path gds $cell.gds]
+        write_file [build_path views lef $cell.lef] [read_file [file join $folder $cell.lef]]
+        lassign [lef_size [file join $folder $cell.lef]] width height
+        say [format "%-12s %5.2f x %4.2f um  %s" $cell $width $height $folder]
+        dict set built $cell [dict create folder $folder width $width height $height]
+    }
+    return $built
+}
+
+# ---- characterisation ------------------------------------------------------------
+
+proc ::ogsp::signoff_extract {} {
+    variable root
+    variable library
+    require_tools signoff
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff extract signoff/ogsparse.toml {*}$library 2>@1} output]
+    cd $here
+    if {$status} {
+        fail "signoff extract failed: [lindex [split [string trim $output] \n] end]"
+    }
+    set netlists {}
+    foreach cell $library {
+        set netlist [build_path extracted $cell.spice]
+        if {![file readable $netlist]} {
+            fail "signoff extract wrote no $netlist"
+        }
+        dict set netlists $cell $netlist
+    }
+    return $netlists
+}
+
+proc ::ogsp::views_all {words} {
+    variable library
+    variable corners
+    variable typical
+    no_options "views all" $words
+    require_tools {magic netgen ngspice klayout signoff}
+    set started [clock milliseconds]
+
+    set built [views_layout {}]
+    set netlists [signoff_extract]
+    set workers [cores]
+    ::ogsp::spice::preflight [build_path char preflight]
+
+    set cells {}
+    foreach cell $library {
+        set info [cell_info $cell]
+        set width [dict get $built $cell width]
+        set height [dict get $built $cell height]
+        dict set info area [format %.4f [expr {$width * $height}]]
+        dict set info width $width
+        dict set info height $height
+        dict set info netlist [dict get $netlists $cell]
+        lappend cells $info
+    }
+
+    set results {}
+    foreach {name corner} $corners {
+        set work [build_path char $name]
+        file delete -force $work
+        dict set results $name [::ogsp::char::library $cells $corner $work $workers]
+        ::ogsp::liberty::write [build_path views lib ogsparse_$name.lib] $corner [dict get $results $name]
+        say "liberty      build/views/lib/ogsparse_$name.lib"
+    }
+
+    foreach info $cells {
+        set cell [dict get $info name]
+        ::ogsp::verilog::write [build_path views verilog $cell.v] $info [dict get $results $typical]
+        write_file [build_path views doc $cell.md] [datasheet $info $results]
+    }
+
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    say [format "views all    %.1f s wall on %d cores" $seconds $workers]
+    return $results
+}
+
+# ---- install -----------------------------------------------------------------------
+
+proc ::ogsp::views_install {words} {
+    variable root
+    no_options "views install" $words
+    foreach kind {lef lib verilog doc} {
+        set source [build_path views $kind]
+        if {![file isdirectory $source] || ![llength [glob -nocomplain -directory $source *]]} {
+            fail "build/views/$kind is empty; run 'views all' first"
+        }
+    }
+    foreach kind {lef lib verilog doc} {
+        set target [file join $root views $kind]
+        file mkdir $target
+        foreach old [glob -nocomplain -directory $target *] {
+            file delete -force $old
+        }
+        foreach path [lsort [glob -directory [build_path views $kind] *]] {
+            file copy -force $path $target
+            say "installed    views/$kind/[file tail $path]"
+        }
+    }
+}
