@@ -25,7 +25,7 @@ proc ::ogsp::run_key {info sizes} {
         }
         sha2::SHA256Update $token "[file tail $path]\n[read_file $path]\n"
     }
-    return [string range [sha2::SHA256Final $token] 0 15]
+    return [string range [sha2::Hex [sha2::SHA256Final $token]] 0 15]
 }
 
 proc ::ogsp::run_folder {cell key} {

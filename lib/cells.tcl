@@ -172,13 +172,13 @@ proc ::ogsp::sized_devices {info wn wp length} {
             set channel [snap $length]
         }
         if {$width < [dict get $limits w_min]} {
-            fail "$name would be [format %.3f $width] um wide, below the [dict get $limits w_min] um least width"
+            fail "$name would be [format %.3f $width] um wide, below the [format %g [dict get $limits w_min]] um least width"
         }
         if {$width > [dict get $limits $kind]} {
-            fail "$name would be [format %.3f $width] um wide, above the [dict get $limits $kind] um that one finger gets in the row"
+            fail "$name would be [format %.3f $width] um wide, above the [format %g [dict get $limits $kind]] um that one finger gets in the row"
         }
         if {$channel > [dict get $limits l_max]} {
-            fail "$name would be [format %.3f $channel] um long, above [dict get $limits l_max] um"
+            fail "$name would be [format %.3f $channel] um long, above the [format %g [dict get $limits l_max]] um longest channel"
         }
         dict set sizes $name [dict create w $width l $channel]
     }

@@ -31,7 +31,7 @@ foreach {name words pattern} {
 
 test refusal-wide-device "a width past one finger of the row is refused" -body {
     lassign [run_command {*}$tool cell build cm2_1 -wp 3.0] code output
-    list $code [regexp {^ogsparse: MP\d would be 3\.000 um wide, above [0-9.]+ um} $output] \
+    list $code [regexp {^ogsparse: MP\d would be 3\.000 um wide, above the [0-9.]+ um that one finger} $output] \
         [file exists [file join $project build]]
 } -result {1 1 0}
 

@@ -4,6 +4,7 @@
 
 set cell {
     name        ogsp_cm2_1
+    summary     {Carry merge of active-low generate and propagate}
     footprint   ogsp_cm2
     inputs      {G_N P_N GPREV_N PPREV_N}
     outputs     {GG_N GP_N}

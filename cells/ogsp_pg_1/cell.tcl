@@ -4,6 +4,7 @@
 
 set cell {
     name        ogsp_pg_1
+    summary     {Bit generate and propagate, active low}
     footprint   ogsp_pg
     inputs      {A_N B_N}
     outputs     {G_N P_N}

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# Makefile : main job, tests and sign-off of the ogsparse library
+# ------------------------------------------------------------------------------
+
+TCLSH ?= tclsh
+
+.PHONY: views layout install test template signoff clean
+
+views:
+	$(TCLSH) ogsparse.tcl views all
+
+layout:
+	$(TCLSH) ogsparse.tcl views layout
+
+install:
+	$(TCLSH) ogsparse.tcl views install
+
+test:
+	$(TCLSH) tests/all.tcl
+
+template:
+	$(TCLSH) tech/template.tcl
+
+signoff:
+	signoff run signoff/ogsparse.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,75 @@
+=============
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who got only the requirements and the plan. Each finding below is a failing case that was worked through the plan, with the fix that was made and the test or run that covers it. A cover that a later issue builds is named as such and has its row in ``signoff/pending``.
+
+1 Findings
+==========
+
+The findings and their covers are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` builds its model paths from ``$PDK_ROOT/$PDK``, so every ngspice run failed.
+     - high
+     - Every ngspice child runs with ``PDK=ihp-sg13g2``, and each command first loads the models with a one-device deck.
+     - ``tests/spice.test``: a run with ``PDK=sky130A`` that still loads the IHP models, and a wrong ``PDK_ROOT`` that fails with one line. ``tests/cli.test``: a ``PDK_ROOT`` without the kit.
+   * - R2
+     - Run folders named by sizing alone were reused after an edit of the layout script, so a planted layout fault was never built.
+     - high
+     - The run folder key hashes the sizes and every source that shapes the layout. Results are written under a temporary name and renamed when finished.
+     - ``tests/build.test``: an edited copy of a layout script gets a new key and a new GDS. The ``[[fault]]`` entries for the G and P swap. Measurement folders per corner, supply and temperature come with ``cell measure`` (pending).
+   * - R3
+     - ``views all`` wrote the committed views in place, so the rebuilt check compared a file with itself.
+     - high
+     - ``views all`` writes ``build/views``, ``views install`` copies to ``views/``, and CI never runs it.
+     - ``[[rebuilt]]`` entries compare ``views/`` with ``build/views/``. The ``[[fault]]`` ``stale_lef`` leaves a committed LEF stale and must fail rebuilt.
+   * - R4
+     - The routed check needs a block that uses every row cell, but adder16 needed all nine cells.
+     - high
+     - adder16 is routed from its first landing, with kit cells standing in for cells not built yet.
+     - Pending: adder16 is not built yet, so ``ogsparse:routed`` is a row in ``signoff/pending``.
+   * - R5
+     - The loop stopped at zero sidepath slack on its own extraction, which left the sign-off corners 6 to 8 ps short.
+     - high
+     - Each point is judged at both sign-off corners with a margin of the larger of 10 ps and 2% of the sidepath delay, and the chosen point is routed again.
+     - Pending: ``loop block`` and its tests are not built yet.
+   * - R6
+     - Characterisation was budgeted at 60 s a cell and corner, far below the 2,350 transients a corner of ogsp_csum4_1.
+     - high
+     - Jobs of one cell, corner and arc over ``nproc`` workers, with a window and step per grid point. The slowest side state is found at the middle point.
+     - ``views all`` prints its core-minutes and wall time. The figure for ogsp_csum4_1 comes with that cell (pending).
+   * - R7
+     - On a 2-core machine CI summed to at least 88 minutes.
+     - high
+     - A 2-core column in the budget, fixed small CI grids, and a pending row while CI on 2 cores exceeds 60 minutes.
+     - ``.ci/run`` prints its wall time and core count. The figure is in the budget table of ``doc/budget.rst``.
+   * - R8
+     - adder16 at transistor level took about 120 s a simulation, past the tests' budget for a 14-point loop.
+     - medium
+     - The path bench holds only the critical path, the sidepath and their real loads.
+     - Pending: the path bench comes with adder16.
+   * - R9
+     - Points of equal area were never dominated, so a worse point stayed in the Pareto table.
+     - medium
+     - Dominated means no worse in every figure and better in one. The tie order of the chosen point is stated.
+     - Pending: the Pareto tests come with ``loop cell``.
+   * - R10
+     - A cell whose NWell stops at the row edge leaves its n-tie 0.15 um outside the well in the lone cell.
+     - medium
+     - The template records the NWell from 1.75 to 4.17 um and the tie stripes with their implants.
+     - ``signoff`` drc on every lone cell, and ``tests/template.test`` on the values read.
+   * - R11
+     - The slack row asked every conditional sum to beat its own group's carry, which fails by construction in group 1.
+     - high
+     - The slack is the last select carry's arrival less the last conditional sum's.
+     - Pending: the path bench and its sign test come with adder16.

@@ -1,0 +1,797 @@
+# ------------------------------------------------------------------------------
+# characterise.tcl : ngspice characterisation of the library cells
+# ------------------------------------------------------------------------------
+
+namespace eval ::ogsp::char {
+    # grid in ns and pF
+    variable slews  {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads  {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    variable middle 3
+
+    # transient window and step, ns and ns/pF
+    variable start       0.01
+    variable settleBase  0.5
+    variable settlePerPf 40.0
+    variable outputBase  0.01
+    variable outputPerPf 4.0
+    variable outputRamp  0.03
+    variable stepParts   40
+    variable stepMin     0.0002
+    variable stepMax     0.025
+
+    # An output must end within this share of VDD of its rail. A window too
+    # short for that is doubled, up to maxStretch times its first length.
+    variable settled    0.02
+    variable maxStretch 8
+
+    # Side states whose middle-point delays lie within this many ns of the
+    # slowest count as tied, and the first of them in state order is taken, so
+    # a parasitic-level difference cannot flip the choice between builds.
+    variable tie 1e-4
+
+    # pin capacitance conditions
+    variable pinSlew 0.3294
+    variable pinLoad 0.0648
+
+    variable store {}
+}
+
+# ---- cell reading ------------------------------------------------------------
+
+# supply and ground ports
+proc ::ogsp::char::rails {info} {
+    set supply ""
+    set ground ""
+    foreach port [dict get $info ports] {
+        if {$port in [dict get $info inputs] || $port in [dict get $info outputs]} {
+            continue
+        }
+        if {[regexp -nocase {^(vdd|vpwr|vcc)} $port]} {
+            set supply $port
+        } elseif {[regexp -nocase {^(vss|vgnd|gnd)} $port]} {
+            set ground $port
+        } else {
+            ::ogsp::spice::fail "[dict get $info name]: port $port is neither a pin nor a rail"
+        }
+    }
+    if {$supply eq "" || $ground eq ""} {
+        ::ogsp::spice::fail "[dict get $info name]: ports [dict get $info ports] lack a supply or a ground"
+    }
+    return [list $supply $ground]
+}
+
+# The kit's MOS models are subcircuits, so M lines that name an sg13 MOS model
+# are turned into X calls. A .end would cut the including deck short and is
+# dropped.
+proc ::ogsp::char::read_netlist {path name} {
+    if {![file readable $path]} {
+        ::ogsp::spice::fail "$name: cannot read netlist $path"
+    }
+    set lines [split [::ogsp::spice::read_text $path] \n]
+
+    # logical lines with their continuations
+    set statements {}
+    foreach line $lines {
+        if {[string match +* [string trimleft $line]] && [llength $statements]} {
+            lset statements end end+1 $line
+        } else {
+            lappend statements [list $line]
+        }
+    }
+
+    set output {}
+    set ports {}
+    foreach statement $statements {
+        set words [regexp -all -inline {\S+} [join [lmap part $statement {
+            string trimleft [string trimleft $part] +
+        }] " "]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".end"} {
+            continue
+        }
+        if {[string match .option* $first] && [regexp -nocase {\mscale\s*=} [join $statement]]} {
+            ::ogsp::spice::fail "$path sets .option scale, which the kit's MOS subcircuits do not take"
+        }
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set ports [lmap word [lrange $words 2 end] {
+                if {[string match *=* $word] || [string equal -nocase $word params:]} break
+                set word
+            }]
+        }
+        if {[string match m* $first] && [regexp -nocase {^sg13_\w+mos$} [lindex $words 5]]} {
+            lset statement 0 "X[string trimleft [lindex $statement 0]]"
+        }
+        lappend output {*}$statement
+    }
+    if {![llength $ports]} {
+        ::ogsp::spice::fail "$path holds no .subckt $name"
+    }
+    return [list [join $output \n] $ports]
+}
+
+# input states, first name most significant
+proc ::ogsp::char::states {names} {
+    set count [llength $names]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        for {set bit 0} {$bit < $count} {incr bit} {
+            dict set state [lindex $names $bit] [expr {($code >> ($count - 1 - $bit)) & 1}]
+        }
+        lappend result $state
+    }
+    return $result
+}
+
+# ---- arcs --------------------------------------------------------------------
+
+# arcs and side-state candidates by output edge
+proc ::ogsp::char::arcs {info} {
+    set inputs [dict get $info inputs]
+    set arcs {}
+    foreach output [dict get $info outputs] {
+        set tree [::ogsp::liberty::parse [dict get $info function $output]]
+        foreach name [::ogsp::liberty::support $tree] {
+            if {$name ni $inputs} {
+                ::ogsp::spice::fail "[dict get $info name]: function of $output uses $name, which is not an input"
+            }
+        }
+        foreach input $inputs {
+            set others [lsearch -all -inline -exact -not $inputs $input]
+            set candidates [dict create rise {} fall {}]
+            set senses {}
+            foreach side [states $others] {
+                set low [::ogsp::liberty::evaluate $tree [dict merge $side [list $input 0]]]
+                set high [::ogsp::liberty::evaluate $tree [dict merge $side [list $input 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                foreach edge {rise fall} {
+                    set outEdge [expr {($edge eq "rise") == ($high > $low) ? "rise" : "fall"}]
+                    dict lappend candidates $outEdge [dict create side $side edge $edge]
+                    set sense [expr {$edge eq $outEdge ? "positive_unate" : "negative_unate"}]
+                    if {$sense ni $senses} {
+                        lappend senses $sense
+                    }
+                }
+            }
+            if {![llength $senses]} {
+                continue
+            }
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend arcs [dict create related_pin $input pin $output sense $sense \
+                candidates $candidates]
+        }
+    }
+    return $arcs
+}
+
+# slowest side state
+proc ::ogsp::char::slowest {delays} {
+    variable tie
+    if {![llength $delays]} {
+        error "no side states to choose from"
+    }
+    set largest [tcl::mathfunc::max {*}$delays]
+    set index 0
+    foreach delay $delays {
+        if {$delay >= $largest - $tie} {
+            return $index
+        }
+        incr index
+    }
+}
+
+# ---- transient set-up --------------------------------------------------------
+
+# Stop time and largest step in ns for one grid point. The step follows a
+# rough estimate of the output edge, because a fixed coarse step moves delays
+# well past the tolerance. The input ramp needs no fine step, since its corners
+# are breakpoints and it is straight in between.
+proc ::ogsp::char::window {slew load {stretch 1}} {
+    variable start
+    variable settleBase
+    variable settlePerPf
+    variable outputBase
+    variable outputPerPf
+    variable outputRamp
+    variable stepParts
+    variable stepMin
+    variable stepMax
+    set ramp [expr {$slew / 0.6}]
+    set stop [expr {$start + $ramp + $stretch * ($settleBase + $settlePerPf * $load)}]
+    set edge [expr {$outputBase + $outputPerPf * $load + $outputRamp * $ramp}]
+    set step [expr {min($stepMax, max($stepMin, $edge / $stepParts))}]
+    return [list $stop $step]
+}
+
+# one grid point
+proc ::ogsp::char::run {info slew loads levels {stretch 1}} {
+    lassign [window $slew [tcl::mathfunc::max 0 {*}[dict values $loads]] $stretch] stop step
+    set full {}
+    foreach output [dict get $info outputs] {
+        dict set full $output [expr {[dict exists $loads $output] ? [dict get $loads $output] : 0}]
+    }
+    return [dict create slew $slew stop $stop step $step loads $full levels $levels]
+}
+
+# ---- decks -------------------------------------------------------------------
+
+proc ::ogsp::char::net {info port} {
+    lassign [rails $info] supply ground
+    if {$port eq $supply} {
+        return vdd
+    }
+    if {$port eq $ground} {
+        return 0
+    }
+    return $port
+}
+
+# measure names per group kind
+proc ::ogsp::char::measures {kind info} {
+    switch -- $kind {
+        arc   { return {level_end delay transition charge current_start level_start} }
+        pin   { return [concat input_charge [lmap output [dict get $info outputs] {
+            string tolower final_$output
+        }]] }
+        state { return [concat supply [lmap output [dict get $info outputs] {
+            string tolower level_$output
+        }]] }
+    }
+}
+
+# deck of one job, a .control loop per group
+proc ::ogsp::char::deck {info corner ports title groups} {
+    variable start
+    set vdd [dict get $corner vdd]
+    set name [dict get $info name]
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    set s [list ::ogsp::spice::number]
+
+    set lines [list "* $title" {*}[::ogsp::spice::corner_lines $corner] ".include cell.spice"]
+
+    # parameters
+    set parameters [list vdd=[{*}$s $vdd] t0=[{*}$s [expr {$start * 1e-9}]] slew=1e-10]
+    foreach input $inputs {
+        lappend parameters start_$input=0 end_$input=0
+    }
+    foreach output $outputs {
+        lappend parameters load_$output=0
+    }
+    lappend lines ".param [join $parameters { }]"
+
+    # testbench
+    lappend lines "Vsupply vdd 0 {vdd}"
+    foreach input $inputs {
+        lappend lines "Vin_$input $input 0 pwl(0 {start_$input} {t0} {start_$input} {t0+slew/0.6} {end_$input})"
+    }
+    lappend lines "Xcell [join [lmap port $ports {net $info $port}] { }] $name"
+    foreach output $outputs {
+        lappend lines "Cload_$output $output 0 {load_$output}"
+    }
+
+    # control
+    lappend lines ".control" "set num_threads=1" \
+        "let half = [{*}$s [expr {0.5 * $vdd}]]" \
+        "let low = [{*}$s [expr {0.2 * $vdd}]]" \
+        "let high = [{*}$s [expr {0.8 * $vdd}]]" \
+        "let t_start = [{*}$s [expr {$start * 1e-9}]]" \
+        "let run = 0"
+    set number 0
+    foreach group $groups {
+        incr number
+        lappend lines {*}[group_lines $info $vdd g$number $group]
+    }
+    lappend lines "echo $::ogsp::spice::endMark" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc ::ogsp::char::group_lines {info vdd prefix group} {
+    set s [list ::ogsp::spice::number]
+    set kind [dict get $group kind]
+    set runs [dict get $group runs]
+
+    # parameter vectors
+    set vectors [dict create slew {} stop {} step {}]
+    foreach input [dict get $info inputs] {
+        dict set vectors start_$input {}
+        dict set vectors end_$input {}
+    }
+    foreach output [dict get $info outputs] {
+        dict set vectors load_$output {}
+    }
+    foreach run $runs {
+        dict lappend vectors slew [{*}$s [expr {[dict get $run slew] * 1e-9}]]
+        dict lappend vectors stop [{*}$s [expr {[dict get $run stop] * 1e-9}]]
+        dict lappend vectors step [{*}$s [expr {[dict get $run step] * 1e-9}]]
+        foreach input [dict get $info inputs] {
+            lassign [dict get $run levels $input] first last
+            dict lappend vectors start_$input [{*}$s [expr {$first * $vdd}]]
+            dict lappend vectors end_$input [{*}$s [expr {$last * $vdd}]]
+        }
+        foreach output [dict get $info outputs] {
+            dict lappend vectors load_$output [{*}$s [expr {[dict get $run loads $output] * 1e-12}]]
+        }
+    }
+
+    # ngspice makes a one-value compose a scalar, which cannot be indexed, so
+    # a single run is given twice and still looped once.
+    set lines {}
+    dict for {key values} $vectors {
+        if {[llength $values] == 1} {
+            lappend values [lindex $values 0]
+        }
+        lappend lines "compose ${prefix}_$key values [join $values { }]"
+    }
+
+    # loop
+    lappend lines "let ${prefix}_index = 0" "while ${prefix}_index < [llength $runs]"
+    dict for {key values} $vectors {
+        lappend lines "  let now_$key = ${prefix}_$key\[${prefix}_index\]"
+    }
+    foreach key [dict keys $vectors] {
+        if {$key ni {stop step}} {
+            lappend lines "  alterparam $key = \$&now_$key"
+        }
+    }
+    lappend lines "  reset"
+    if {$kind eq "state"} {
+        lappend lines "  op" "  echo $::ogsp::spice::runMark \$&run" \
+            "  let supply = -i(vsupply)" "  print supply"
+        foreach output [dict get $info outputs] {
+            lappend lines "  let level_$output = v($output)" "  print level_$output"
+        }
+    } else {
+        lappend lines "  tran \$&now_step \$&now_stop 0 \$&now_step" \
+            "  let now_end = now_stop - now_step" \
+            "  echo $::ogsp::spice::runMark \$&run"
+        lappend lines {*}[measure_lines $kind $group $vdd]
+    }
+    lappend lines "  destroy all" "  let ${prefix}_index = ${prefix}_index + 1" \
+        "  let run = run + 1" "end"
+    return $lines
+}
+
+proc ::ogsp::char::measure_lines {kind group vdd} {
+    variable settled
+    set input [dict get $group input]
+    set edge [dict get $group edge]
+    if {$kind eq "pin"} {
+        set lines [list "  meas tran input_charge integ i(vin_$input) from=0 to=\$&now_end"]
+        foreach output [dict get $group outputs] {
+            lappend lines "  meas tran final_$output find v($output) at=\$&now_end"
+        }
+        return $lines
+    }
+    set output [dict get $group output]
+    set outEdge [dict get $group outEdge]
+    lassign [expr {$outEdge eq "rise" ? {low high} : {high low}}] first last
+    set rail [expr {$outEdge eq "rise" ? $vdd : 0}]
+    set margin [::ogsp::spice::number [expr {$settled * $vdd}]]
+
+    # An output still on its way would fail the crossing measures and end the
+    # session, so such a run is only marked short and run again later.
+    return [list \
+        "  meas tran level_end find v($output) at=\$&now_end" \
+        "  if abs(level_end - [::ogsp::spice::number $rail]) > $margin" \
+        "    echo $::ogsp::spice::shortMark" \
+        "  else" \
+        "    meas tran delay trig v($input) val=\$&half $edge=1 targ v($output) val=\$&half $outEdge=last" \
+        "    meas tran transition trig v($output) val=\$&$first $outEdge=last targ v($output) val=\$&$last $outEdge=last" \
+        "    meas tran charge integ i(vsupply) from=\$&t_start to=\$&now_end" \
+        "    meas tran current_start find i(vsupply) at=\$&t_start" \
+        "    meas tran level_start find v($output) at=\$&t_start" \
+        "  end"]
+}
+
+# ---- jobs --------------------------------------------------------------------
+
+proc ::ogsp::char::job {info corner workdir job title groups done} {
+    set cell [dict get $info name]
+    set kind [dict get [lindex $groups 0] kind]
+    set runs 0
+    foreach group $groups {
+        incr runs [llength [dict get $group runs]]
+    }
+    set netlist [dict get $info prepared]
+    return [dict create \
+        folder [file join $workdir $cell $job] \
+        deck [deck $info $corner [dict get $info netlistPorts] "$cell $title, [dict get $corner name]" $groups] \
+        files [list cell.spice $netlist] \
+        runs $runs \
+        names [measures $kind $info] \
+        groups $groups \
+        done $done]
+}
+
+# input levels of one candidate
+proc ::ogsp::char::levels {info input edge side} {
+    set levels {}
+    foreach name [dict get $info inputs] {
+        if {$name eq $input} {
+            dict set levels $name [expr {$edge eq "rise" ? {0 1} : {1 0}}]
+        } else {
+            set value [dict get $side $name]
+            dict set levels $name [list $value $value]
+        }
+    }
+    return $levels
+}
+
+proc ::ogsp::char::arc_name {arc} {
+    return [dict get $arc related_pin]_to_[dict get $arc pin]
+}
+
+# side-state selection at the middle point
+proc ::ogsp::char::select_job {info corner workdir arc {stretch 1}} {
+    variable slews
+    variable loads
+    variable middle
+    set input [dict get $arc related_pin]
+    set output [dict get $arc pin]
+    set groups {}
+    foreach outEdge {rise fall} {
+        set candidates [dict get $arc candidates $outEdge]
+        if {[llength $candidates] < 2} {
+            continue
+        }
+        foreach candidate $candidates {
+            set edge [dict get $candidate edge]
+            set run [run $info [lindex $slews $middle] [list $output [lindex $loads $middle]] \
+                [levels $info $input $edge [dict get $candidate side]] $stretch]
+            lappend groups [dict create kind arc input $input output $output edge $edge \
+                outEdge $outEdge runs [list $run]]
+        }
+    }
+    return [job $info $corner $workdir select_[arc_name $arc] "side states of [arc_name $arc]" \
+        $groups [list ::ogsp::char::select_done $info $corner $workdir $arc $stretch]]
+}
+
+proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
+    if {[unsettled $info $corner $arc $measures [dict get $job groups]]} {
+        return [list [select_job $info $corner $workdir $arc [longer $info $stretch]]]
+    }
+    set index 0
+    foreach outEdge {rise fall} {
+        set candidates [dict get $arc candidates $outEdge]
+        if {[llength $candidates] < 2} {
+            continue
+        }
+        set delays {}
+        foreach candidate $candidates {
+            set values [lindex $measures $index]
+            check_arc_run $info $corner $arc $outEdge $values
+            lappend delays [expr {[dict get $values delay] * 1e9}]
+            incr index
+        }
+        set chosen [lindex $candidates [slowest $delays]]
+        dict set arc candidates $outEdge [list $chosen]
+        dict set arc delays $outEdge $delays
+    }
+    return [list [arc_job $info $corner $workdir $arc]]
+}
+
+# full grid of one arc
+proc ::ogsp::char::arc_job {info corner workdir arc {stretch 1}} {
+    variable slews
+    variable loads
+    set input [dict get $arc related_pin]
+    set output [dict get $arc pin]
+    set groups {}
+    foreach outEdge {rise fall} {
+        set candidate [lindex [dict get $arc candidates $outEdge] 0]
+        set edge [dict get $candidate edge]
+        set levels [levels $info $input $edge [dict get $candidate side]]
+        set runs {}
+        foreach slew $slews {
+            foreach load $loads {
+                lappend runs [run $info $slew [list $output $load] $levels $stretch]
+            }
+        }
+        lappend groups [dict create kind arc input $input output $output edge $edge \
+            outEdge $outEdge runs $runs]
+    }
+    return [job $info $corner $workdir arc_[arc_name $arc] "arc [arc_name $arc]" $groups \
+        [list ::ogsp::char::arc_done $info $corner $workdir $arc $stretch]]
+}
+
+# window length check
+proc ::ogsp::char::unsettled {info corner arc measures groups} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    set index 0
+    foreach group $groups {
+        set rail [expr {[dict get $group outEdge] eq "rise" ? $vdd : 0.0}]
+        foreach run [dict get $group runs] {
+            set values [lindex $measures $index]
+            incr index
+            if {[dict exists $values short]} {
+                return 1
+            }
+            if {abs([dict get $values level_end] - $rail) > $settled * $vdd} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+proc ::ogsp::char::longer {info stretch} {
+    variable maxStretch
+    if {$stretch >= $maxStretch} {
+        error "[dict get $info name]: an output has not settled within a window $stretch times the usual length"
+    }
+    return [expr {$stretch * 2}]
+}
+
+# output rail check
+proc ::ogsp::char::check_arc_run {info corner arc outEdge values} {
+    variable settled
+    set vdd [dict get $corner vdd]
+    set output [dict get $arc pin]
+    lassign [expr {$outEdge eq "rise" ? {0 1} : {1 0}}] first last
+    foreach {key rail} [list level_start $first level_end $last] {
+        set level [dict get $values $key]
+        if {abs($level - $rail * $vdd) > $settled * $vdd} {
+            set moment [expr {$key eq "level_start" ? "starts" : "ends"}]
+            error "[dict get $info name]: $output $moment at [format %.4g $level] V, not at [format %.4g [expr {$rail * $vdd}]] V, for the $outEdge edge of [arc_name $arc]"
+        }
+    }
+    if {[dict get $values transition] <= 0} {
+        error "[dict get $info name]: $output has a transition of [dict get $values transition] s for the $outEdge edge of [arc_name $arc]"
+    }
+}
+
+proc ::ogsp::char::arc_done {info corner workdir arc stretch job measures} {
+    variable store
+    variable slews
+    variable loads
+    variable start
+    set groups [dict get $job groups]
+    if {[unsettled $info $corner $arc $measures $groups]} {
+        return [list [arc_job $info $corner $workdir $arc [longer $info $stretch]]]
+    }
+    set vdd [dict get $corner vdd]
+    set cell [dict get $info name]
+    set index 0
+    set entry [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
+        sense [dict get $arc sense]]
+    foreach group $groups {
+        set outEdge [dict get $group outEdge]
+        set candidate [lindex [dict get $arc candidates $outEdge] 0]
+        dict set entry side_$outEdge [dict get $candidate side]
+        dict set entry input_$outEdge [dict get $candidate edge]
+        if {[dict exists $arc delays $outEdge]} {
+            dict set entry select_$outEdge [dict get $arc delays $outEdge]
+        }
+        set delay {}
+        set transition {}
+        set energy {}
+        foreach run [dict get $group runs] {
+            set values [lindex $measures $index]
+            incr index
+            check_arc_run $info $corner $arc $outEdge $values
+            set window [expr {([dict get $run stop] - [dict get $run step] - $start) * 1e-9}]
+            set supply [expr {-[dict get $values charge] * $vdd}]
+            set leakage [expr {-[dict get $values current_start] * $vdd * $window}]
+            set load 0.0
+            if {$outEdge eq "rise"} {
+                set load [expr {[dict get $run loads [dict get $arc pin]] * 1e-12 * $vdd * $vdd}]
+            }
+            lappend delay [expr {[dict get $values delay] * 1e9}]
+            lappend transition [expr {[dict get $values transition] * 1e9}]
+            lappend energy [expr {($supply - $leakage - $load) * 1e12}]
+        }
+        set size [llength $loads]
+        dict set entry cell_$outEdge [rows $delay $size]
+        dict set entry ${outEdge}_transition [rows $transition $size]
+        dict set entry ${outEdge}_power [rows $energy $size]
+    }
+    dict set store $cell arcs [arc_name $arc] $entry
+    return {}
+}
+
+proc ::ogsp::char::rows {values size} {
+    set rows {}
+    for {set first 0} {$first < [llength $values]} {incr first $size} {
+        lappend rows [lrange $values $first [expr {$first + $size - 1}]]
+    }
+    return $rows
+}
+
+# pin capacitance over every side state
+proc ::ogsp::char::pin_job {info corner workdir input {stretch 1}} {
+    variable pinSlew
+    variable pinLoad
+    set others [lsearch -all -inline -exact -not [dict get $info inputs] $input]
+    set loads {}
+    foreach output [dict get $info outputs] {
+        dict set loads $output $pinLoad
+    }
+    set groups {}
+    foreach edge {rise fall} {
+        set runs {}
+        foreach side [states $others] {
+            lappend runs [run $info $pinSlew $loads [levels $info $input $edge $side] $stretch]
+        }
+        lappend groups [dict create kind pin input $input outputs [dict get $info outputs] \
+            edge $edge runs $runs]
+    }
+    return [job $info $corner $workdir pin_$input "pin $input" $groups \
+        [list ::ogsp::char::pin_done $info $corner $workdir $input $stretch]]
+}
+
+proc ::ogsp::char::pin_done {info corner workdir input stretch job measures} {
+    variable store
+    variable settled
+    set vdd [dict get $corner vdd]
+    set groups [dict get $job groups]
+
+    # every output on the rail its function gives
+    set index 0
+    foreach group $groups {
+        foreach run [dict get $group runs] {
+            set final {}
+            dict for {name levels} [dict get $run levels] {
+                dict set final $name [lindex $levels 1]
+            }
+            foreach output [dict get $info outputs] {
+                set expected [::ogsp::liberty::evaluate \
+                    [::ogsp::liberty::parse [dict get $info function $output]] $final]
+                set level [dict get [lindex $measures $index] [string tolower final_$output]]
+                if {abs($level - $expected * $vdd) > $settled * $vdd} {
+                    return [list [pin_job $info $corner $workdir $input [longer $info $stretch]]]
+                }
+            }
+            incr index
+        }
+    }
+
+    set index 0
+    set pin {}
+    foreach group $groups {
+        set edge [dict get $group edge]
+        set total 0.0
+        foreach run [dict get $group runs] {
+            set delivered [expr {-[dict get [lindex $measures $index] input_charge]}]
+            incr index
+            if {($edge eq "rise") != ($delivered > 0)} {
+                error "[dict get $info name]: input $input draws charge of the wrong sign ($delivered C) on a $edge edge"
+            }
+            set total [expr {$total + abs($delivered)}]
+        }
+        set count [llength [dict get $group runs]]
+        dict set pin ${edge}_capacitance [expr {$total / $count / $vdd * 1e12}]
+    }
+    dict set pin capacitance [expr {([dict get $pin rise_capacitance] + [dict get $pin fall_capacitance]) / 2.0}]
+    dict set store [dict get $info name] pins $input $pin
+    return {}
+}
+
+# leakage of every input state
+proc ::ogsp::char::leakage_job {info corner workdir} {
+    set runs {}
+    foreach state [states [dict get $info inputs]] {
+        set levels {}
+        dict for {name value} $state {
+            dict set levels $name [list $value $value]
+        }
+        lappend runs [run $info [lindex $::ogsp::char::slews 0] {} $levels]
+    }
+    set groups [list [dict create kind state runs $runs]]
+    return [job $info $corner $workdir leakage "leakage" $groups \
+        [list ::ogsp::char::leakage_done $info $corner]]
+}
+
+proc ::ogsp::char::leakage_done {info corner job measures} {
+    variable store
+    variable settled
+    set vdd [dict get $corner vdd]
+    set cell [dict get $info name]
+    set inputs [dict get $info inputs]
+    set states {}
+    set total 0.0
+    foreach state [states $inputs] values $measures {
+        set when [::ogsp::liberty::when $inputs $state]
+        foreach output [dict get $info outputs] {
+            set expected [::ogsp::liberty::evaluate \
+                [::ogsp::liberty::parse [dict get $info function $output]] $state]
+            set level [dict get $values [string tolower level_$output]]
+            if {abs($level - $expected * $vdd) > $settled * $vdd} {
+                error "$cell: $output sits at [format %.4g $level] V when $when, but its function gives $expected"
+            }
+        }
+        set supply [dict get $values supply]
+        if {$supply <= 0} {
+            error "$cell: supply current is $supply A when $when"
+        }
+        set power [expr {$supply * $vdd * 1e12}]
+        lappend states [dict create when $when value $power]
+        set total [expr {$total + $power}]
+    }
+    dict set store $cell leakage $states
+    dict set store $cell cell_leakage [expr {$total / [llength $states]}]
+    return {}
+}
+
+# ---- library -----------------------------------------------------------------
+
+proc ::ogsp::char::library {cells corner workdir workers} {
+    variable store
+    variable slews
+    variable loads
+    set store {}
+    foreach key {name section vdd temp} {
+        if {![dict exists $corner $key]} {
+            ::ogsp::spice::fail "corner lacks $key: $corner"
+        }
+    }
+    file mkdir $workdir
+    ::ogsp::spice::preflight $workdir
+
+    # plan
+    set prepared {}
+    set first {}
+    set later {}
+    set order {}
+    foreach info $cells {
+        set cell [dict get $info name]
+        lappend order $cell
+        lassign [read_netlist [dict get $info netlist] $cell] text ports
+        if {![dict exists $info ports]} {
+            dict set info ports $ports
+        }
+        if {[lsort [lmap port $ports {string toupper $port}]] ne \
+                [lsort [lmap port [dict get $info ports] {string toupper $port}]]} {
+            ::ogsp::spice::fail "$cell: netlist ports $ports differ from cell ports [dict get $info ports]"
+        }
+        dict set info netlistPorts [lmap port $ports {
+            lindex [dict get $info ports] [lsearch -exact -nocase [dict get $info ports] $port]
+        }]
+        dict set info prepared $text
+        rails $info
+        set arcs [arcs $info]
+        dict set prepared $cell [dict create info $info arcs $arcs]
+
+        foreach arc $arcs {
+            if {[llength [dict get $arc candidates rise]] > 1 \
+                    || [llength [dict get $arc candidates fall]] > 1} {
+                lappend first [select_job $info $corner $workdir $arc]
+            } else {
+                lappend first [arc_job $info $corner $workdir $arc]
+            }
+        }
+        lappend later [leakage_job $info $corner $workdir]
+        foreach input [dict get $info inputs] {
+            lappend later [pin_job $info $corner $workdir $input]
+        }
+    }
+
+    # run
+    set started [clock milliseconds]
+    set timing [::ogsp::spice::batch [concat $first $later] $workers]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # results
+    set results [dict create corner $corner slews $slews loads $loads order $order \
+        cells {} jobs $timing seconds $seconds workers $workers]
+    foreach cell $order {
+        set info [dict get $prepared $cell info]
+        set entry {}
+        foreach key {name footprint area inputs outputs function ports} {
+            dict set entry $key [dict get $info $key]
+        }
+        foreach key {leakage cell_leakage pins} {
+            dict set entry $key [dict get $store $cell $key]
+        }
+        set arcs {}
+        foreach arc [dict get $prepared $cell arcs] {
+            lappend arcs [dict get $store $cell arcs [arc_name $arc]]
+        }
+        dict set entry arcs $arcs
+        dict set results cells $cell $entry
+    }
+    return $results
+}

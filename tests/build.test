@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# build.test : keyed run folders, sizing and the LVS stop
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set project [copy_project]
+set tool [list tclsh [file join $project ogsparse.tcl]]
+
+proc built_folder {output} {
+    if {![regexp -line {^folder\s+(\S+)$} $output -> folder]} {
+        error "no run folder in: $output"
+    }
+    return $folder
+}
+
+# ---- keys ----------------------------------------------------------------------
+
+test build-first "a build writes a finished run folder with GDS, LEF and netlists" -body {
+    lassign [run_command {*}$tool cell build cm2_1] code output
+    set ::first [built_folder $output]
+    list $code [lmap name {done ogsp_cm2_1.gds ogsp_cm2_1.lef ogsp_cm2_1.pex.spice ogsp_cm2_1.cdl} {
+        file exists [file join $::first $name]
+    }]
+} -result {0 {1 1 1 1 1}}
+
+test build-reuse "the same sizing and sources reuse the finished folder" -body {
+    set stamp [file mtime [file join $::first ogsp_cm2_1.gds]]
+    after 1100
+    lassign [run_command {*}$tool cell build ogsp_cm2_1 -wn 0.74 -wp 1.12 -l 0.13] code output
+    list $code [expr {[built_folder $output] eq $::first}] \
+        [expr {[file mtime [file join $::first ogsp_cm2_1.gds]] == $stamp}]
+} -result {0 1 1}
+
+test build-edited-script "an edited layout script gets a new key and a new GDS" -body {
+    set script [file join $project cells ogsp_cm2_1 ogsp_cm2_1.tcl]
+    set channel [open $script a]
+    puts $channel "\n# edited copy"
+    close $channel
+    set started [clock seconds]
+    lassign [run_command {*}$tool cell build cm2_1] code output
+    set second [built_folder $output]
+    list $code [expr {$second ne $::first}] \
+        [expr {[file mtime [file join $second ogsp_cm2_1.gds]] >= $started}] \
+        [file exists [file join $::first done]]
+} -result {0 1 1 1}
+
+test build-sizing-key "another sizing gets another folder with its widths" -body {
+    lassign [run_command {*}$tool cell build cm2_1 -wn 0.9] code output
+    set folder [built_folder $output]
+    set cdl [tcltest::viewFile [file join $folder ogsp_cm2_1.cdl]]
+    set extracted [tcltest::viewFile [file join $folder ogsp_cm2_1.lvs.spice]]
+    list $code [regexp -line {^MN0 .* w=900\.00n l=130\.00n} $cdl] \
+        [regexp {w=0\.9\M} $extracted] [regexp -line {^MP0 .* w=1120\.00n} $cdl]
+} -result {0 1 1 1}
+
+# ---- LVS stop ------------------------------------------------------------------
+
+test build-lvs-stop "a layout that differs from its CDL stops the build" -body {
+    set cdl [file join $project cells ogsp_cm2_1 ogsp_cm2_1.cdl]
+    set text [tcltest::viewFile $cdl]
+    regsub -line {^MN4 group P_N VSS} $text {MN4 group PPREV_N VSS} text
+    regsub -line {^MN5 group PPREV_N VSS} $text {MN5 group P_N VSS} text
+    regsub -line {^MN0 merge G_N} $text {MN0 merge P_N} text
+    regsub -line {^MN1 merge_stack P_N} $text {MN1 merge_stack G_N} text
+    set channel [open $cdl w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [run_command {*}$tool cell build cm2_1] code output
+    set finished [glob -nocomplain -directory [file join $project build runs ogsp_cm2_1] */done]
+    list $code [string match "ogsparse: ogsp_cm2_1 layout does not match its sized CDL*" $output] \
+        [llength $finished]
+} -result {1 1 3}
+
+file delete -force $project
+cleanupTests

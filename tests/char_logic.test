@@ -1,0 +1,404 @@
+# ------------------------------------------------------------------------------
+# char_logic.test : arcs, limits and writers of the characteriser, no ngspice
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+foreach part {spice characterise liberty verilog} {
+    source [file join $testRoot lib $part.tcl]
+}
+set cases [file join $testRoot tests cases]
+
+set pg {
+    name ogsp_pg_1 footprint ogsp_pg inputs {A_N B_N} outputs {G_N P_N}
+    function {G_N {A_N | B_N} P_N {A_N & B_N}}
+    ports {G_N P_N A_N B_N VDD VSS} area 10.0
+}
+set cm2 {
+    name ogsp_cm2_1 footprint ogsp_cm2 inputs {G_N P_N GPREV_N PPREV_N} outputs {GG_N GP_N}
+    function {GG_N {G_N & (P_N | GPREV_N)} GP_N {P_N | PPREV_N}}
+    ports {GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} area 12.0
+}
+set typical {name typ_1p20V_25C process tt section mos_tt vdd 1.20 temp 25}
+
+proc find_arc {arcs input output} {
+    foreach arc $arcs {
+        if {[dict get $arc related_pin] eq $input && [dict get $arc pin] eq $output} {
+            return $arc
+        }
+    }
+    error "no arc $input to $output"
+}
+
+# ---- functions ---------------------------------------------------------------
+
+test function-1 {parse and evaluate the carry merge function} -body {
+    set tree [::ogsp::liberty::parse {G_N & (P_N | GPREV_N)}]
+    lmap state [::ogsp::char::states {G_N P_N GPREV_N}] {
+        ::ogsp::liberty::evaluate $tree $state
+    }
+} -result {0 0 0 0 0 1 1 1}
+
+test function-2 {Liberty precedence, juxtaposition and postfix not} -body {
+    set tree [::ogsp::liberty::parse {A B' + C ^ D}]
+    list [::ogsp::verilog::expression $tree] [::ogsp::liberty::support $tree]
+} -result {{(A & ~B) | (C ^ D)} {A B C D}}
+
+test function-3 {an unbalanced function is refused} -body {
+    ::ogsp::liberty::parse {(A | B}
+} -returnCodes error -result {function '(A | B': missing ')'}
+
+test function-4 {when strings list every input} -body {
+    ::ogsp::liberty::when {A_N B_N} {A_N 1 B_N 0}
+} -result {A_N&!B_N}
+
+# ---- arcs --------------------------------------------------------------------
+
+test arcs-1 {the bit cell has four positive-unate arcs of one side state each} -body {
+    lmap arc [::ogsp::char::arcs $pg] {
+        list [dict get $arc related_pin] [dict get $arc pin] [dict get $arc sense] \
+            [llength [dict get $arc candidates rise]] [llength [dict get $arc candidates fall]]
+    }
+} -result {{A_N G_N positive_unate 1 1} {B_N G_N positive_unate 1 1} {A_N P_N positive_unate 1 1} {B_N P_N positive_unate 1 1}}
+
+test arcs-2 {side states of G_N to GG_N in the carry merge} -body {
+    set arc [find_arc [::ogsp::char::arcs $cm2] G_N GG_N]
+    lmap candidate [dict get $arc candidates rise] {dict get $candidate side}
+} -result {{P_N 0 GPREV_N 1 PPREV_N 0} {P_N 0 GPREV_N 1 PPREV_N 1} {P_N 1 GPREV_N 0 PPREV_N 0} {P_N 1 GPREV_N 0 PPREV_N 1} {P_N 1 GPREV_N 1 PPREV_N 0} {P_N 1 GPREV_N 1 PPREV_N 1}}
+
+test arcs-3 {the carry merge has no arc from PPREV_N to GG_N} -body {
+    lmap arc [::ogsp::char::arcs $cm2] {
+        list [dict get $arc related_pin] [dict get $arc pin]
+    }
+} -result {{G_N GG_N} {P_N GG_N} {GPREV_N GG_N} {P_N GP_N} {PPREV_N GP_N}}
+
+test arcs-4 {an exclusive or is non-unate with both input edges per output edge} -body {
+    set arc [::ogsp::char::arcs {name x inputs {A B} outputs Y function {Y {A ^ B}} ports {Y A B VDD VSS}}]
+    set arc [lindex $arc 0]
+    list [dict get $arc sense] [lmap candidate [dict get $arc candidates rise] {
+        list [dict get $candidate edge] [dict get $candidate side]
+    }]
+} -result {non_unate {{rise {B 0}} {fall {B 1}}}}
+
+test arcs-5 {an inverter is negative unate, output rise from input fall} -body {
+    set arc [lindex [::ogsp::char::arcs {name i inputs A outputs Y function {Y !A} ports {Y A VDD VSS}}] 0]
+    list [dict get $arc sense] [dict get [lindex [dict get $arc candidates rise] 0] edge]
+} -result {negative_unate fall}
+
+test arcs-6 {a function over a name that is not an input is refused} -body {
+    ::ogsp::char::arcs {name x inputs A outputs Y function {Y {A & C}} ports {Y A VDD VSS}}
+} -returnCodes error -result {x: function of Y uses C, which is not an input}
+
+# ---- slowest side state ------------------------------------------------------
+
+test slowest-1 {slowest state last} -body {
+    ::ogsp::char::slowest {0.210 0.250}
+} -result 1
+
+test slowest-2 {slowest state first} -body {
+    ::ogsp::char::slowest {0.250 0.210}
+} -result 0
+
+test slowest-3 {an exact tie goes to the first state} -body {
+    ::ogsp::char::slowest {0.250 0.250 0.1}
+} -result 0
+
+test slowest-4 {within the tie margin the first state is kept} -body {
+    ::ogsp::char::slowest [list 0.250 [expr {0.250 + 0.99 * $::ogsp::char::tie}]]
+} -result 0
+
+test slowest-5 {just past the tie margin the later state wins} -body {
+    ::ogsp::char::slowest [list 0.250 [expr {0.250 + 1.01 * $::ogsp::char::tie}]]
+} -result 1
+
+test slowest-6 {no states is an error} -body {
+    ::ogsp::char::slowest {}
+} -returnCodes error -result {no side states to choose from}
+
+# ---- windows -----------------------------------------------------------------
+
+test window-1 {the step follows the output edge estimate} -body {
+    lassign [::ogsp::char::window 0.3294 0.0648] stop step
+    set edge [expr {$::ogsp::char::outputBase + $::ogsp::char::outputPerPf * 0.0648 \
+        + $::ogsp::char::outputRamp * 0.3294 / 0.6}]
+    expr {abs($step - $edge / $::ogsp::char::stepParts) < 1e-12}
+} -result 1
+
+test window-2 {the step stops at its smallest value} -body {
+    set saved $::ogsp::char::stepMin
+    set ::ogsp::char::stepMin 0.001
+    lassign [::ogsp::char::window 0.0186 0.001] stop step
+    set ::ogsp::char::stepMin $saved
+    set step
+} -result 0.001
+
+test window-3 {the step stops at its largest value} -body {
+    lassign [::ogsp::char::window 2.5074 0.3] stop step
+    expr {$step == $::ogsp::char::stepMax}
+} -result 1
+
+test window-4 {the window covers the ramp and grows with the load and stretch} -body {
+    lassign [::ogsp::char::window 2.5074 0.3] stop1
+    lassign [::ogsp::char::window 2.5074 0.3 2] stop2
+    list [expr {$stop1 > 2.5074 / 0.6 + 10}] [expr {$stop2 - $stop1 == $::ogsp::char::settleBase + $::ogsp::char::settlePerPf * 0.3}]
+} -result {1 1}
+
+# ---- settling ------------------------------------------------------------------
+
+set arc [find_arc [::ogsp::char::arcs $pg] A_N G_N]
+
+proc arc_run {start end} {
+    return [dict create delay 1e-10 transition 5e-11 charge -1e-13 current_start -1e-10 \
+        level_start $start level_end $end]
+}
+
+test settle-1 {an output inside the settling margin passes} -body {
+    ::ogsp::char::check_arc_run $pg $typical $arc rise \
+        [arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]
+} -result {}
+
+test settle-2 {an output just past the settling margin is refused} -body {
+    ::ogsp::char::check_arc_run $pg $typical $arc rise \
+        [arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]
+} -returnCodes error -result {ogsp_pg_1: G_N ends at 1.176 V, not at 1.2 V, for the rise edge of A_N_to_G_N}
+
+test settle-3 {an output that starts off its rail is refused} -body {
+    ::ogsp::char::check_arc_run $pg $typical $arc fall [arc_run 1.0 0.0]
+} -returnCodes error -result {ogsp_pg_1: G_N starts at 1 V, not at 1.2 V, for the fall edge of A_N_to_G_N}
+
+test settle-4 {a short window is noticed and stretched up to its limit} -body {
+    set groups [list [dict create outEdge rise runs {{}}]]
+    set low [list [arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]]
+    set high [list [arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]]
+    list [::ogsp::char::unsettled $pg $typical $arc $low $groups] \
+        [::ogsp::char::unsettled $pg $typical $arc $high $groups] \
+        [::ogsp::char::longer $pg [expr {$::ogsp::char::maxStretch / 2}]]
+} -result {1 0 8}
+
+test settle-5 {a window at its longest is not stretched again} -body {
+    ::ogsp::char::longer $pg $::ogsp::char::maxStretch
+} -returnCodes error -result {ogsp_pg_1: an output has not settled within a window 8 times the usual length}
+
+# ---- measured results ----------------------------------------------------------
+
+proc state_runs {levels} {
+    set runs {}
+    foreach {g p} $levels {
+        lappend runs [dict create supply 2e-10 level_g_n $g level_p_n $p]
+    }
+    return $runs
+}
+
+test leakage-1 {leakage states follow the input order and give the mean} -body {
+    set ::ogsp::char::store {}
+    ::ogsp::char::leakage_done $pg $typical {} [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]
+    list [lmap state [dict get $::ogsp::char::store ogsp_pg_1 leakage] {dict get $state when}] \
+        [format %.4g [dict get $::ogsp::char::store ogsp_pg_1 cell_leakage]]
+} -result {{!A_N&!B_N !A_N&B_N A_N&!B_N A_N&B_N} 240}
+
+test leakage-2 {a DC output level against the function is refused} -body {
+    ::ogsp::char::leakage_done $pg $typical {} [state_runs {0 0 1.2 0 1.2 1.2 1.2 1.2}]
+} -returnCodes error -result {ogsp_pg_1: P_N sits at 1.2 V when A_N&!B_N, but its function gives 0}
+
+test leakage-3 {a level just inside the margin passes, just past it fails} -body {
+    set inside [expr {1.2 * 0.99 * $::ogsp::char::settled}]
+    set outside [expr {1.2 * 1.01 * $::ogsp::char::settled}]
+    list [catch {::ogsp::char::leakage_done $pg $typical {} [state_runs [list $inside 0 1.2 0 1.2 0 1.2 1.2]]}] \
+        [catch {::ogsp::char::leakage_done $pg $typical {} [state_runs [list $outside 0 1.2 0 1.2 0 1.2 1.2]]}]
+} -result {0 1}
+
+test leakage-4 {a supply current that is not positive is refused} -body {
+    set runs [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]
+    lset runs 2 [dict replace [lindex $runs 2] supply 0.0]
+    ::ogsp::char::leakage_done $pg $typical {} $runs
+} -returnCodes error -result {ogsp_pg_1: supply current is 0.0 A when A_N&!B_N}
+
+set prepared [dict merge $pg {prepared "" netlistPorts {G_N P_N A_N B_N VDD VSS}}]
+
+# Final output levels of the four A_N pin runs: rise with B_N 0 and 1, then fall.
+proc pin_measures {charges {finals {1.2 0 1.2 1.2 0 0 1.2 0}}} {
+    set measures {}
+    foreach charge $charges {g p} $finals {
+        lappend measures [dict create input_charge $charge final_g_n $g final_p_n $p]
+    }
+    return $measures
+}
+
+test pin-1 {rise and fall capacitance from the charge through the input} -body {
+    set ::ogsp::char::store {}
+    set job [::ogsp::char::pin_job $prepared $typical work A_N]
+    ::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+        [pin_measures {-6e-15 -8e-15 9e-15 9e-15}]
+    lmap value [dict values [dict get $::ogsp::char::store ogsp_pg_1 pins A_N]] {format %.4g $value}
+} -result {0.005833 0.0075 0.006667}
+
+test pin-2 {charge of the wrong sign is refused} -body {
+    set job [::ogsp::char::pin_job $prepared $typical work A_N]
+    ::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+        [pin_measures {1e-15 -8e-15 9e-15 9e-15}]
+} -returnCodes error -result {ogsp_pg_1: input A_N draws charge of the wrong sign (-1e-15 C) on a rise edge}
+
+test pin-3 {an output off its final rail asks for a longer window} -body {
+    set job [::ogsp::char::pin_job $prepared $typical work A_N]
+    set more [::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+        [pin_measures {-6e-15 -8e-15 9e-15 9e-15} {1.2 0 1.2 1.2 0 0 1.1 0}]]
+    set first [dict get [lindex [dict get [lindex [dict get $job groups] 0] runs] 0] stop]
+    set second [dict get [lindex [dict get [lindex [dict get [lindex $more 0] groups] 0] runs] 0] stop]
+    list [llength $more] [expr {$second > $first}]
+} -result {1 1}
+
+# ---- netlists ------------------------------------------------------------------
+
+test netlist-1 {M devices become kit subcircuit calls and .end is dropped} -body {
+    lassign [::ogsp::char::read_netlist [file join $cases ogsp_cm2_1.spice] ogsp_cm2_1] text ports
+    list $ports [regexp -line {^XMN0 merge G_N} $text] [regexp -line {^M} $text] \
+        [regexp -nocase -line {^\.end$} $text]
+} -result {{GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} 1 0 0}
+
+test netlist-2 {continuation lines and parameters after the ports} -setup {
+    set path [makeFile ".subckt cell Y A VDD VSS params: k=1\nM1 Y A VSS VSS\n+ sg13_lv_nmos w=1u l=0.13u\nR1 Y A 1k\n.ends\n" cont.spice]
+} -body {
+    lassign [::ogsp::char::read_netlist $path cell] text ports
+    list $ports [lindex [split $text \n] 1] [lindex [split $text \n] 3]
+} -cleanup {
+    removeFile cont.spice
+} -result {{Y A VDD VSS} {XM1 Y A VSS VSS} {R1 Y A 1k}}
+
+test netlist-3 {a scaled netlist is refused} -setup {
+    set path [makeFile ".option scale=1e-6\n.subckt cell Y A VDD VSS\n.ends\n" scaled.spice]
+} -body {
+    ::ogsp::char::read_netlist $path cell
+} -cleanup {
+    removeFile scaled.spice
+} -returnCodes error -match glob -result {*sets .option scale*}
+
+test netlist-4 {a netlist without the cell is refused} -body {
+    ::ogsp::char::read_netlist [file join $cases ogsp_pg_1.spice] ogsp_cm2_1
+} -returnCodes error -match glob -result {*holds no .subckt ogsp_cm2_1}
+
+test rails-1 {a port that is neither pin nor rail is refused} -body {
+    ::ogsp::char::rails {name c inputs A outputs Y ports {Y A EN VDD VSS}}
+} -returnCodes error -result {c: port EN is neither a pin nor a rail}
+
+# ---- writers -------------------------------------------------------------------
+
+proc table {base} {
+    set rows {}
+    for {set row 0} {$row < 7} {incr row} {
+        set values {}
+        for {set column 0} {$column < 7} {incr column} {
+            lappend values [expr {$base + 0.01 * $row + 0.001 * $column}]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+proc synthetic_results {} {
+    global pg typical
+    set arcs {}
+    foreach {input output} {A_N G_N B_N G_N A_N P_N B_N P_N} base {0.1 0.2 0.3 0.4} {
+        lappend arcs [dict create related_pin $input pin $output sense positive_unate \
+            cell_rise [table $base] cell_fall [table [expr {$base + 0.05}]] \
+            rise_transition [table 0.02] fall_transition [table 0.03] \
+            rise_power [table 0.003] fall_power [table 0.016]]
+    }
+    set entry [dict merge $pg [dict create \
+        leakage {{when !A_N&!B_N value 287.5} {when !A_N&B_N value 236.1} {when A_N&!B_N value 203.7} {when A_N&B_N value 203.5}} \
+        cell_leakage 232.7 \
+        pins {A_N {rise_capacitance 0.0065 fall_capacitance 0.0066 capacitance 0.00655} B_N {rise_capacitance 0.0064 fall_capacitance 0.0065 capacitance 0.00645}} \
+        arcs $arcs]]
+    return [dict create corner $typical slews $::ogsp::char::slews loads $::ogsp::char::loads \
+        order ogsp_pg_1 cells [dict create ogsp_pg_1 $entry]]
+}
+
+test liberty-1 {the library header carries the corner and the kit's grid} -setup {
+    set path [file join [temporaryDirectory] one.lib]
+} -body {
+    ::ogsp::liberty::write $path $typical [synthetic_results]
+    set text [::ogsp::spice::read_text $path]
+    list [regexp {^library \(ogsparse_typ_1p20V_25C\) \{} $text] \
+        [regexp {nom_voltage : 1.2;} $text] \
+        [regexp {slew_derate_from_library : 1;} $text] \
+        [regexp {index_1 \("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"\);} $text] \
+        [regexp {index_2 \("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3"\);} $text] \
+        [regexp -all {timing \(\)} $text] [regexp -all {internal_power \(\)} $text] \
+        [regexp -all {leakage_power \(\)} $text] [regexp {function : "A_N \| B_N";} $text]
+} -cleanup {
+    file delete $path
+} -result {1 1 1 1 1 4 4 4 1}
+
+test liberty-2 {the same results give byte-identical files} -setup {
+    set first [file join [temporaryDirectory] first.lib]
+    set second [file join [temporaryDirectory] second.lib]
+} -body {
+    ::ogsp::liberty::write $first $typical [synthetic_results]
+    ::ogsp::liberty::write $second $typical [synthetic_results]
+    string equal [::ogsp::spice::read_text $first] [::ogsp::spice::read_text $second]
+} -cleanup {
+    file delete $first $second
+} -result 1
+
+test liberty-3 {tables hold seven rows of seven values in braces balance} -setup {
+    set path [file join [temporaryDirectory] rows.lib]
+} -body {
+    ::ogsp::liberty::write $path $typical [synthetic_results]
+    set text [::ogsp::spice::read_text $path]
+    regexp {cell_rise \(TIMING_DELAY_7x7ds1\) \{.*?values \( \\\n(.*?)\);} $text -> rows
+    list [llength [regexp -all -inline {"[^"]*"} $rows]] \
+        [llength [split [lindex [regexp -all -inline {"[^"]*"} $rows] 3] ,]] \
+        [expr {[regexp -all {\{} $text] == [regexp -all {\}} $text]}]
+} -cleanup {
+    file delete $path
+} -result {7 7 1}
+
+test verilog-1 {the model takes the middle table point and the port order} -setup {
+    set path [file join [temporaryDirectory] ogsp_pg_1.v]
+} -body {
+    ::ogsp::verilog::write $path $pg [synthetic_results]
+    set text [::ogsp::spice::read_text $path]
+    list [regexp {`timescale 1ns/1ps} $text] \
+        [regexp {module ogsp_pg_1 \(G_N, P_N, A_N, B_N\);} $text] \
+        [regexp {assign G_N = A_N \| B_N;} $text] \
+        [regexp {\(A_N => G_N\) = \(0.133, 0.183\);} $text] \
+        [regexp {\(B_N => P_N\) = \(0.433, 0.483\);} $text]
+} -cleanup {
+    file delete $path
+} -result {1 1 1 1 1}
+
+test verilog-2 {a non-unate arc uses a full path} -setup {
+    set path [file join [temporaryDirectory] x.v]
+} -body {
+    set results [synthetic_results]
+    set cell [dict get $results cells ogsp_pg_1]
+    set arcs [dict get $cell arcs]
+    lset arcs 0 [dict replace [lindex $arcs 0] sense non_unate]
+    dict set results cells ogsp_pg_1 arcs $arcs
+    ::ogsp::verilog::write $path ogsp_pg_1 $results
+    regexp {\(A_N \*> G_N\) = \(0.133, 0.183\);} [::ogsp::spice::read_text $path]
+} -cleanup {
+    file delete $path
+} -result 1
+
+# ---- limits of the session code -------------------------------------------------
+
+test drain-1 {the preflight drain current limits} -body {
+    lmap current {0.99e-5 1.01e-5 0.99e-2 1.01e-2} {
+        catch {::ogsp::spice::check_drain $current nokit}
+    }
+} -result {1 0 0 1}
+
+test drain-2 {a drain current off the limits names the kit root} -body {
+    ::ogsp::spice::check_drain 2e-6 /x/nokit
+} -returnCodes error -result {ngspice could not load the IHP models from PDK_ROOT=/x/nokit: an on nmos draws 2e-6 A}
+
+test workers-1 {one worker is the least a pool takes} -body {
+    list [::ogsp::spice::batch {} 1] [catch {::ogsp::spice::batch {} 0}]
+} -result {{} 1}
+
+test leakage-5 {a small positive supply current is accepted} -body {
+    set runs [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]
+    lset runs 2 [dict replace [lindex $runs 2] supply 1e-15]
+    ::ogsp::char::leakage_done $pg $typical {} $runs
+} -result {}
+
+cleanupTests

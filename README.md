@@ -1,0 +1,49 @@
+# ogsparse
+
+ogsparse is a cell library and a Tcl tool for the arithmetic cells of a sparse-tree adder in IHP SG13G2. The circuits follow "A 4-GHz 130-nm Address Generation Unit With 32-bit Sparse-Tree Adder Core" (sections III to V), re-sized for 1.2 V sg13_lv devices. The tool sizes each cell, draws it with a Magic Tcl script in `magic -dnull`, extracts it with parasitic capacitance, and characterises it with its own ngspice 45 runs. The cells abut sg13g2_stdcell in 3.78 um rows on the 0.48 um CoreSite, with rails and pins on Metal1, and tie their wells and substrate under the rails as the kit's cells do.
+
+## 1 Cells
+
+The library holds the cells in the following table. Carries travel active low, so a pin written `G_N` is the paper's `G#`.
+
+| Cell | Function | Size (um) |
+|---|---|---|
+| ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | see `views/lef` |
+| ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | see `views/lef` |
+
+The remaining cells of the first release, adder16 and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
+
+## 2 Set-up and use
+
+The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`: tclsh 8.6 with tcllib, Magic, Netgen, ngspice 45, KLayout and `signoff`. The machine's own `PDK` variable is ignored, because every ngspice run is given `PDK=ihp-sg13g2`.
+
+The main job builds every cell from source and writes its views under `build/views`:
+
+    make views
+
+The tests run with:
+
+    make test
+
+`.ci/run` does both, runs the sign-off and prints `signoff/pending`. Single cells are built with
+
+    tclsh ogsparse.tcl cell build cm2_1 -wn 0.74 -wp 1.12 -l 0.13
+
+which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<cell>/<key>/`. The key is a hash of the sizes and of every source that shapes the layout. `-wn` and `-wp` scale the n- and p-device widths from the cell's library sizing, and `-l` sets the channel length of sidepath devices. `tclsh ogsparse.tcl views install` copies the built views over the committed ones in `views/`.
+
+## 3 Sign-off
+
+`signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff/ogsparse.limits.toml` is locked and must not be edited.
+
+## 4 Layout
+
+| Path | Contents |
+|---|---|
+| `ogsparse.tcl`, `lib/` | command line and the Tcl package |
+| `lib/magic/` | drawing procedures shared by the layout scripts |
+| `tech/` | template generator and the template it writes |
+| `cells/<cell>/` | CDL, Magic Tcl layout script, function and sizing |
+| `views/` | committed LEF, Liberty, Verilog and datasheets |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
+| `doc/` | design notes and the design review |
