@@ -22,7 +22,7 @@ The findings and their covers are listed in the following table.
      - The machine sets ``PDK=sky130A``, and the kit's ``.spiceinit`` builds its model paths from ``$PDK_ROOT/$PDK``, so every ngspice run failed.
      - high
      - Every ngspice child runs with ``PDK=ihp-sg13g2``, and each command first loads the models with a one-device deck.
-     - ``tests/spice.test``: a run with ``PDK=sky130A`` that still loads the IHP models, and a wrong ``PDK_ROOT`` that fails with one line. ``tests/cli.test``: a ``PDK_ROOT`` without the kit.
+     - ``tests/characterise.test``: a run with ``PDK=sky130A`` that still loads the IHP models, and a wrong ``PDK_ROOT`` that fails with one line. ``tests/cli.test``: a ``PDK_ROOT`` without the kit.
    * - R2
      - Run folders named by sizing alone were reused after an edit of the layout script, so a planted layout fault was never built.
      - high

@@ -84,7 +84,7 @@ proc ::ogsp::run_magic {folder} {
 proc ::ogsp::run_netgen {folder cell} {
     set setup [file join [kit_root] libs.tech netgen ihp-sg13g2_setup.tcl]
     catch {
-        exec netgen -batch lvs "$cell.lvs.spice $cell" "$cell.cdl $cell" $setup lvs.out \
+        exec netgen -batch lvs "$cell.lvs.spice $cell" "$cell.ref.spice $cell" $setup lvs.out \
             >& [file join $folder netgen.log] </dev/null
     }
     set report [file join $folder lvs.out]
@@ -115,7 +115,12 @@ proc ::ogsp::cell_build {cell sizes} {
     set work [file join [file dirname $folder] .$key.[pid]]
     file delete -force $work
     file mkdir $work
-    write_file [file join $work $cell.cdl] [sized_cdl $info $sizes]
+    set cdl [sized_cdl $info $sizes]
+    write_file [file join $work $cell.cdl] $cdl
+
+    # The kit's models are subcircuits, so netgen needs X calls where CDL has M
+    regsub -all -line {^(M\S+\s)} $cdl {X\1} reference
+    write_file [file join $work $cell.ref.spice] $reference
     write_file [file join $work driver.tcl] [magic_driver $info $sizes]
     set here [pwd]
     cd $work
@@ -128,7 +133,9 @@ proc ::ogsp::cell_build {cell sizes} {
         return -options $options $message
     }
 
-    lassign [lef_size [file join $work $cell.lef]] width height
+    set lef [file join $work $cell.lef]
+    write_file $lef [metal_only_lef [read_file $lef]]
+    lassign [lef_size $lef] width height
     write_file [file join $work done] [join [list \
         "cell    $cell" \
         "key     $key" \
@@ -138,6 +145,24 @@ proc ::ogsp::cell_build {cell sizes} {
     file delete -force $folder
     file rename $work $folder
     return $folder
+}
+
+# Magic writes the gate poly of a pin's net into the LEF as well. The kit's
+# LEF keeps routing layers only, so the GatPoly groups are dropped.
+proc ::ogsp::metal_only_lef {text} {
+    set kept {}
+    set skipping 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+            set skipping [expr {$layer eq "GatPoly"}]
+        } elseif {![regexp {^\s*RECT\s} $line]} {
+            set skipping 0
+        }
+        if {!$skipping} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
 }
 
 proc ::ogsp::lef_size {path} {

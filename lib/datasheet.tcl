@@ -71,5 +71,6 @@ proc ::ogsp::datasheet {info results} {
             [expr {1000 * $fall}] [dict get $entry cell_leakage]]
     }
     lappend lines ""
+    lappend lines "This page is written by `tclsh ogsparse.tcl views all`." ""
     return [join $lines \n]
 }

@@ -177,6 +177,8 @@ proc ::ogsp::liberty::header {corner} {
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
     set lines [list \
+        "/* ogsparse_$name.lib : written by ogsparse views all from its own ngspice runs */" \
+        "" \
         "library (ogsparse_$name) \{" \
         "  delay_model : table_lookup;" \
         "  capacitive_load_unit (1,pf);" \

@@ -52,7 +52,7 @@ proc ::ogsp::verilog::write {path cell results} {
 
     set lines [list \
         "// [string repeat - 78]" \
-        "// $name.v : behavioural model with typical path delays" \
+        "// $name.v : model written by ogsparse views all" \
         "// [string repeat - 78]" \
         "" \
         "`timescale 1ns/1ps" \

@@ -37,7 +37,8 @@ proc ::ogsp::views_layout {words} {
         set folder [cell_build $cell $sizes]
         file mkdir [build_path gds] [build_path views lef]
         file copy -force [file join $folder $cell.gds] [build_path gds $cell.gds]
-        write_file [build_path views lef $cell.lef] [read_file [file join $folder $cell.lef]]
+        write_file [build_path views lef $cell.lef] \
+            "# $cell.lef : abstract written by ogsparse views layout\n[read_file [file join $folder $cell.lef]]"
         lassign [lef_size [file join $folder $cell.lef]] width height
         say [format "%-12s %5.2f x %4.2f um  %s" $cell $width $height $folder]
         dict set built $cell [dict create folder $folder width $width height $height]
@@ -109,8 +110,15 @@ proc ::ogsp::views_all {words} {
         write_file [build_path views doc $cell.md] [datasheet $info $results]
     }
 
+    set busy 0.0
+    foreach {name corner} $corners {
+        foreach job [dict get $results $name jobs] {
+            set busy [expr {$busy + [lindex $job 1]}]
+        }
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    say [format "views all    %.1f s wall on %d cores" $seconds $workers]
+    say [format "views all    %.1f s wall on %d cores, %.1f core-minutes of ngspice" \
+        $seconds $workers [expr {$busy / 60.0}]]
     return $results
 }
 

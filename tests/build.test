@@ -51,7 +51,7 @@ test build-sizing-key "another sizing gets another folder with its widths" -body
     set cdl [tcltest::viewFile [file join $folder ogsp_cm2_1.cdl]]
     set extracted [tcltest::viewFile [file join $folder ogsp_cm2_1.lvs.spice]]
     list $code [regexp -line {^MN0 .* w=900\.00n l=130\.00n} $cdl] \
-        [regexp {w=0\.9\M} $extracted] [regexp -line {^MP0 .* w=1120\.00n} $cdl]
+        [regexp {w=0\.9u} $extracted] [regexp -line {^MP0 .* w=1120\.00n} $cdl]
 } -result {0 1 1 1}
 
 # ---- LVS stop ------------------------------------------------------------------

@@ -316,7 +316,7 @@ test liberty-1 {the library header carries the corner and the kit's grid} -setup
 } -body {
     ::ogsp::liberty::write $path $typical [synthetic_results]
     set text [::ogsp::spice::read_text $path]
-    list [regexp {^library \(ogsparse_typ_1p20V_25C\) \{} $text] \
+    list [regexp -line {^library \(ogsparse_typ_1p20V_25C\) \{$} $text] \
         [regexp {nom_voltage : 1.2;} $text] \
         [regexp {slew_derate_from_library : 1;} $text] \
         [regexp {index_1 \("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074"\);} $text] \

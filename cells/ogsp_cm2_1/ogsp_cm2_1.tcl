@@ -12,30 +12,30 @@ namespace eval ::ogsp::cm2_1 {
 
     # ---- devices ---------------------------------------------------------------
 
-    # OAI21 with its inverter on the left, NOR2 with its inverter on the
+    # OAI21 and its inverter on the left, NOR2 and its inverter on the
     # right.  The merge node appears twice in the PMOS row and is joined
-    # over the top track.
+    # on track 6.
     row {
-        strip  output_gg    GG_N                  GG_N
-        gate   invert_gg    MN3                   MP3
-        strip  supply_gg    {VSS merge}           {VDD merge}
-        gate   merge_g      MN0                   MP0
-        strip  stack_top    merge_stack           VDD
-        gate   merge_gprev  MN2                   MP2
-        strip  stack_mid    VSS                   merge_pstack
-        gate   merge_p      MN1                   MP1
-        strip  middle       {merge_stack VSS}     {merge group}
-        gate   group_pprev  MN5                   MP5
-        strip  group_out    group                 group_stack
-        gate   group_p      MN4                   MP4
-        strip  supply_gp    VSS                   VDD
-        gate   invert_gp    MN6                   MP6
-        strip  output_gp    GP_N                  GP_N
+        strip  output_gg    GG_N                 GG_N
+        gate   invert_gg    MN3                  MP3
+        strip  supply_gg    {VSS merge}          {VDD merge}
+        gate   merge_g      MN0                  MP0
+        strip  stack_top    merge_stack          VDD
+        gate   merge_gprev  MN2                  MP2
+        strip  stack_mid    VSS                  merge_pstack
+        gate   merge_p      MN1                  MP1
+        strip  middle       {merge_stack VSS}    {merge group}
+        gate   group_pprev  MN5                  MP5
+        strip  group_out    group                group_stack
+        gate   group_p      MN4                  MP4
+        strip  supply_gp    VSS                  VDD
+        gate   invert_gp    MN6                  MP6
+        strip  output_gp    GP_N                 GP_N
     }
 
-    set pitch [expr {[rule M1_a] + [rule M1_b]}]
-    set pad_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b]}]
-    set pad_track [frame_value pad_track]
+    set pitch      [expr {[rule M1_a] + [rule M1_b]}]
+    set pad_pitch  [expr {[rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b]}]
+    set pad_track  [frame_value pad_track]
 
     # ---- group generate --------------------------------------------------------
 
@@ -64,11 +64,11 @@ namespace eval ::ogsp::cm2_1 {
 
     # ---- inputs ----------------------------------------------------------------
 
-    # Gate contacts on the right are packed toward the GP_N column, which
-    # leaves the widest stretch of the contact track to PPREV_N.
+    # Gate contacts on the right pack toward the GP_N column, which leaves
+    # the longest stretch of the contact track to PPREV_N.
+    set x_p1 [column_x merge_p]
     set x_p2 [expr {min([column_x group_p], $x_group - $pad_pitch)}]
     set x_pprev [expr {min([column_x group_pprev], $x_p2 - $pad_pitch)}]
-    set x_p1 [column_x merge_p]
     pad    P_N merge_p $x_p1
     pad    P_N group_p $x_p2
     jog    P_N $x_p1 $pad_track 5
@@ -78,12 +78,11 @@ namespace eval ::ogsp::cm2_1 {
     pad    PPREV_N group_pprev $x_pprev
     pin    PPREV_N $pad_track [expr {$x_p1 + $pitch}] [expr {$x_p2 - $pitch}]
 
-    set x_g [column_x merge_g]
+    # G_N keeps the contact track, GPREV_N takes track 5 above it
     set x_gprev [column_x merge_gprev]
-    pad    G_N merge_g $x_g
+    pad    G_N merge_g [column_x merge_g]
     pin    G_N $pad_track [expr {$x_merge + $pitch}] [expr {$x_gprev - $pitch}]
 
-    # GPREV_N takes the free stretch of the track above its contact
     pad    GPREV_N merge_gprev $x_gprev
     jog    GPREV_N $x_gprev $pad_track 5
     pin    GPREV_N 5 [expr {$x_merge + $pitch}] [expr {$x_p1 - $pitch}]
@@ -91,9 +90,9 @@ namespace eval ::ogsp::cm2_1 {
     # ---- outputs ---------------------------------------------------------------
 
     foreach {net strip} {GG_N output_gg GP_N output_gp} {
-        riser     $net $strip n $pad_track
-        riser     $net $strip p $pad_track
-        strip_pin $net $strip n {2 4 7}
+        riser      $net $strip n $pad_track
+        riser      $net $strip p $pad_track
+        strip_pin  $net $strip n {2 4 7}
     }
 
     finish

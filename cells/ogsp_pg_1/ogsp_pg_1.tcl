@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# ogsp_pg_1.tcl : layout of the active-low bit generate and propagate cell
+# ogsp_pg_1.tcl : layout of the active-low generate and propagate cell
 # ------------------------------------------------------------------------------
 
 source [file join $root lib magic draw.tcl]
@@ -12,8 +12,9 @@ namespace eval ::ogsp::pg_1 {
 
     # ---- devices ---------------------------------------------------------------
 
-    # The NOR and NAND share the A_N gates, which sit either side of the
-    # middle break and are joined in poly.
+    # NOR2 and its inverter on the left, NAND2 and its inverter on the
+    # right.  The two A_N gates face each other across the middle break
+    # and share one poly contact.
     row {
         strip  output_g   G_N          G_N
         gate   invert_g   MN2          MP2
@@ -30,19 +31,19 @@ namespace eval ::ogsp::pg_1 {
         strip  output_p   P_N          P_N
     }
 
-    set pitch [expr {[rule M1_a] + [rule M1_b]}]
-    set pad_pitch [expr {[rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b]}]
-    set pad_track [frame_value pad_track]
+    set pitch      [expr {[rule M1_a] + [rule M1_b]}]
+    set pad_pitch  [expr {[rule Cnt_a] + 2 * [rule Cnt_d] + [rule Gat_b]}]
+    set pad_track  [frame_value pad_track]
 
     # ---- generate inverter -----------------------------------------------------
 
     set x_gen [strip_x supply_g]
     pad    gen invert_g $x_gen
     jog    gen $x_gen 3 5
-    wire   gen 5 $x_gen [contact_x supply_g p gen]
     riser  gen supply_g p 5
-    wire   gen 3 $x_gen [contact_x nor_out n]
+    wire   gen 5 $x_gen [contact_x supply_g p gen]
     riser  gen nor_out n 3
+    wire   gen 3 $x_gen [contact_x nor_out n]
 
     # ---- propagate inverter ----------------------------------------------------
 
@@ -56,6 +57,7 @@ namespace eval ::ogsp::pg_1 {
 
     # ---- inputs ----------------------------------------------------------------
 
+    # B_N runs over the top of A_N on track 5, clear of the gen riser
     set x_b1 [expr {max([column_x nor_b], [contact_x supply_g p gen] + $pitch)}]
     set x_b2 [expr {min([column_x nand_b], $x_prop - $pad_pitch)}]
     pad    B_N nor_b $x_b1
@@ -71,9 +73,9 @@ namespace eval ::ogsp::pg_1 {
     # ---- outputs ---------------------------------------------------------------
 
     foreach {net strip} {G_N output_g P_N output_p} {
-        riser     $net $strip n $pad_track
-        riser     $net $strip p $pad_track
-        strip_pin $net $strip n {2 4 7}
+        riser      $net $strip n $pad_track
+        riser      $net $strip p $pad_track
+        strip_pin  $net $strip n {2 4 7}
     }
 
     finish

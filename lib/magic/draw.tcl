@@ -8,14 +8,16 @@ namespace eval ::ogsp::draw {
     variable rules {}
     variable cell
     array set cell {}
-    variable longest_channel 500
+
+    # Longest channel the row accepts, in nm
+    variable channel_limit 500
 }
 
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
 # Units
-#---------------------------------------------------------------------
-# Geometry is kept in integer nanometres and converted to microns only
-# when painted, so that every edge stays on the 5 nm manufacturing grid.
+#----------------------------------------------------------------
+# Geometry is held in integer nanometres and turned into microns only
+# when painted, which keeps every edge on the 5 nm grid.
 
 proc ::ogsp::draw::nm {microns} {
     return [expr {int(round($microns * 1000.0))}]
@@ -33,9 +35,9 @@ proc ::ogsp::draw::up {value {step 5}} {
     return [expr {int(ceil(double($value) / $step)) * $step}]
 }
 
-#---------------------------------------------------------------------
-# Rule values from the kit's KLayout deck
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Rules: values from the kit's KLayout deck
+#----------------------------------------------------------------
 
 proc ::ogsp::draw::rules_file {} {
     if {![info exists ::env(PDK_ROOT)]} {
@@ -47,82 +49,80 @@ proc ::ogsp::draw::rules_file {} {
 
 proc ::ogsp::draw::load_rules {} {
     variable rules
-    if {[dict size $rules] > 0} {
-        return $rules
+    if {[dict size $rules] == 0} {
+        set channel [open [rules_file] r]
+        set text [read $channel]
+        close $channel
+        set rules [dict get [::json::json2dict $text] drc_rules]
     }
-    set channel [open [rules_file] r]
-    set text [read $channel]
-    close $channel
-    set rules [dict get [::json::json2dict $text] drc_rules]
     return $rules
 }
 
-# Rule value in nanometres, by the deck's name (Cnt_f, M1_b, ...)
+# Value in nm by the deck's name, for example Cnt_f
 proc ::ogsp::draw::rule {name} {
     return [nm [dict get [load_rules] $name]]
 }
 
-#---------------------------------------------------------------------
-# Row frame
-#---------------------------------------------------------------------
-# Vertical plan of the row in nanometres.  NMOS gates sit on the lowest
-# line that pSD.j allows above the substrate tie implant and grow upward,
-# PMOS gates hang from the highest line pSD.i allows below the pMOS
-# implant and grow downward.  Wiring runs on the Metal1 tracks in between.
+#----------------------------------------------------------------
+# Frame: vertical plan of the row
+#----------------------------------------------------------------
+# NMOS gates start on the lowest line pSD.j allows above the substrate
+# tie implant and grow upward.  PMOS gates hang from the highest line
+# pSD.i allows under the pMOS implant and grow downward.
 
 proc ::ogsp::draw::frame {template} {
     set pitch [nm [dict get $template track_y_pitch]]
     set nwell [nm [dict get $template nwell_bottom]]
     lassign [dict get $template pmos_psd] implant_bottom implant_top
-    set tie_implant_top [nm [lindex [dict get $template tie_vss_psd] 2]]
+    set tie_implant [nm [lindex [dict get $template tie_vss_psd] 2]]
 
-    set n_bottom [expr {$tie_implant_top + [rule pSD_j]}]
+    set n_bottom [expr {$tie_implant + [rule pSD_j]}]
     set n_top [expr {$nwell - [rule NW_d]}]
     set p_top [expr {[nm $implant_top] - [rule pSD_i]}]
     set p_bottom [expr {max($nwell + [rule NW_c], [nm $implant_bottom] + [rule pSD_i])}]
 
-    # Gate contacts go on the track nearest the middle of the channel
+    # Gate contacts on the track nearest the channel middle
     set pad_track [expr {int(round(($n_top + $p_bottom) / 2.0 / $pitch))}]
     set pad_y [expr {$pad_track * $pitch}]
     set half [expr {[rule Cnt_a] / 2}]
     if {$pad_y - $half < $n_top + [rule Cnt_e] || $pad_y + $half > $p_bottom - [rule Cnt_e]} {
-        error "no gate contact track between the device rows"
+        error "no gate contact track fits between the device rows"
     }
 
     return [dict create \
-        pitch        $pitch \
-        height       [nm [dict get $template row_height]] \
-        n_bottom     $n_bottom \
-        n_top        $n_top \
-        p_top        $p_top \
-        p_bottom     $p_bottom \
-        pad_track    $pad_track \
-        pad_y        $pad_y]
+        pitch      $pitch \
+        height     [nm [dict get $template row_height]] \
+        n_bottom   $n_bottom \
+        n_top      $n_top \
+        p_top      $p_top \
+        p_bottom   $p_bottom \
+        pad_track  $pad_track \
+        pad_y      $pad_y]
 }
 
-#---------------------------------------------------------------------
-# Width limits
-#---------------------------------------------------------------------
-# Plain Tcl, so that a command line can check sizes before Magic starts.
+#----------------------------------------------------------------
+# Frame: width limits
+#----------------------------------------------------------------
+# Plain Tcl without Magic commands, so that the command line can call
+# it from tclsh.
 
 proc ::ogsp::draw::width_limits {template} {
-    variable longest_channel
+    variable channel_limit
     set frame [frame $template]
     set n_limit [expr {[dict get $frame n_top] - [dict get $frame n_bottom]}]
     set p_limit [expr {[dict get $frame p_top] - [dict get $frame p_bottom]}]
     set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
     return [dict create \
-        n     [um $n_limit] \
-        p     [um $p_limit] \
-        l_max [format %.2f [expr {$longest_channel / 1000.0}]] \
-        w_min [format %.2f [expr {$narrowest / 1000.0}]]]
+        n      [um $n_limit] \
+        p      [um $p_limit] \
+        l_max  [format %.2f [expr {$channel_limit / 1000.0}]] \
+        w_min  [format %.2f [expr {$narrowest / 1000.0}]]]
 }
 
-#---------------------------------------------------------------------
-# Ports from the schematic
-#---------------------------------------------------------------------
-# Port order of the .SUBCKT line with directions from *.PININFO, as a
-# list of name and direction pairs.
+#----------------------------------------------------------------
+# Schematic: port order and directions
+#----------------------------------------------------------------
+# Name and direction pairs in .SUBCKT order, directions from *.PININFO
 
 proc ::ogsp::draw::cdl_ports {path name} {
     set channel [open $path r]
@@ -132,9 +132,10 @@ proc ::ogsp::draw::cdl_ports {path name} {
     set directions {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .SUBCKT] && [lindex $words 1] eq $name} {
+        set keyword [string toupper [lindex $words 0]]
+        if {$keyword eq ".SUBCKT" && [lindex $words 1] eq $name} {
             set order [lrange $words 2 end]
-        } elseif {[string equal -nocase [lindex $words 0] *.PININFO]} {
+        } elseif {$keyword eq "*.PININFO"} {
             foreach item [lrange $words 1 end] {
                 lassign [split $item :] port kind
                 dict set directions $port [dict get {I input O output B inout} $kind]
@@ -154,41 +155,47 @@ proc ::ogsp::draw::cdl_ports {path name} {
     return $ports
 }
 
-#---------------------------------------------------------------------
-# Cell set-up
-#---------------------------------------------------------------------
-# ports: name and direction pairs in the order of the schematic's
-# .SUBCKT line, for example {Y output A input VDD inout VSS inout}.
+#----------------------------------------------------------------
+# Cell: set-up and size checks
+#----------------------------------------------------------------
 
 proc ::ogsp::draw::begin {name template sizes ports} {
     variable cell
     array unset cell
     load_rules
 
-    set cell(name) $name
-    set cell(template) $template
-    set cell(frame) [frame $template]
-    set cell(sizes) $sizes
-    set cell(ports) $ports
-    set cell(shapes) {}
-    set cell(metal) {}
-    set cell(risers) {}
-    set cell(pins) {}
-    set cell(strip_pins) {}
-    set cell(columns) {}
-    set cell(strips) {}
+    set cell(name)        $name
+    set cell(template)    $template
+    set cell(frame)       [frame $template]
+    set cell(sizes)       $sizes
+    set cell(ports)       $ports
+    set cell(shapes)      {}
+    set cell(metal)       {}
+    set cell(risers)      {}
+    set cell(pins)        {}
+    set cell(strip_pins)  {}
+    set cell(columns)     {}
+    set cell(strips)      {}
 
     set limits [width_limits $template]
+    set w_min [dict get $limits w_min]
     dict for {device size} $sizes {
-        set w [dict get $size w]
-        set l [dict get $size l]
-        set row [string index $device 1]
-        set limit [dict get $limits [expr {$row eq "P" ? "p" : "n"}]]
-        if {$w < [dict get $limits w_min] - 1e-9 || $w > $limit + 1e-9} {
-            error "$device: w $w is outside [dict get $limits w_min] to $limit"
+        switch -glob -- $device {
+            MN*     { set w_max [dict get $limits n] }
+            MP*     { set w_max [dict get $limits p] }
+            default { error "$device is neither MN* nor MP*" }
         }
-        if {$l < [rule Gat_a] / 1000.0 - 1e-9 || $l > [dict get $limits l_max] + 1e-9} {
-            error "$device: l $l is outside the allowed channel lengths"
+        set w [nm [dict get $size w]]
+        set l [nm [dict get $size l]]
+        if {$w < [nm $w_min] || $w > [nm $w_max]} {
+            error "$device: w [dict get $size w] is outside $w_min to $w_max"
+        }
+        if {$l < [rule Gat_a] || $l > [nm [dict get $limits l_max]]} {
+            error "$device: l [dict get $size l] is outside [um [rule Gat_a]] to\
+                [dict get $limits l_max]"
+        }
+        if {$w % 5 || $l % 5} {
+            error "$device: size is off the [um [rule grid]] grid"
         }
     }
 }
@@ -202,7 +209,7 @@ proc ::ogsp::draw::track_y {track} {
     return [expr {$track * [frame_value pitch]}]
 }
 
-# Half the height of a wire on a track; the gate contact track is taller so
+# Half height of a wire on a track.  The gate contact track is taller so
 # that its contacts get Metal1 end caps above and below.
 proc ::ogsp::draw::track_half {track} {
     if {$track == [frame_value pad_track]} {
@@ -219,11 +226,10 @@ proc ::ogsp::draw::size_of {device key} {
     return [nm [dict get $cell(sizes) $device $key]]
 }
 
-#---------------------------------------------------------------------
-# Shape records
-#---------------------------------------------------------------------
-# Everything is recorded first and painted by finish, once the offset
-# that puts the pins on routing tracks is known.
+#----------------------------------------------------------------
+# Shapes: recorded now, painted by finish
+#----------------------------------------------------------------
+# Painting waits for the shift that puts the pins on routing tracks.
 
 proc ::ogsp::draw::shape {layer x1 y1 x2 y2} {
     variable cell
@@ -240,66 +246,59 @@ proc ::ogsp::draw::metal {net x1 y1 x2 y2} {
     shape metal1 {*}$box
 }
 
-#---------------------------------------------------------------------
-# Row description
-#---------------------------------------------------------------------
-# spec alternates strips and gates, starting and ending with a strip:
+#----------------------------------------------------------------
+# Row: devices in columns
+#----------------------------------------------------------------
+# spec alternates strips and gates and starts and ends with a strip:
 #   strip NAME N_NETS P_NETS
 #   gate  NAME N_DEVICE P_DEVICE
-# A strip net pair {left right} breaks that row's diffusion there.  Nets
-# that occur only once in the row and are not ports stay uncontacted.
+# A net pair {left right} breaks that row's diffusion at the strip.  A
+# net seen once in the strips and not a port is a stack node and gets no
+# contact.
 
 proc ::ogsp::draw::row {spec} {
     variable cell
-    set entries {}
-    foreach {kind name n_nets p_nets} $spec {
-        lappend entries [list $kind $name $n_nets $p_nets]
-    }
-    set count [llength $entries]
-    if {$count < 3 || $count % 2 == 0} {
-        error "row must alternate strips and gates and end with a strip"
-    }
-    foreach entry $entries index [lsearch -all $entries *] {
+    set index 0
+    set uses {}
+    foreach {kind name first second} $spec {
         set expected [expr {$index % 2 ? "gate" : "strip"}]
-        if {[lindex $entry 0] ne $expected} {
-            error "row entry $index is [lindex $entry 0], expected $expected"
+        if {$kind ne $expected} {
+            error "row entry $index is $kind, expected $expected"
+        }
+        if {$kind eq "gate"} {
+            lappend cell(columns) $name
+            foreach row {n p} device [list $first $second] {
+                set cell(column,$name,$row) $device
+                set cell(column,$name,$row,l) [size_of $device l]
+                set cell(column,$name,$row,w) [size_of $device w]
+            }
+        } else {
+            lappend cell(strips) $name
+            set cell(strip,$name,n) $first
+            set cell(strip,$name,p) $second
+            foreach net [concat $first $second] {
+                dict incr uses $net
+            }
+        }
+        incr index
+    }
+    if {$index < 3 || $index % 2 == 0} {
+        error "row must start and end with a strip"
+    }
+    set placed [concat {*}[lmap column $cell(columns) {
+        list $cell(column,$column,n) $cell(column,$column,p)
+    }]]
+    foreach device [dict keys $cell(sizes)] {
+        if {[lsearch -exact $placed $device] < 0} {
+            error "$device is not placed in the row"
         }
     }
 
     # Contacted nets
-    set uses {}
-    foreach entry $entries {
-        if {[lindex $entry 0] eq "strip"} {
-            foreach net [concat [lindex $entry 2] [lindex $entry 3]] {
-                dict incr uses $net
-            }
-        }
-    }
     set cell(contacted) {}
     dict for {net count} $uses {
         if {$count > 1 || $net in {VDD VSS} || [dict exists $cell(ports) $net]} {
             lappend cell(contacted) $net
-        }
-    }
-
-    # Columns
-    foreach {kind name n_device p_device} $spec {
-        if {$kind ne "gate"} {
-            continue
-        }
-        lappend cell(columns) $name
-        set cell(column,$name,n) $n_device
-        set cell(column,$name,p) $p_device
-        foreach row {n p} device [list $n_device $p_device] {
-            set cell(column,$name,$row,l) [size_of $device l]
-            set cell(column,$name,$row,w) [size_of $device w]
-        }
-    }
-    foreach {kind name n_nets p_nets} $spec {
-        if {$kind eq "strip"} {
-            lappend cell(strips) $name
-            set cell(strip,$name,n) $n_nets
-            set cell(strip,$name,p) $p_nets
         }
     }
 
@@ -325,11 +324,11 @@ proc ::ogsp::draw::is_contacted {net} {
     return [expr {$net in $cell(contacted)}]
 }
 
-#---------------------------------------------------------------------
-# Column placement
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Row: column placement
+#----------------------------------------------------------------
 
-# Poly-to-poly distance one row needs across a strip
+# Poly-to-poly space one row needs across a strip
 proc ::ogsp::draw::strip_need {nets left right row} {
     variable cell
     set contact [rule Cnt_a]
@@ -339,8 +338,8 @@ proc ::ogsp::draw::strip_need {nets left right row} {
     if {[is_contacted $nets]} {
         return [expr {2 * [rule Cnt_f] + $contact}]
     }
-    # An uncontacted stack node needs the drain extension rule once the
-    # diffusion steps between unequal widths.
+    # A stack node between unequal widths gets a diffusion step, and the
+    # wider gate then needs its full drain extension before the step.
     if {$cell(column,$left,$row,w) != $cell(column,$right,$row,w)} {
         return [expr {max([rule Gat_b], [rule Act_c] + [rule Gat_d])}]
     }
@@ -350,29 +349,23 @@ proc ::ogsp::draw::strip_need {nets left right row} {
 proc ::ogsp::draw::place_columns {} {
     variable cell
     set previous ""
-    set index 1
+    set index 0
     foreach column $cell(columns) {
-        if {$previous eq ""} {
-            set cell(column,$column,x) 0
-        } else {
+        set x 0
+        if {$previous ne ""} {
             set strip [lindex $cell(strips) $index]
-            set x 0
             foreach row {n p} {
                 set need [strip_need $cell(strip,$strip,$row) $previous $column $row]
-                set l_left $cell(column,$previous,$row,l)
-                set l_right $cell(column,$column,$row,l)
-                set centre [expr {[poly_left $previous $row] + $l_left + $need \
-                    + [down [expr {$l_right / 2}]]}]
-                set x [expr {max($x, $centre)}]
+                set half [down [expr {$cell(column,$column,$row,l) / 2}]]
+                set x [expr {max($x, [poly_right $previous $row] + $need + $half)}]
             }
-            set cell(column,$column,x) $x
-            incr index
         }
+        set cell(column,$column,x) $x
         set previous $column
+        incr index
     }
 }
 
-# Column x by name
 proc ::ogsp::draw::column_x {column} {
     variable cell
     if {![info exists cell(column,$column,x)]} {
@@ -381,18 +374,19 @@ proc ::ogsp::draw::column_x {column} {
     return $cell(column,$column,x)
 }
 
-#---------------------------------------------------------------------
-# Contact placement
-#---------------------------------------------------------------------
-# For every strip and row: the left edge of each contact column, its net
-# and the diffusion height available for contacts there.
+#----------------------------------------------------------------
+# Row: contact placement
+#----------------------------------------------------------------
+# Each strip row keeps a list of places: net, left edge of the contact
+# column and the diffusion width available to it.
 
 proc ::ogsp::draw::place_contacts {} {
     variable cell
     set contact [rule Cnt_a]
     set gap [rule Cnt_f]
     set last [expr {[llength $cell(strips)] - 1}]
-    foreach strip $cell(strips) index [lsearch -all $cell(strips) *] {
+    set index 0
+    foreach strip $cell(strips) {
         set left [expr {$index > 0 ? [lindex $cell(columns) [expr {$index - 1}]] : ""}]
         set right [expr {$index < $last ? [lindex $cell(columns) $index] : ""}]
         set cell(strip,$strip,left) $left
@@ -401,38 +395,42 @@ proc ::ogsp::draw::place_contacts {} {
             set nets $cell(strip,$strip,$row)
             set places {}
             if {$left eq ""} {
-                set edge [poly_left $right $row]
-                lappend places [list $nets [expr {$edge - $gap - $contact}] \
+                lappend places [list $nets [expr {[poly_left $right $row] - $gap - $contact}] \
                     $cell(column,$right,$row,w)]
             } elseif {$right eq ""} {
-                set edge [poly_right $left $row]
-                lappend places [list $nets [expr {$edge + $gap}] $cell(column,$left,$row,w)]
+                lappend places [list $nets [expr {[poly_right $left $row] + $gap}] \
+                    $cell(column,$left,$row,w)]
+            } elseif {[llength $nets] == 2} {
+                lappend places [list [lindex $nets 0] [expr {[poly_right $left $row] + $gap}] \
+                    $cell(column,$left,$row,w)]
+                lappend places [list [lindex $nets 1] \
+                    [expr {[poly_left $right $row] - $gap - $contact}] $cell(column,$right,$row,w)]
             } else {
-                set edge_left [poly_right $left $row]
-                set edge_right [poly_left $right $row]
-                if {[llength $nets] == 2} {
-                    lappend places [list [lindex $nets 0] [expr {$edge_left + $gap}] \
-                        $cell(column,$left,$row,w)]
-                    lappend places [list [lindex $nets 1] \
-                        [expr {$edge_right - $gap - $contact}] $cell(column,$right,$row,w)]
-                } else {
-                    set height [expr {min($cell(column,$left,$row,w), $cell(column,$right,$row,w))}]
-                    set x [down [expr {($edge_left + $edge_right - $contact) / 2}]]
-                    lappend places [list $nets $x $height]
-                }
+                set middle [expr {([poly_right $left $row] + [poly_left $right $row] - $contact) / 2}]
+                set width [expr {min($cell(column,$left,$row,w), $cell(column,$right,$row,w))}]
+                lappend places [list $nets [down $middle] $width]
             }
             set cell(strip,$strip,$row,places) $places
         }
+
         if {$left eq "" || $right eq ""} {
-            set cell(strip,$strip,x) [expr {[lindex $places 0 1] + $contact / 2}]
+            # End contacts line up across the rows, on the outer one
+            set n_x [lindex $cell(strip,$strip,n,places) 0 1]
+            set p_x [lindex $cell(strip,$strip,p,places) 0 1]
+            set x [expr {$left eq "" ? min($n_x, $p_x) : max($n_x, $p_x)}]
+            foreach row {n p} {
+                lset cell(strip,$strip,$row,places) 0 1 $x
+            }
+            set cell(strip,$strip,x) [expr {$x + $contact / 2}]
         } else {
             set cell(strip,$strip,x) [down [expr {([column_x $left] + [column_x $right]) / 2}]]
         }
+        incr index
     }
 }
 
-# Centre of the contact of net in a strip row; without a net the strip
-# must hold a single contact in that row.
+# Centre of the contact column of net in a strip row.  Without a net the
+# row must hold a single contact column there.
 proc ::ogsp::draw::contact_x {strip row {net ""}} {
     variable cell
     if {![info exists cell(strip,$strip,$row,places)]} {
@@ -450,52 +448,50 @@ proc ::ogsp::draw::contact_x {strip row {net ""}} {
     return [expr {[lindex $found 0 1] + [rule Cnt_a] / 2}]
 }
 
-# Middle of a strip, half way between its neighbouring columns
+# Half way between the columns either side of a strip
 proc ::ogsp::draw::strip_x {strip} {
     variable cell
     return $cell(strip,$strip,x)
 }
 
-#---------------------------------------------------------------------
-# Diffusion
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Row: diffusion
+#----------------------------------------------------------------
 # One rectangle per device.  Where two devices of unequal width share a
 # strip, the wider one stops Gat.d short of the narrower one's gate.
 
-proc ::ogsp::draw::row_span {row height} {
+proc ::ogsp::draw::row_span {row width} {
     if {$row eq "n"} {
         set bottom [frame_value n_bottom]
-        return [list $bottom [expr {$bottom + $height}]]
+        return [list $bottom [expr {$bottom + $width}]]
     }
     set top [frame_value p_top]
-    return [list [expr {$top - $height}] $top]
+    return [list [expr {$top - $width}] $top]
 }
 
 proc ::ogsp::draw::draw_diffusion {} {
     variable cell
     set enclosure [rule Cnt_c]
     set contact [rule Cnt_a]
-    foreach column $cell(columns) index [lsearch -all $cell(columns) *] {
-        set strip_left [lindex $cell(strips) $index]
-        set strip_right [lindex $cell(strips) [expr {$index + 1}]]
+    set index 0
+    foreach column $cell(columns) {
+        set before [lindex $cell(strips) $index]
+        set after [lindex $cell(strips) [expr {$index + 1}]]
         foreach row {n p} layer {ndiff pdiff} {
             set w $cell(column,$column,$row,w)
 
-            set nets $cell(strip,$strip_left,$row)
-            set neighbour $cell(strip,$strip_left,left)
-            if {$neighbour eq "" || [llength $nets] == 2} {
-                set x1 [expr {[lindex $cell(strip,$strip_left,$row,places) end 1] - $enclosure}]
+            set neighbour $cell(strip,$before,left)
+            if {$neighbour eq "" || [llength $cell(strip,$before,$row)] == 2} {
+                set x1 [expr {[lindex $cell(strip,$before,$row,places) end 1] - $enclosure}]
             } elseif {$cell(column,$neighbour,$row,w) < $w} {
                 set x1 [expr {[poly_right $neighbour $row] + [rule Gat_d]}]
             } else {
                 set x1 [poly_right $neighbour $row]
             }
 
-            set nets $cell(strip,$strip_right,$row)
-            set neighbour $cell(strip,$strip_right,right)
-            if {$neighbour eq "" || [llength $nets] == 2} {
-                set x2 [expr {[lindex $cell(strip,$strip_right,$row,places) 0 1] \
-                    + $contact + $enclosure}]
+            set neighbour $cell(strip,$after,right)
+            if {$neighbour eq "" || [llength $cell(strip,$after,$row)] == 2} {
+                set x2 [expr {[lindex $cell(strip,$after,$row,places) 0 1] + $contact + $enclosure}]
             } elseif {$cell(column,$neighbour,$row,w) < $w} {
                 set x2 [expr {[poly_left $neighbour $row] - [rule Gat_d]}]
             } else {
@@ -505,57 +501,83 @@ proc ::ogsp::draw::draw_diffusion {} {
             lassign [row_span $row $w] y1 y2
             shape $layer $x1 $y1 $x2 $y2
         }
+        incr index
     }
 }
 
-#---------------------------------------------------------------------
-# Gates
-#---------------------------------------------------------------------
-# Each column is one poly line; its NMOS and PMOS parts meet on the gate
-# contact track so that unequal lengths step where the contacts sit.
+#----------------------------------------------------------------
+# Row: gates
+#----------------------------------------------------------------
+# The NMOS and PMOS parts of a column meet on the gate contact track,
+# so a change of length steps where the gate contacts sit.
 
 proc ::ogsp::draw::draw_gates {} {
     variable cell
     set pad_y [frame_value pad_y]
-    set cap [rule Gat_c]
+    set bottom [expr {[frame_value n_bottom] - [rule Gat_c]}]
+    set top [expr {[frame_value p_top] + [rule Gat_c]}]
     foreach column $cell(columns) {
-        set bottom [expr {[frame_value n_bottom] - $cap}]
-        set top [expr {[frame_value p_top] + $cap}]
         shape poly [poly_left $column n] $bottom [poly_right $column n] $pad_y
         shape poly [poly_left $column p] $pad_y [poly_right $column p] $top
     }
 }
 
-#---------------------------------------------------------------------
-# Gate contacts and poly links
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Gate contacts: poly pads and links
+#----------------------------------------------------------------
 
-# Poly contact for net at x on the gate contact track, joined to column
+# Pad centre range on a column, Gat.b clear of both neighbours
+proc ::ogsp::draw::pad_limits {column} {
+    variable cell
+    set reach [expr {[rule Cnt_a] / 2 + [rule Cnt_d] + [rule Gat_b]}]
+    set index [lsearch -exact $cell(columns) $column]
+    set low -1000000
+    set high 1000000
+    if {$index > 0} {
+        set left [lindex $cell(columns) [expr {$index - 1}]]
+        set low [expr {max([poly_right $left n], [poly_right $left p]) + $reach}]
+    }
+    if {$index < [llength $cell(columns)] - 1} {
+        set right [lindex $cell(columns) [expr {$index + 1}]]
+        set high [expr {min([poly_left $right n], [poly_left $right p]) - $reach}]
+    }
+    return [list $low $high]
+}
+
+# Poly contact for net on a column, as near x as the neighbouring poly
+# allows.  When it has to move, Metal1 on the contact track runs on to x
+# so that wiring can still meet it there.
 proc ::ogsp::draw::pad {net column x} {
+    lassign [pad_limits $column] low high
+    if {$low > $high} {
+        error "no room for a gate contact on $column"
+    }
+    set at [expr {min(max($x, $low), $high)}]
     set y [frame_value pad_y]
     set half [expr {[rule Cnt_a] / 2}]
     set poly_half [expr {$half + [rule Cnt_d]}]
     set centre [column_x $column]
-    shape poly [expr {min($centre, $x - $poly_half)}] [expr {$y - $poly_half}] \
-        [expr {max($centre, $x + $poly_half)}] [expr {$y + $poly_half}]
-    shape pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    shape poly [expr {min($centre, $at - $poly_half)}] [expr {$y - $poly_half}] \
+        [expr {max($centre, $at + $poly_half)}] [expr {$y + $poly_half}]
+    shape pc [expr {$at - $half}] [expr {$y - $half}] [expr {$at + $half}] [expr {$y + $half}]
     set metal_half [track_half [frame_value pad_track]]
-    metal $net [expr {$x - $half}] [expr {$y - $metal_half}] [expr {$x + $half}] \
-        [expr {$y + $metal_half}]
+    metal $net [expr {min($at, $x) - $half}] [expr {$y - $metal_half}] \
+        [expr {max($at, $x) + $half}] [expr {$y + $metal_half}]
+    return $at
 }
 
-# Poly link between two neighbouring columns of the same net
+# Poly link between neighbouring columns of one net
 proc ::ogsp::draw::bridge {left right} {
     set y [frame_value pad_y]
     set poly_half [expr {[rule Cnt_a] / 2 + [rule Cnt_d]}]
     shape poly [column_x $left] [expr {$y - $poly_half}] [column_x $right] [expr {$y + $poly_half}]
 }
 
-#---------------------------------------------------------------------
-# Metal1 wiring
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Wiring: Metal1 on the horizontal tracks
+#----------------------------------------------------------------
 
-# Horizontal wire on a track between two centre points
+# Along a track between two centre points
 proc ::ogsp::draw::wire {net track x1 x2} {
     set y [track_y $track]
     set half [track_half $track]
@@ -564,7 +586,7 @@ proc ::ogsp::draw::wire {net track x1 x2} {
         [expr {max($x1, $x2) + $end}] [expr {$y + $half}]
 }
 
-# Vertical wire at x between two tracks
+# Across tracks at x
 proc ::ogsp::draw::jog {net x track1 track2} {
     set half [expr {[rule M1_a] / 2}]
     set y1 [track_y $track1]
@@ -573,23 +595,23 @@ proc ::ogsp::draw::jog {net x track1 track2} {
         [expr {max($y1, $y2) + $half}]
 }
 
-# Contact column of net in a strip row, run up or down to a track
+# Contact column of net in a strip row, run to a track
 proc ::ogsp::draw::riser {net strip row track} {
     variable cell
     set x [contact_x $strip $row $net]
     if {![is_contacted $net]} {
-        error "$net in strip $strip is not a contacted net"
+        error "$net in strip $strip is a stack node"
     }
     lappend cell(risers) [list $strip $row $net $x [track_y $track]]
 }
 
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
 # Pins
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
 
-# Pin along a track from x1 to x2 (centre points).  The wire is made tall
-# enough to hold a Via1, whose end caps then lie along the track, and is
-# kept whole so that it holds as many routing track points as it spans.
+# Along a track from x1 to x2 (centre points).  The wire is tall enough
+# for a Via1 whose end caps lie along the track, and is kept whole so
+# that it holds as many routing track points as it spans.
 proc ::ogsp::draw::pin {net track x1 x2} {
     variable cell
     set half [expr {max([track_half $track], [rule V1_a] / 2 + [rule V1_c])}]
@@ -602,22 +624,22 @@ proc ::ogsp::draw::pin {net track x1 x2} {
     lappend cell(pins) [list $net $left [expr {$y - $half}] $right [expr {$y + $half}] $reach]
 }
 
-# Pin on the contact column of net in a strip: the column is widened
-# around one routing track point on the first of the given tracks that
-# has room for it.
+# On the contact column of net in a strip.  The column is widened to a
+# routing track x at each of the given tracks that has room for it.
 proc ::ogsp::draw::strip_pin {net strip row tracks} {
     variable cell
     set heights [lmap track $tracks {track_y $track}]
     lappend cell(strip_pins) [list $net [contact_x $strip $row $net] $heights]
 }
 
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
 # Contact columns
-#---------------------------------------------------------------------
-# Contacts fill the diffusion except where Metal1 of another net passes
+#----------------------------------------------------------------
+# Contacts fill the diffusion except where Metal1 of another net comes
 # within M1.b of the column, on the side away from where the column
-# connects.  Supply contacts connect to their rail.
+# connects.  Supply columns connect to their rail.
 
+# Free height around y for a column from x1 to x2
 proc ::ogsp::draw::free_span {net x1 x2 y} {
     variable cell
     set space [rule M1_b]
@@ -625,16 +647,13 @@ proc ::ogsp::draw::free_span {net x1 x2 y} {
     set high 1000000
     foreach item $cell(metal) {
         lassign $item other bx1 by1 bx2 by2
-        if {$other eq $net} {
-            continue
-        }
-        if {$bx2 <= $x1 - $space || $bx1 >= $x2 + $space} {
+        if {$other eq $net || $bx2 <= $x1 - $space || $bx1 >= $x2 + $space} {
             continue
         }
         set keep_low [expr {$by1 - $space}]
         set keep_high [expr {$by2 + $space}]
         if {$y > $keep_low && $y < $keep_high} {
-            error "$net at x [um $x1] meets $other at y [um $y]"
+            error "$net at x [um $x1] runs into $other at y [um $y]"
         }
         if {$keep_high <= $y} {
             set low [expr {max($low, $keep_high)}]
@@ -650,25 +669,23 @@ proc ::ogsp::draw::contact_column {strip row net x target} {
     set contact [rule Cnt_a]
     set pitch [expr {$contact + [rule Cnt_b]}]
     set cap [rule M1_c1]
-    set height ""
     foreach place $cell(strip,$strip,$row,places) {
         if {[lindex $place 0] eq $net} {
-            set height [lindex $place 2]
+            set width [lindex $place 2]
         }
     }
-    lassign [row_span $row $height] y1 y2
-    set bottom [expr {$y1 + [rule Cnt_c]}]
-    set top [expr {$y2 - [rule Cnt_c]}]
+    lassign [row_span $row $width] y1 y2
     set x1 [expr {$x - $contact / 2}]
     set x2 [expr {$x1 + $contact}]
     lassign [free_span $net $x1 $x2 $target] low high
-    set bottom [expr {max($bottom, $low + $cap)}]
-    set top [expr {min($top, $high - $cap)}]
+    set bottom [expr {max($y1 + [rule Cnt_c], $low + $cap)}]
+    set top [expr {min($y2 - [rule Cnt_c], $high - $cap)}]
     if {$top - $bottom < $contact} {
         error "no room for a contact on $net in strip $strip row $row"
     }
+
     set count [expr {($top - $bottom - $contact) / $pitch + 1}]
-    set span [expr {$count * $contact + ($count - 1) * [rule Cnt_b]}]
+    set span [expr {$count * $pitch - [rule Cnt_b]}]
     set start [down [expr {$bottom + ($top - $bottom - $span) / 2}]]
     set layer [expr {$row eq "n" ? "ndc" : "pdc"}]
     for {set index 0} {$index < $count} {incr index} {
@@ -681,34 +698,34 @@ proc ::ogsp::draw::contact_column {strip row net x target} {
 
 proc ::ogsp::draw::draw_contacts {} {
     variable cell
-    set done {}
+    set wired {}
     foreach riser $cell(risers) {
         lassign $riser strip row net x target
         contact_column $strip $row $net $x $target
-        lappend done [list $strip $row $net]
+        lappend wired [list $strip $row $net]
     }
+
+    # Supplies
     set height [frame_value height]
     foreach strip $cell(strips) {
-        foreach row {n p} {
+        foreach row {n p} rail [list VSS VDD] target [list 0 $height] {
             foreach place $cell(strip,$strip,$row,places) {
                 lassign $place net left
-                set x [expr {$left + [rule Cnt_a] / 2}]
-                if {($row eq "n" && $net eq "VSS") || ($row eq "p" && $net eq "VDD")} {
-                    contact_column $strip $row $net $x [expr {$row eq "n" ? 0 : $height}]
-                } elseif {[is_contacted $net] && [list $strip $row $net] ni $done} {
-                    error "$net in strip $strip row $row is contacted but not wired"
+                if {$net eq $rail} {
+                    contact_column $strip $row $net [expr {$left + [rule Cnt_a] / 2}] $target
+                } elseif {[is_contacted $net] && [list $strip $row $net] ni $wired} {
+                    error "$net in strip $strip row $row has no riser"
                 }
             }
         }
     }
 }
 
-#---------------------------------------------------------------------
-# Strip pins
-#---------------------------------------------------------------------
-# Room to either side of a contact column over a height range, as the
-# nearest Metal1 edges of other nets; the cell edges are applied later.
-# Empty when another net crosses the column there.
+#----------------------------------------------------------------
+# Pins: room beside a contact column
+#----------------------------------------------------------------
+# Nearest Metal1 edges of other nets either side of a column over a
+# height range, less M1.b.  Empty when another net crosses the column.
 
 proc ::ogsp::draw::side_room {net x y1 y2} {
     variable cell
@@ -732,62 +749,60 @@ proc ::ogsp::draw::side_room {net x y1 y2} {
     return [list $left $right]
 }
 
-#---------------------------------------------------------------------
-# Row bounds and pin alignment
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Alignment: cell width and shift
+#----------------------------------------------------------------
 # Routing tracks lie on the site grid from the cell origin, so the whole
-# drawing is shifted until every pin holds a track point and the cell
-# keeps its edge margins.  A site is added when no shift works.
+# drawing is shifted until every pin holds a track point.  A site is
+# added when no shift works.
 
 proc ::ogsp::draw::extents {} {
     variable cell
     set margins [dict create \
-        ndiff  [margin_diffusion] \
-        pdiff  [margin_diffusion] \
-        poly   [expr {[rule Gat_b] / 2}] \
-        metal1 [expr {[rule M1_b] / 2}]]
+        ndiff   [diffusion_margin] \
+        pdiff   [diffusion_margin] \
+        poly    [expr {[rule Gat_b] / 2}] \
+        metal1  [expr {[rule M1_b] / 2}]]
     set low 1000000
     set high -1000000
     foreach item $cell(shapes) {
         lassign $item layer x1 y1 x2 y2
-        if {![dict exists $margins $layer]} {
-            continue
+        if {[dict exists $margins $layer]} {
+            set margin [dict get $margins $layer]
+            set low [expr {min($low, $x1 - $margin)}]
+            set high [expr {max($high, $x2 + $margin)}]
         }
-        set margin [dict get $margins $layer]
-        set low [expr {min($low, $x1 - $margin)}]
-        set high [expr {max($high, $x2 + $margin)}]
     }
     return [list $low $high]
 }
 
-# Diffusion stays far enough inside the cell that its own pSD bloat ends
-# within the row's pSD overhang.
-proc ::ogsp::draw::margin_diffusion {} {
+# Diffusion keeps its own pSD bloat inside the implant overhang
+proc ::ogsp::draw::diffusion_margin {} {
     variable cell
     set overhang [nm [lindex [dict get $cell(template) tie_vss_psd] 0]]
     return [expr {max([up [expr {[rule Act_b] / 2}]], [rule pSD_c] - $overhang)}]
 }
 
-proc ::ogsp::draw::track_points {low high reach site} {
-    set first [up [expr {$low + $reach}] $site]
+proc ::ogsp::draw::track_count {low high reach site} {
     set count 0
-    for {set x $first} {$x + $reach <= $high} {incr x $site} {
+    for {set x [up [expr {$low + $reach}] $site]} {$x + $reach <= $high} {incr x $site} {
         incr count
     }
-    return [list $count $first]
+    return $count
 }
 
+# Track points per pin at one shift.  A strip pin takes the track x
+# nearest its column, on every candidate track where that x fits.
 proc ::ogsp::draw::pin_points {width shift} {
     variable cell
     set site [nm [dict get $cell(template) site_width]]
     set edge [expr {[rule M1_b] / 2}]
     set via [expr {[rule V1_a] / 2 + [rule V1_c]}]
-    set fewest 1000
+    set counts {}
     set placed {}
     foreach item $cell(pins) {
         lassign $item net x1 y1 x2 y2 reach
-        lassign [track_points [expr {$x1 + $shift}] [expr {$x2 + $shift}] $reach $site] count
-        set fewest [expr {min($fewest, $count)}]
+        lappend counts [track_count [expr {$x1 + $shift}] [expr {$x2 + $shift}] $reach $site]
     }
     foreach item $cell(strip_pins) {
         lassign $item net x choices
@@ -797,21 +812,38 @@ proc ::ogsp::draw::pin_points {width shift} {
             lassign $choice y1 y2 left right
             set low [expr {max($left + $shift, $edge)}]
             set high [expr {min($right + $shift, $width - $edge)}]
-            set first [up [expr {$low + $via}] $site]
-            for {set track $first} {$track + $via <= $high} {incr track $site} {
-                if {$best eq "" || abs($track - $centre) < abs([lindex $best 0] - $centre)} {
-                    set best [list $track $y1 $y2]
+            for {set track [up [expr {$low + $via}] $site]} {$track + $via <= $high} \
+                    {incr track $site} {
+                if {$best eq "" || abs($track - $centre) < abs($best - $centre)} {
+                    set best $track
                 }
             }
         }
-        if {$best eq ""} {
-            set fewest 0
+        set spans {}
+        foreach choice $choices {
+            lassign $choice y1 y2 left right
+            if {$best ne "" && $best - $via >= max($left + $shift, $edge) \
+                    && $best + $via <= min($right + $shift, $width - $edge)} {
+                lappend spans [list $y1 $y2]
+            }
         }
-        lappend placed $best
+        lappend counts [llength $spans]
+        lappend placed [list $best $spans]
     }
-    return [list $fewest $placed]
+    return [list $counts $placed]
 }
 
+proc ::ogsp::draw::better {score other} {
+    foreach a $score b $other {
+        if {$a != $b} {
+            return [expr {$a > $b}]
+        }
+    }
+    return 0
+}
+
+# Best shift: most track points on the worst pin, then in total, then
+# the most even margins
 proc ::ogsp::draw::align {} {
     variable cell
     set site [nm [dict get $cell(template) site_width]]
@@ -820,14 +852,15 @@ proc ::ogsp::draw::align {} {
     for {set extra 0} {$extra < 3} {incr extra} {
         set best ""
         for {set shift [expr {-$low}]} {$shift + $high <= $width} {incr shift 5} {
-            lassign [pin_points $width $shift] fewest placed
+            lassign [pin_points $width $shift] counts placed
+            set fewest [tcl::mathfunc::min {*}$counts]
             if {$fewest == 0} {
                 continue
             }
+            set total [tcl::mathop::+ {*}$counts]
             set balance [expr {abs(($shift + $low) - ($width - $shift - $high))}]
-            set score [list $fewest [expr {-$balance}]]
-            if {$best eq "" || [lindex $score 0] > [lindex $best 0 0] || \
-                    ([lindex $score 0] == [lindex $best 0 0] && [lindex $score 1] > [lindex $best 0 1])} {
+            set score [list $fewest $total [expr {-$balance}]]
+            if {$best eq "" || [better $score [lindex $best 0]]} {
                 set best [list $score $shift $placed]
             }
         }
@@ -839,31 +872,9 @@ proc ::ogsp::draw::align {} {
     error "no shift puts every pin of $cell(name) on a routing track"
 }
 
-#---------------------------------------------------------------------
-# Painting
-#---------------------------------------------------------------------
-
-proc ::ogsp::draw::paint_box {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    paint $layer
-}
-
-proc ::ogsp::draw::paint_all {shift} {
-    variable cell
-    # Contacts go last so that they replace the diffusion and poly below
-    foreach group {{nwell} {ndiff pdiff psd nsd} {poly} {metal1} {ndc pdc pc psc nsc}} {
-        foreach item $cell(shapes) {
-            lassign $item layer x1 y1 x2 y2
-            if {$layer in $group} {
-                paint_box $layer [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
-            }
-        }
-    }
-}
-
-#---------------------------------------------------------------------
-# Rails, ties and wells
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Frame: rails, ties, well and implant
+#----------------------------------------------------------------
 
 proc ::ogsp::draw::draw_frame {width} {
     variable cell
@@ -882,7 +893,7 @@ proc ::ogsp::draw::draw_frame {width} {
     lassign [dict get $template tie_vdd] y1 y2
     shape nsd 0 [nm $y1] $width [nm $y2]
 
-    # One tie contact in the middle of every site
+    # Tie contacts in every site middle
     for {set x [expr {$site / 2}]} {$x < $width} {incr x $site} {
         set x1 [expr {$x - $contact / 2}]
         shape psc $x1 [expr {-$contact / 2}] [expr {$x1 + $contact}] [expr {$contact / 2}]
@@ -894,9 +905,9 @@ proc ::ogsp::draw::draw_frame {width} {
     metal VDD 0 [expr {$height - $rail}] $width [expr {$height + $rail}]
 }
 
-# pSD as the kit draws it: full-width stripes over the substrate tie and
-# the PMOS row.  Magic derives its own pSD from the diffusion; these mask
-# hints are merged into it on GDS output.
+# Magic derives pSD from the diffusion alone.  The full-width stripes of
+# the row template are added as mask hints, which Magic merges into pSD
+# on GDS output.
 proc ::ogsp::draw::implant_hints {width} {
     variable cell
     set template $cell(template)
@@ -907,11 +918,33 @@ proc ::ogsp::draw::implant_hints {width} {
     return [list $x1 $y1 $x2 $y2 $x1 $p1 $x2 $p2]
 }
 
-#---------------------------------------------------------------------
-# Ports
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Painting
+#----------------------------------------------------------------
 
-proc ::ogsp::draw::make_ports {width shift areas} {
+proc ::ogsp::draw::paint_box {layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    paint $layer
+}
+
+proc ::ogsp::draw::paint_all {shift} {
+    variable cell
+    # Contacts last, over the diffusion, poly and metal they sit on
+    foreach group {{nwell} {ndiff pdiff psd nsd} {poly} {metal1} {ndc pdc pc psc nsc}} {
+        foreach item $cell(shapes) {
+            lassign $item layer x1 y1 x2 y2
+            if {$layer in $group} {
+                paint_box $layer [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2
+            }
+        }
+    }
+}
+
+#----------------------------------------------------------------
+# Ports
+#----------------------------------------------------------------
+
+proc ::ogsp::draw::make_ports {width areas} {
     variable cell
     set height [frame_value height]
     set rail [expr {[nm [dict get $cell(template) rail_width]] / 2}]
@@ -936,17 +969,17 @@ proc ::ogsp::draw::make_ports {width shift areas} {
     }
 }
 
-#---------------------------------------------------------------------
-# Finishing
-#---------------------------------------------------------------------
+#----------------------------------------------------------------
+# Finish: contacts, pins, frame, paint and ports
+#----------------------------------------------------------------
 
 proc ::ogsp::draw::finish {} {
     variable cell
     draw_contacts
 
+    # Strip pin candidates
     set via_long [expr {[rule V1_a] / 2 + [rule V1_c1]}]
     set via_short [expr {[rule V1_a] / 2 + [rule V1_c]}]
-    set half [expr {[rule M1_a] / 2}]
     set resolved {}
     foreach item $cell(strip_pins) {
         lassign $item net x heights
@@ -965,25 +998,30 @@ proc ::ogsp::draw::finish {} {
 
     lassign [align] width shift placed
 
-    # Pin areas in cell coordinates, for the port labels
+    # Pin areas, in cell coordinates for the labels
     set areas {}
     foreach item $cell(pins) {
         lassign $item net x1 y1 x2 y2
         dict set areas $net [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
     }
+    set half [expr {[rule M1_a] / 2}]
     foreach item $cell(strip_pins) choice $placed {
         lassign $item net x
-        lassign $choice track y1 y2
+        lassign $choice track spans
         set x1 [expr {min($x - $half, $track - $shift - $via_short)}]
         set x2 [expr {max($x + $half, $track - $shift + $via_short)}]
-        metal $net $x1 $y1 $x2 $y2
-        dict set areas $net [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+        foreach span $spans {
+            lassign $span y1 y2
+            metal $net $x1 $y1 $x2 $y2
+            dict set areas $net [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
+        }
     }
 
-    # Frame shapes are drawn in cell coordinates
+    # Frame in cell coordinates, body shifted
     set body $cell(shapes)
     set cell(shapes) {}
     draw_frame $width
+    set frame_shapes $cell(shapes)
 
     if {$cell(name) ni [cellname list allcells]} {
         cellname create $cell(name)
@@ -992,6 +1030,7 @@ proc ::ogsp::draw::finish {} {
     box values -100um -100um 100um 100um
     erase
     erase labels
+    set cell(shapes) $frame_shapes
     paint_all 0
     set cell(shapes) $body
     paint_all $shift
@@ -1002,7 +1041,7 @@ proc ::ogsp::draw::finish {} {
     property LEFsite [dict get $cell(template) site_name]
     property LEFsymmetry "X Y"
 
-    make_ports $width $shift $areas
+    make_ports $width $areas
     box values 0 0 0 0
     return [dict create width [um $width] shift [um $shift]]
 }

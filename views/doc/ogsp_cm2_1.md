@@ -1,0 +1,36 @@
+# ogsp_cm2_1
+
+Carry merge of active-low generate and propagate. The cell is 5.28 um wide and 3.78 um high on CoreSite, an area of 19.9584 um2. Its rails and pins are on Metal1.
+
+## 1 Function
+
+The outputs are given by the expressions in the following table.
+
+| Output | Function |
+|---|---|
+| GG_N | G_N & (P_N \| GPREV_N) |
+| GP_N | P_N \| PPREV_N |
+
+## 2 Pins
+
+The pins and their capacitance at the typical corner are listed in the following table.
+
+| Pin | Direction | Capacitance (fF) |
+|---|---|---|
+| GG_N | output | |
+| GP_N | output | |
+| G_N | input | 3.02 |
+| P_N | input | 5.81 |
+| GPREV_N | input | 2.96 |
+| PPREV_N | input | 2.75 |
+| VDD | supply | |
+| VSS | supply | |
+
+## 3 Key figures
+
+The figures in the following table come from the Liberty files that `views all` characterised on the netlist written by `signoff extract`. Delays are the worst arc at 329.4 ps input slew and 64.8 fF load. Leakage is the mean over all input states.
+
+| Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
+|---|---|---|---|
+| typ_1p20V_25C | 353.0 | 340.9 | 234.3 |
+| slow_1p08V_125C | 523.5 | 507.7 | 1396.7 |
