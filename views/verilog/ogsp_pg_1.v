@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// ogsp_pg_1.v : behavioural model with typical path delays
+// ogsp_pg_1.v : model written by ogsparse views all
 // ------------------------------------------------------------------------------
 
 `timescale 1ns/1ps

@@ -34,3 +34,5 @@ The figures in the following table come from the Liberty files that `views all` 
 |---|---|---|---|
 | typ_1p20V_25C | 353.0 | 340.9 | 234.3 |
 | slow_1p08V_125C | 523.5 | 507.7 | 1396.7 |
+
+This page is written by `tclsh ogsparse.tcl views all`.
