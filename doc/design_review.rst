@@ -2,7 +2,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who got only the requirements and the plan. Each finding below is a failing case that was worked through the plan, with the fix that was made and the test or run that covers it. A cover that a later issue builds is named as such and has its row in ``signoff/pending``.
+Before design work the plan was given, with the requirements alone, to three reviewers who had no part in it. Each finding below is a failing case that they worked through the plan, with the fix that was made and the test or run that covers it. A cover that a later issue builds is named as such and has its row in ``signoff/pending``.
 
 1 Findings
 ==========

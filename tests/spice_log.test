@@ -10,22 +10,22 @@ set names {input_charge level_end}
 # ---- good log ----------------------------------------------------------------
 
 test log-1 {a complete log gives every measure of every run} -body {
-    ::ogsp::spice::read_log [file join $cases log_good.log] 2 $names
+    ::ogsp::spice::read_log [file join $cases log_good.out] 2 $names
 } -result {{input_charge -7.37474e-15 level_end 1.2} {input_charge 7.64374e-15 level_end 5.430483e-8}}
 
 test log-2 {measures outside the asked names are left out} -body {
-    ::ogsp::spice::read_log [file join $cases log_good.log] 2 level_end
+    ::ogsp::spice::read_log [file join $cases log_good.out] 2 level_end
 } -result {{level_end 1.2} {level_end 5.430483e-8}}
 
 # ---- broken logs -------------------------------------------------------------
 
 test log-3 {a missing log is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_absent.log] 2 $names
-} -returnCodes error -match glob -result {ngspice log */log_absent.log is missing}
+    ::ogsp::spice::read_log [file join $cases log_absent.out] 2 $names
+} -returnCodes error -match glob -result {ngspice log */log_absent.out is missing}
 
 test log-4 {a truncated log is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_truncated.log] 2 $names
-} -returnCodes error -match glob -result {ngspice log */log_truncated.log is truncated (no end mark after run 0)}
+    ::ogsp::spice::read_log [file join $cases log_truncated.out] 2 $names
+} -returnCodes error -match glob -result {ngspice log */log_truncated.out is truncated (no end mark after run 0)}
 
 test log-5 {an empty log is an error} -setup {
     set path [makeFile "" empty.log]
@@ -36,27 +36,27 @@ test log-5 {an empty log is an error} -setup {
 } -returnCodes error -match glob -result {*is truncated*}
 
 test log-6 {a log with non-text bytes is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_garbled.log] 2 $names
-} -returnCodes error -match glob -result {ngspice log */log_garbled.log is garbled (it holds non-text bytes)}
+    ::ogsp::spice::read_log [file join $cases log_garbled.out] 2 $names
+} -returnCodes error -match glob -result {ngspice log */log_garbled.out is garbled (it holds non-text bytes)}
 
 test log-7 {a measure that is not a number is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_garbled_value.log] 2 $names
+    ::ogsp::spice::read_log [file join $cases log_garbled_value.out] 2 $names
 } -returnCodes error -match glob -result {*is garbled (measure input_charge of run 1 reads '7.6#4374e-15')}
 
 test log-8 {a missing measure line is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_no_measure.log] 2 $names
-} -returnCodes error -match glob -result {ngspice log */log_no_measure.log has no measure level_end in run 1}
+    ::ogsp::spice::read_log [file join $cases log_no_measure.out] 2 $names
+} -returnCodes error -match glob -result {ngspice log */log_no_measure.out has no measure level_end in run 1}
 
 test log-9 {a failed measure is an error even with a clean end} -body {
-    ::ogsp::spice::read_log [file join $cases log_failed_measure.log] 2 $names
-} -returnCodes error -match glob -result {ngspice reported an error in */log_failed_measure.log: Error: measure  level_end  find(AT) : out of interval}
+    ::ogsp::spice::read_log [file join $cases log_failed_measure.out] 2 $names
+} -returnCodes error -match glob -result {ngspice reported an error in */log_failed_measure.out: Error: measure  level_end  find(AT) : out of interval}
 
 test log-10 {fewer runs than asked is an error} -body {
-    ::ogsp::spice::read_log [file join $cases log_good.log] 3 $names
-} -returnCodes error -match glob -result {ngspice log */log_good.log holds 2 runs, not 3}
+    ::ogsp::spice::read_log [file join $cases log_good.out] 3 $names
+} -returnCodes error -match glob -result {ngspice log */log_good.out holds 2 runs, not 3}
 
 test log-11 {a measure given twice in one run is an error} -setup {
-    set text [::ogsp::spice::read_text [file join $cases log_good.log]]
+    set text [::ogsp::spice::read_text [file join $cases log_good.out]]
     regsub {level_end           =  1.200000e\+00\n} $text "&level_end = 1.1\n" text
     set path [makeFile $text twice.log]
 } -body {
@@ -66,7 +66,7 @@ test log-11 {a measure given twice in one run is an error} -setup {
 } -returnCodes error -match glob -result {*is garbled (measure level_end appears twice in run 0)}
 
 test log-12 {runs out of order are an error} -setup {
-    set text [string map {"ogsp_run 1" "ogsp_run 2"} [::ogsp::spice::read_text [file join $cases log_good.log]]]
+    set text [string map {"ogsp_run 1" "ogsp_run 2"} [::ogsp::spice::read_text [file join $cases log_good.out]]]
     set path [makeFile $text order.log]
 } -body {
     ::ogsp::spice::read_log $path 2 $names
@@ -75,7 +75,7 @@ test log-12 {runs out of order are an error} -setup {
 } -returnCodes error -match glob -result {*is garbled (run '2' follows run 0)}
 
 test log-13 {a not-a-number measure is an error} -setup {
-    set text [string map {"5.430483e-08" "nan"} [::ogsp::spice::read_text [file join $cases log_good.log]]]
+    set text [string map {"5.430483e-08" "nan"} [::ogsp::spice::read_text [file join $cases log_good.out]]]
     set path [makeFile $text nan.log]
 } -body {
     ::ogsp::spice::read_log $path 2 $names
@@ -85,7 +85,7 @@ test log-13 {a not-a-number measure is an error} -setup {
 
 test log-14 {a step failure is an error} -setup {
     set text [string map {"ogsp_run 1" "doAnalyses: TRAN:  Timestep too small; time = 1e-17\nogsp_run 1"} \
-        [::ogsp::spice::read_text [file join $cases log_good.log]]]
+        [::ogsp::spice::read_text [file join $cases log_good.out]]]
     set path [makeFile $text step.log]
 } -body {
     ::ogsp::spice::read_log $path 2 $names
@@ -95,7 +95,7 @@ test log-14 {a step failure is an error} -setup {
 
 test log-15 {a run marked short keeps what it measured and needs no more} -setup {
     set text [string map {"input_charge        =  7.64374e-15 from=  0.00000e+00 to=  3.64386e-09\n" "ogsp_short\n"} \
-        [::ogsp::spice::read_text [file join $cases log_good.log]]]
+        [::ogsp::spice::read_text [file join $cases log_good.out]]]
     set path [makeFile $text short.log]
 } -body {
     ::ogsp::spice::read_log $path 2 $names

@@ -8,8 +8,8 @@ The library holds the cells in the following table. Carries travel active low, s
 
 | Cell | Function | Size (um) |
 |---|---|---|
-| ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | see `views/lef` |
-| ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | see `views/lef` |
+| ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | 4.80 x 3.78 |
+| ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | 5.28 x 3.78 |
 
 The remaining cells of the first release, adder16 and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
 
