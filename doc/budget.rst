@@ -24,7 +24,7 @@ The steps and their budgets are listed in the following table.
    * - Characterise the library at both corners
      - 8 min (60 core-min)
      - 30 min
-     - 115 s wall and about 9 core-minutes for ogsp_pg_1 and ogsp_cm2_1 (``views all``, 8 cores)
+     - 112 s wall and 9.4 core-minutes for ogsp_pg_1 and ogsp_cm2_1 (``views all`` in CI, 8 cores, commit 2f5067c)
    * - adder16 and twin through ORFS
      - 6 min
      - 10 min
@@ -32,11 +32,11 @@ The steps and their budgets are listed in the following table.
    * - Project tests
      - 6 min
      - 12 min
-     - 33 s (``make test``, 8 cores)
+     - about 35 s (``make test``, 8 cores)
    * - ``signoff run``, whole
      - 20 min
      - 45 min
-     - 1 min without faults (8 cores)
+     - about 25 s with the four faults (8 cores, commit 2f5067c)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 100 min
@@ -54,6 +54,6 @@ The steps and their budgets are listed in the following table.
    * - Run
      - Cores
      - Wall time
-   * - clean clone of the landing that adds ogsp_pg_1 and ogsp_cm2_1
+   * - clean clone of commit 2f5067c (ogsp_pg_1 and ogsp_cm2_1), empty HOME
      - 8
-     - to be measured
+     - 170 s, of which 112 s were ``views all`` (9.4 core-minutes of ngspice)

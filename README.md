@@ -33,7 +33,7 @@ which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<
 
 ## 3 Sign-off
 
-`signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff/ogsparse.limits.toml` is locked and must not be edited.
+`signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff/ogsparse.limits.toml` is locked and must not be edited. The sign-off's DRC runs without the antenna rules, and without the density rules on these cells, so neither is claimed for the library.
 
 ## 4 Layout
 
