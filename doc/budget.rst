@@ -36,7 +36,7 @@ The steps and their budgets are listed in the following table.
    * - ``signoff run``, whole
      - 20 min
      - 45 min
-     - about 25 s with the four faults (8 cores, commit 2f5067c)
+     - about 25 s with the four faults, the part of the 170 s CI run left after views and tests (8 cores, commit 2f5067c)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 100 min

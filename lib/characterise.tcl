@@ -128,6 +128,10 @@ proc ::ogsp::char::states {names} {
 # arcs and side-state candidates by output edge
 proc ::ogsp::char::arcs {info} {
     set inputs [dict get $info inputs]
+    set trees {}
+    foreach output [dict get $info outputs] {
+        dict set trees $output [::ogsp::liberty::parse [dict get $info function $output]]
+    }
     set arcs {}
     foreach output [dict get $info outputs] {
         set tree [::ogsp::liberty::parse [dict get $info function $output]]
@@ -146,9 +150,16 @@ proc ::ogsp::char::arcs {info} {
                 if {$low == $high} {
                     continue
                 }
+                set toggles 0
+                dict for {other otherTree} $trees {
+                    if {$other ne $output && [::ogsp::liberty::evaluate $otherTree [dict merge $side [list $input 0]]]
+                            != [::ogsp::liberty::evaluate $otherTree [dict merge $side [list $input 1]]]} {
+                        incr toggles
+                    }
+                }
                 foreach edge {rise fall} {
                     set outEdge [expr {($edge eq "rise") == ($high > $low) ? "rise" : "fall"}]
-                    dict lappend candidates $outEdge [dict create side $side edge $edge]
+                    dict lappend candidates $outEdge [dict create side $side edge $edge toggles $toggles]
                     set sense [expr {$edge eq $outEdge ? "positive_unate" : "negative_unate"}]
                     if {$sense ni $senses} {
                         lappend senses $sense
@@ -157,6 +168,13 @@ proc ::ogsp::char::arcs {info} {
             }
             if {![llength $senses]} {
                 continue
+            }
+
+            # Side states that leave the other outputs still come first, so a
+            # tie for the slowest goes to one whose energy is this arc's alone
+            foreach outEdge {rise fall} {
+                dict set candidates $outEdge [lsort -integer -index end \
+                    [dict get $candidates $outEdge]]
             }
             set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
             lappend arcs [dict create related_pin $input pin $output sense $sense \

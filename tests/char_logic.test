@@ -71,6 +71,18 @@ test arcs-3 {the carry merge has no arc from PPREV_N to GG_N} -body {
     }
 } -result {{G_N GG_N} {P_N GG_N} {GPREV_N GG_N} {P_N GP_N} {PPREV_N GP_N}}
 
+test arcs-quiet-1 {a side state that leaves the other output still is tried first} -body {
+    set arc [lindex [::ogsp::char::arcs $cm2] 1]
+    lmap candidate [dict get $arc candidates rise] {
+        list [dict get $candidate side] [dict get $candidate toggles]
+    }
+} -result {{{G_N 1 GPREV_N 0 PPREV_N 1} 0} {{G_N 1 GPREV_N 0 PPREV_N 0} 1}}
+
+test arcs-quiet-2 {the quiet state wins a tie for the slowest from either place} -body {
+    list [::ogsp::char::slowest {0.2500 0.2500}] [::ogsp::char::slowest {0.2500 0.25005}] \
+        [::ogsp::char::slowest {0.2490 0.2500}]
+} -result {0 0 1}
+
 test arcs-4 {an exclusive or is non-unate with both input edges per output edge} -body {
     set arc [::ogsp::char::arcs {name x inputs {A B} outputs Y function {Y {A ^ B}} ports {Y A B VDD VSS}}]
     set arc [lindex $arc 0]
