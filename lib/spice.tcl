@@ -5,7 +5,6 @@
 namespace eval ::ogsp::spice {
     variable kit     ihp-sg13g2
     variable program ngspice
-    variable timeout 1800
 
     # log markers
     variable runMark   ogsp_run
@@ -332,27 +331,14 @@ proc ::ogsp::spice::job_name {job} {
 
 proc ::ogsp::spice::launch {job} {
     variable pool
-    variable timeout
     set folder [dict get $job folder]
     set work $folder.tmp
     prepare $work [dict get $job deck] [dict get $job files]
     set channel [open |[concat [command $work deck.sp] [list 2>@1]] r]
     fconfigure $channel -blocking 0 -translation lf
-    set timer [after [expr {$timeout * 1000}] [list [namespace current]::expire $channel]]
     set pool($channel) [dict create job $job work $work console "" finished 0 \
-        error "" measures {} start [clock milliseconds] seconds 0 timer $timer expired 0]
+        error "" measures {} start [clock milliseconds] seconds 0]
     fileevent $channel readable [list [namespace current]::collect $channel]
-}
-
-proc ::ogsp::spice::expire {channel} {
-    variable pool
-    if {![info exists pool($channel)]} {
-        return
-    }
-    dict set pool($channel) expired 1
-    foreach process [pid $channel] {
-        catch {exec kill $process}
-    }
 }
 
 proc ::ogsp::spice::collect {channel} {
@@ -365,7 +351,6 @@ proc ::ogsp::spice::collect {channel} {
     }
 
     set entry $pool($channel)
-    after cancel [dict get $entry timer]
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
     set job [dict get $entry job]
@@ -374,9 +359,7 @@ proc ::ogsp::spice::collect {channel} {
     write_text [file join $work deck.log] $console
     dict set entry seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
 
-    if {[dict get $entry expired]} {
-        dict set entry error "ngspice ran past the $::ogsp::spice::timeout s limit in $work"
-    } elseif {$status} {
+    if {$status} {
         dict set entry error "ngspice failed in $work: [exit_reason $console]"
     } elseif {[catch {read_log [file join $work deck.log] [dict get $job runs] \
             [dict get $job names]} measures]} {

@@ -111,24 +111,6 @@ test session-2 {a failed job stops the pool and keeps its folder} -constraints k
     list $status [lindex [split $message \n] 0] [file isdirectory $folder.tmp] [file exists $folder]
 } -result {1 {1 characterisation job(s) failed} 1 0}
 
-test session-3 {a session past its time limit is ended and reported} -constraints kit -body {
-    set folder [file join [work session3] slow]
-    set deck [join {
-        "* long transient"
-        "V1 a 0 pulse(0 1 0 1n 1n 5n 10n)"
-        "R1 a 0 1k"
-        ".control"
-        "tran 1p 100u"
-        ".endc"
-        ".end" ""} \n]
-    set job [dict create folder $folder deck $deck files {} runs 1 names value groups {} done list]
-    set saved $::ogsp::spice::timeout
-    set ::ogsp::spice::timeout 1
-    set status [catch {::ogsp::spice::batch [list $job] 1} message]
-    set ::ogsp::spice::timeout $saved
-    list $status [string match "*ran past the 1 s limit*" $message]
-} -result {1 1}
-
 test session-4 {workers must be a whole number of at least one} -body {
     ::ogsp::spice::batch {} 0
 } -returnCodes error -result {workers must be a whole number of at least 1, not '0'}
