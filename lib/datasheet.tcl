@@ -21,6 +21,7 @@ proc ::ogsp::datasheet {info results} {
         and [format %.2f [dict get $info height]] um high on CoreSite, an area of\
         [format %.4f [dict get $info area]] um2. Its rails and pins are on Metal1."
     lappend lines ""
+    lappend lines "!\[$cell layout\]($cell.png)" ""
 
     # ---- function
     lappend lines "## 1 Function" ""

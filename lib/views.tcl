@@ -108,6 +108,7 @@ proc ::ogsp::views_all {words} {
         set cell [dict get $info name]
         ::ogsp::verilog::write [build_path views verilog $cell.v] $info [dict get $results $typical]
         write_file [build_path views doc $cell.md] [datasheet $info $results]
+        layout_picture $cell
     }
 
     set busy 0.0
@@ -120,6 +121,18 @@ proc ::ogsp::views_all {words} {
     say [format "views all    %.1f s wall on %d cores, %.1f core-minutes of ngspice" \
         $seconds $workers [expr {$busy / 60.0}]]
     return $results
+}
+
+proc ::ogsp::layout_picture {cell} {
+    variable root
+    set picture [build_path views doc $cell.png]
+    set lyp [file join [kit_root] libs.tech klayout tech sg13g2.lyp]
+    file delete $picture
+    if {[catch {exec klayout -zz -r [file join $root lib klayout picture.py] \
+            -rd gds=[build_path gds $cell.gds] -rd lyp=$lyp -rd out=$picture 2>@1} message] \
+            || ![file exists $picture]} {
+        fail "klayout drew no picture of $cell: [lindex [split $message \n] 0]"
+    }
 }
 
 # ---- install -----------------------------------------------------------------------

@@ -2,6 +2,8 @@
 
 Carry merge of active-low generate and propagate. The cell is 5.28 um wide and 3.78 um high on CoreSite, an area of 19.9584 um2. Its rails and pins are on Metal1.
 
+![ogsp_cm2_1 layout](ogsp_cm2_1.png)
+
 ## 1 Function
 
 The outputs are given by the expressions in the following table.

@@ -2,6 +2,8 @@
 
 Bit generate and propagate, active low. The cell is 4.80 um wide and 3.78 um high on CoreSite, an area of 18.1440 um2. Its rails and pins are on Metal1.
 
+![ogsp_pg_1 layout](ogsp_pg_1.png)
+
 ## 1 Function
 
 The outputs are given by the expressions in the following table.
