@@ -192,6 +192,10 @@ proc ::ogsp::check_sizing {wn wp length} {
     if {$length < 0.13 - 1e-9} {
         fail "-l must be at least 0.13 um, the least sg13_lv channel length, not $length"
     }
+    set longest [dict get [width_limits] l_max]
+    if {$length > $longest + 1e-9} {
+        fail "-l must be at most [format %g $longest] um, the longest channel the layouts draw, not $length"
+    }
 }
 
 proc ::ogsp::nanometres {value} {

@@ -17,6 +17,7 @@ foreach {name words pattern} {
     zero-width       {cell build cm2_1 -wp 0}             {-wp must be above zero, not 0}
     negative-width   {cell build cm2_1 -wn -0.5}          {-wn must be above zero, not -0.5}
     short-channel    {cell build cm2_1 -l 0.125}          {-l must be at least 0.13 um}
+    long-channel     {cell build cm2_1 -l 0.505}          {-l must be at most 0.5 um}
     narrow-device    {cell build pg_1 -wn 0.2}            {below the 0.3 um least width}
     unknown-command  {cell place cm2_1}                   {unknown command 'cell place'}
     no-command       {}                                   {no command given}
