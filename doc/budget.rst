@@ -24,7 +24,7 @@ The steps and their budgets are listed in the following table.
    * - Characterise the library at both corners
      - 8 min (60 core-min)
      - 30 min
-     - 112 s wall and 9.4 core-minutes for ogsp_pg_1 and ogsp_cm2_1 (``views all`` in CI, 8 cores, commit 2f5067c)
+     - 126 s wall and 10.0 core-minutes for ogsp_pg_1 and ogsp_cm2_1 (``views all`` in CI, 8 cores, commit 47ffb46)
    * - adder16 and twin through ORFS
      - 6 min
      - 10 min
@@ -36,7 +36,7 @@ The steps and their budgets are listed in the following table.
    * - ``signoff run``, whole
      - 20 min
      - 45 min
-     - about 25 s with the four faults, the part of the 170 s CI run left after views and tests (8 cores, commit 2f5067c)
+     - about 25 s with the four faults, the part of the 190 s CI run left after views and tests (8 cores, commit 47ffb46)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 100 min
@@ -57,3 +57,6 @@ The steps and their budgets are listed in the following table.
    * - clean clone of commit 2f5067c (ogsp_pg_1 and ogsp_cm2_1), empty HOME
      - 8
      - 170 s, of which 112 s were ``views all`` (9.4 core-minutes of ngspice)
+   * - clean clone of commit 47ffb46 (datasheet pictures and more tests), empty HOME
+     - 8
+     - 190 s, of which 126 s were ``views all`` (10.0 core-minutes of ngspice)
