@@ -60,3 +60,6 @@ The steps and their budgets are listed in the following table.
    * - clean clone of commit 47ffb46 (datasheet pictures and more tests), empty HOME
      - 8
      - 190 s, of which 126 s were ``views all`` (10.0 core-minutes of ngspice)
+   * - clean clone of commit 8c74403, run under ``taskset -c 0,1`` on the 8-core machine, empty HOME
+     - 2
+     - 392 s, of which 283 s were ``views all`` (8.4 core-minutes of ngspice)
