@@ -79,14 +79,32 @@ proc ::ogsp::run_magic {folder} {
     }
 }
 
+# Draws, extracts and writes the LEF of one sizing in the folder work
+proc ::ogsp::draw_cell {info sizes work} {
+    set cell [dict get $info name]
+    write_file [file join $work driver.tcl] [magic_driver $info $sizes]
+    set here [pwd]
+    cd $work
+    set status [catch {run_magic $work} message options]
+    cd $here
+    if {$status} {
+        return -options $options $message
+    }
+    set lef [file join $work $cell.lef]
+    write_file $lef [metal_only_lef [read_file $lef]]
+}
+
 # ---- LVS against the sized schematic -----------------------------------------------
 
 proc ::ogsp::run_netgen {folder cell} {
     set setup [file join [kit_root] libs.tech netgen ihp-sg13g2_setup.tcl]
+    set here [pwd]
+    cd $folder
     catch {
         exec netgen -batch lvs "$cell.lvs.spice $cell" "$cell.ref.spice $cell" $setup lvs.out \
-            >& [file join $folder netgen.log] </dev/null
+            >& netgen.log </dev/null
     }
+    cd $here
     set report [file join $folder lvs.out]
     if {![file readable $report]} {
         fail "netgen wrote no report in $folder"
@@ -121,20 +139,16 @@ proc ::ogsp::cell_build {cell sizes} {
     # The kit's models are subcircuits, so netgen needs X calls where CDL has M
     regsub -all -line {^(M\S+\s)} $cdl {X\1} reference
     write_file [file join $work $cell.ref.spice] $reference
-    write_file [file join $work driver.tcl] [magic_driver $info $sizes]
-    set here [pwd]
-    cd $work
+
     set status [catch {
-        run_magic $work
+        draw_cell $info $sizes $work
         run_netgen $work $cell
     } message options]
-    cd $here
     if {$status} {
         return -options $options $message
     }
 
     set lef [file join $work $cell.lef]
-    write_file $lef [metal_only_lef [read_file $lef]]
     lassign [lef_size $lef] width height
     write_file [file join $work done] [join [list \
         "cell    $cell" \

@@ -27,7 +27,7 @@ proc ::ogsp::spice::fail {message} {
 proc ::ogsp::spice::kit_root {} {
     variable kit
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
+        fail "PDK_ROOT is not set"
     }
     return [file join [file normalize $::env(PDK_ROOT)] $kit]
 }

@@ -23,6 +23,19 @@ proc ::ogsp::no_options {command words} {
 
 # ---- layout views --------------------------------------------------------------
 
+proc ::ogsp::library_sizes {info} {
+    set sizing [dict get $info sizing]
+    return [sized_devices $info [dict get $sizing wn] [dict get $sizing wp] [dict get $sizing l]]
+}
+
+# Copies a drawn cell's GDS and LEF where the sign-off configuration reads them
+proc ::ogsp::install_layout {cell folder} {
+    file mkdir [build_path gds] [build_path views lef]
+    file copy -force [file join $folder $cell.gds] [build_path gds $cell.gds]
+    write_file [build_path views lef $cell.lef] \
+        "# $cell.lef : abstract written by ogsparse views layout\n[read_file [file join $folder $cell.lef]]"
+}
+
 # Builds every cell at its library sizing and copies GDS and LEF where the
 # sign-off configuration reads them
 proc ::ogsp::views_layout {words} {
@@ -31,14 +44,8 @@ proc ::ogsp::views_layout {words} {
     kit_root
     set built {}
     foreach cell $library {
-        set info [cell_info $cell]
-        set sizing [dict get $info sizing]
-        set sizes [sized_devices $info [dict get $sizing wn] [dict get $sizing wp] [dict get $sizing l]]
-        set folder [cell_build $cell $sizes]
-        file mkdir [build_path gds] [build_path views lef]
-        file copy -force [file join $folder $cell.gds] [build_path gds $cell.gds]
-        write_file [build_path views lef $cell.lef] \
-            "# $cell.lef : abstract written by ogsparse views layout\n[read_file [file join $folder $cell.lef]]"
+        set folder [cell_build $cell [library_sizes [cell_info $cell]]]
+        install_layout $cell $folder
         lassign [lef_size [file join $folder $cell.lef]] width height
         say [format "%-12s %5.2f x %4.2f um  %s" $cell $width $height $folder]
         dict set built $cell [dict create folder $folder width $width height $height]

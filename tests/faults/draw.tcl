@@ -11,20 +11,11 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 set status [catch {
     set cell [::ogsp::resolve_cell [lindex $argv 0]]
     set info [::ogsp::cell_info $cell]
-    set sizing [dict get $info sizing]
-    set sizes [::ogsp::sized_devices $info [dict get $sizing wn] [dict get $sizing wp] [dict get $sizing l]]
-
     set work [::ogsp::build_path faults $cell]
     file delete -force $work
     file mkdir $work
-    ::ogsp::write_file [file join $work driver.tcl] [::ogsp::magic_driver $info $sizes]
-    cd $work
-    ::ogsp::run_magic $work
-
-    file mkdir [::ogsp::build_path gds] [::ogsp::build_path views lef]
-    file copy -force $cell.gds [::ogsp::build_path gds $cell.gds]
-    ::ogsp::write_file [::ogsp::build_path views lef $cell.lef] \
-        "# $cell.lef : abstract written by ogsparse views layout\n[::ogsp::metal_only_lef [::ogsp::read_file $cell.lef]]"
+    ::ogsp::draw_cell $info [::ogsp::library_sizes $info] $work
+    ::ogsp::install_layout $cell $work
 } message]
 if {$status} {
     puts stderr "draw: $message"
