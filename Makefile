@@ -4,7 +4,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: views layout install test template signoff clean
+.PHONY: views layout install test template signoff comparison clean
 
 views:
 	$(TCLSH) ogsparse.tcl views all
@@ -23,6 +23,10 @@ template:
 
 signoff:
 	signoff run signoff/ogsparse.toml
+	signoff run signoff/kitref.toml
+
+comparison:
+	$(TCLSH) doc/kit_comparison.tcl -run "views all at commit $$(git rev-parse --short HEAD) on $$(nproc) cores"
 
 clean:
 	rm -rf build

@@ -73,3 +73,33 @@ The findings and their covers are listed in the following table.
      - high
      - The slack is the last select carry's arrival less the last conditional sum's.
      - Pending: the path bench and its sign test come with adder16.
+
+2 Second round
+==============
+
+A second round read the kit reference, device folding and the routed block against the requirements and the sign-off's rules. The findings that this library has acted on so far are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R12
+     - The kit reference could not end PASS or OPEN, because a missed median or delay cannot be a pending row in kind models, and the arcs check also samples between the kit's coarse grid points.
+     - high
+     - Kit cells are characterised on the kit's own indices with the first load interval split in four at equal ratios. A corner or cell that still misses is left out of the reference Liberty and listed in the sign-off's own form.
+     - ``signoff run signoff/kitref.toml`` in ``.ci/run``. ``tests/kitref.test``: the added load points.
+   * - R13
+     - With the library moved to rc extraction, ``cell build`` would still extract c, so a loop would choose on netlists 9 to 14% faster than the sign-off's.
+     - high
+     - One setting, ``signoff/parasitics.toml``, is included by both sign-off configurations, read by ``cell build`` and hashed into the run key.
+     - ``tests/kitref.test``: a changed setting gives a new run key, an rc build writes wire resistors, and a garbled or missing setting fails.
+   * - R15
+     - The budget left out the kit reference, whose characterisation takes a 2-core CI near its hard limit.
+     - high
+     - The kit cells share the pool of ``views all``, and the budget has rows for their characterisation and sign-off run.
+     - ``.ci/run`` held to two cores, timed and recorded in ``doc/budget.rst``.

@@ -4,6 +4,42 @@
 
 package require sha256
 
+# ---- extraction setting ------------------------------------------------------
+
+proc ::ogsp::parasitics_file {} {
+    variable root
+    return [file join $root signoff parasitics.toml]
+}
+
+# The one setting line of the file; anything else in it but comments, blank
+# lines and the [library] header stops the read.
+proc ::ogsp::parasitics {{path ""}} {
+    if {$path eq ""} {
+        set path [parasitics_file]
+    }
+    if {![file readable $path]} {
+        fail "cannot read the extraction setting $path"
+    }
+    set kinds {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line] || $line eq {[library]}} {
+            continue
+        }
+        if {![regexp {^parasitics\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> kind]} {
+            fail "$path: cannot read '$line'"
+        }
+        if {$kind ni {c rc}} {
+            fail "$path: parasitics must be \"c\" or \"rc\", not \"$kind\""
+        }
+        lappend kinds $kind
+    }
+    if {[llength $kinds] != 1} {
+        fail "$path must set parasitics once, not [llength $kinds] times"
+    }
+    return [lindex $kinds 0]
+}
+
 # ---- run folder key ----------------------------------------------------------
 
 # Sizes and every source that shapes the layout go into the key, so an edited
@@ -11,7 +47,7 @@ package require sha256
 proc ::ogsp::run_key {info sizes} {
     variable root
     set sources [list [dict get $info cdl] [dict get $info layout] \
-        [file join $root tech template.tcl.out] [file join $root ogsparse.tcl]]
+        [file join $root tech template.tcl.out] [file join $root ogsparse.tcl] [parasitics_file]]
     lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib] *.tcl]]
     lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib magic] *.tcl]]
     set token [sha2::SHA256Init]
@@ -35,7 +71,22 @@ proc ::ogsp::run_folder {cell key} {
 
 # ---- Magic driver --------------------------------------------------------------
 
-proc ::ogsp::magic_driver {info sizes} {
+# Resistance extraction follows the sign-off's own steps, so that both give
+# the same netlist from one layout
+proc ::ogsp::extraction_lines {cell kind} {
+    if {$kind eq "c"} {
+        return [list "ext2spice cthresh 0" "ext2spice -o $cell.pex.spice"]
+    }
+    return [list \
+        "ext2spice cthresh 0" \
+        "extresist threshold 0" \
+        "extresist tolerance 1e-6" \
+        "extresist all" \
+        "ext2spice extresist on" \
+        "ext2spice -o $cell.pex.spice"]
+}
+
+proc ::ogsp::magic_driver {info sizes {kind c}} {
     variable root
     set cell [dict get $info name]
     return [join [list \
@@ -59,8 +110,7 @@ proc ::ogsp::magic_driver {info sizes} {
         "extract all" \
         "ext2spice lvs" \
         "ext2spice -o $cell.lvs.spice" \
-        "ext2spice cthresh 0" \
-        "ext2spice -o $cell.pex.spice" \
+        {*}[extraction_lines $cell $kind] \
         "quit -noprompt" \
         ""] \n]
 }
@@ -82,7 +132,7 @@ proc ::ogsp::run_magic {folder} {
 # Draws, extracts and writes the LEF of one sizing in the folder work
 proc ::ogsp::draw_cell {info sizes work} {
     set cell [dict get $info name]
-    write_file [file join $work driver.tcl] [magic_driver $info $sizes]
+    write_file [file join $work driver.tcl] [magic_driver $info $sizes [parasitics]]
     set here [pwd]
     cd $work
     set status [catch {run_magic $work} message options]
@@ -198,6 +248,9 @@ proc ::ogsp::cell_build_command {words} {
         -wn [dict get $defaults wn] -wp [dict get $defaults wp] -l [dict get $defaults l]]]
     dict with options {}
     check_sizing ${-wn} ${-wp} ${-l}
+    if {![llength [dict get $info sidepath]] && abs(${-l} - [dict get $defaults l]) > 1e-9} {
+        fail "$cell has no sidepath devices, so -l must stay at its [format %g [dict get $defaults l]] um library length, not ${-l}"
+    }
     set sizes [sized_devices $info ${-wn} ${-wp} ${-l}]
     kit_root
     set folder [cell_build $cell $sizes]

@@ -109,6 +109,25 @@ proc ::ogsp::char::read_netlist {path name} {
     return [list [join $output \n] $ports]
 }
 
+# Slew and load indices of one cell, the library's unless the cell brings its own
+proc ::ogsp::char::grid {info} {
+    variable slews
+    variable loads
+    set cellSlews [expr {[dict exists $info slews] ? [dict get $info slews] : $slews}]
+    set cellLoads [expr {[dict exists $info loads] ? [dict get $info loads] : $loads}]
+    return [list $cellSlews $cellLoads]
+}
+
+# Side states are chosen at the cell's own middle point, or at the one it names
+proc ::ogsp::char::select_point {info} {
+    variable middle
+    if {[dict exists $info select]} {
+        return [dict get $info select]
+    }
+    lassign [grid $info] cellSlews cellLoads
+    return [list [lindex $cellSlews $middle] [lindex $cellLoads $middle]]
+}
+
 # input states, first name most significant
 proc ::ogsp::char::states {names} {
     set count [llength $names]
@@ -444,9 +463,7 @@ proc ::ogsp::char::arc_name {arc} {
 
 # side-state selection at the middle point
 proc ::ogsp::char::select_job {info corner workdir arc {stretch 1}} {
-    variable slews
-    variable loads
-    variable middle
+    lassign [select_point $info] slew load
     set input [dict get $arc related_pin]
     set output [dict get $arc pin]
     set groups {}
@@ -457,7 +474,7 @@ proc ::ogsp::char::select_job {info corner workdir arc {stretch 1}} {
         }
         foreach candidate $candidates {
             set edge [dict get $candidate edge]
-            set run [run $info [lindex $slews $middle] [list $output [lindex $loads $middle]] \
+            set run [run $info $slew [list $output $load] \
                 [levels $info $input $edge [dict get $candidate side]] $stretch]
             lappend groups [dict create kind arc input $input output $output edge $edge \
                 outEdge $outEdge runs [list $run]]
@@ -493,8 +510,7 @@ proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
 
 # full grid of one arc
 proc ::ogsp::char::arc_job {info corner workdir arc {stretch 1}} {
-    variable slews
-    variable loads
+    lassign [grid $info] slews loads
     set input [dict get $arc related_pin]
     set output [dict get $arc pin]
     set groups {}
@@ -564,9 +580,8 @@ proc ::ogsp::char::check_arc_run {info corner arc outEdge values} {
 
 proc ::ogsp::char::arc_done {info corner workdir arc stretch job measures} {
     variable store
-    variable slews
-    variable loads
     variable start
+    lassign [grid $info] slews loads
     set groups [dict get $job groups]
     if {[unsettled $info $corner $arc $measures $groups]} {
         return [list [arc_job $info $corner $workdir $arc [longer $info $stretch]]]
@@ -607,7 +622,7 @@ proc ::ogsp::char::arc_done {info corner workdir arc stretch job measures} {
         dict set entry ${outEdge}_transition [rows $transition $size]
         dict set entry ${outEdge}_power [rows $energy $size]
     }
-    dict set store $cell arcs [arc_name $arc] $entry
+    dict set store [dict get $corner name] $cell arcs [arc_name $arc] $entry
     return {}
 }
 
@@ -684,7 +699,7 @@ proc ::ogsp::char::pin_done {info corner workdir input stretch job measures} {
         dict set pin ${edge}_capacitance [expr {$total / $count / $vdd * 1e12}]
     }
     dict set pin capacitance [expr {([dict get $pin rise_capacitance] + [dict get $pin fall_capacitance]) / 2.0}]
-    dict set store [dict get $info name] pins $input $pin
+    dict set store [dict get $corner name] [dict get $info name] pins $input $pin
     return {}
 }
 
@@ -696,7 +711,7 @@ proc ::ogsp::char::leakage_job {info corner workdir} {
         dict for {name value} $state {
             dict set levels $name [list $value $value]
         }
-        lappend runs [run $info [lindex $::ogsp::char::slews 0] {} $levels]
+        lappend runs [run $info [lindex [grid $info] 0 0] {} $levels]
     }
     set groups [list [dict create kind state runs $runs]]
     return [job $info $corner $workdir leakage "leakage" $groups \
@@ -729,21 +744,29 @@ proc ::ogsp::char::leakage_done {info corner job measures} {
         lappend states [dict create when $when value $power]
         set total [expr {$total + $power}]
     }
-    dict set store $cell leakage $states
-    dict set store $cell cell_leakage [expr {$total / [llength $states]}]
+    dict set store [dict get $corner name] $cell leakage $states
+    dict set store [dict get $corner name] $cell cell_leakage [expr {$total / [llength $states]}]
     return {}
 }
 
 # ---- library -----------------------------------------------------------------
 
+# One corner, as the tests and single-corner runs use it
 proc ::ogsp::char::library {cells corner workdir workers} {
+    set results [libraries $cells [list $corner] $workdir $workers]
+    return [dict get $results [dict get $corner name]]
+}
+
+# Every cell at every corner in one pool of workers, so that no core waits for
+# the last arc of one corner while the next corner could run
+proc ::ogsp::char::libraries {cells corners workdir workers} {
     variable store
-    variable slews
-    variable loads
     set store {}
-    foreach key {name section vdd temp} {
-        if {![dict exists $corner $key]} {
-            ::ogsp::spice::fail "corner lacks $key: $corner"
+    foreach corner $corners {
+        foreach key {name section vdd temp} {
+            if {![dict exists $corner $key]} {
+                ::ogsp::spice::fail "corner lacks $key: $corner"
+            }
         }
     }
     file mkdir $workdir
@@ -773,17 +796,20 @@ proc ::ogsp::char::library {cells corner workdir workers} {
         set arcs [arcs $info]
         dict set prepared $cell [dict create info $info arcs $arcs]
 
-        foreach arc $arcs {
-            if {[llength [dict get $arc candidates rise]] > 1 \
-                    || [llength [dict get $arc candidates fall]] > 1} {
-                lappend first [select_job $info $corner $workdir $arc]
-            } else {
-                lappend first [arc_job $info $corner $workdir $arc]
+        foreach corner $corners {
+            set folder [file join $workdir [dict get $corner name]]
+            foreach arc $arcs {
+                if {[llength [dict get $arc candidates rise]] > 1 \
+                        || [llength [dict get $arc candidates fall]] > 1} {
+                    lappend first [select_job $info $corner $folder $arc]
+                } else {
+                    lappend first [arc_job $info $corner $folder $arc]
+                }
             }
-        }
-        lappend later [leakage_job $info $corner $workdir]
-        foreach input [dict get $info inputs] {
-            lappend later [pin_job $info $corner $workdir $input]
+            lappend later [leakage_job $info $corner $folder]
+            foreach input [dict get $info inputs] {
+                lappend later [pin_job $info $corner $folder $input]
+            }
         }
     }
 
@@ -793,23 +819,34 @@ proc ::ogsp::char::library {cells corner workdir workers} {
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # results
-    set results [dict create corner $corner slews $slews loads $loads order $order \
-        cells {} jobs $timing seconds $seconds workers $workers]
-    foreach cell $order {
-        set info [dict get $prepared $cell info]
-        set entry {}
-        foreach key {name footprint area inputs outputs function ports} {
-            dict set entry $key [dict get $info $key]
+    set all {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set results [dict create corner $corner order $order cells {} seconds $seconds workers $workers \
+            jobs [lmap job $timing {
+                if {![string match [file join $workdir $name]/* [lindex $job 3]]} continue
+                set job
+            }]]
+        foreach cell $order {
+            set info [dict get $prepared $cell info]
+            set entry {}
+            foreach key {name footprint area inputs outputs function ports} {
+                dict set entry $key [dict get $info $key]
+            }
+            lassign [grid $info] cellSlews cellLoads
+            dict set entry slews $cellSlews
+            dict set entry loads $cellLoads
+            foreach key {leakage cell_leakage pins} {
+                dict set entry $key [dict get $store $name $cell $key]
+            }
+            set arcs {}
+            foreach arc [dict get $prepared $cell arcs] {
+                lappend arcs [dict get $store $name $cell arcs [arc_name $arc]]
+            }
+            dict set entry arcs $arcs
+            dict set results cells $cell $entry
         }
-        foreach key {leakage cell_leakage pins} {
-            dict set entry $key [dict get $store $cell $key]
-        }
-        set arcs {}
-        foreach arc [dict get $prepared $cell arcs] {
-            lappend arcs [dict get $store $cell arcs [arc_name $arc]]
-        }
-        dict set entry arcs $arcs
-        dict set results cells $cell $entry
+        dict set all $name $results
     }
-    return $results
+    return $all
 }

@@ -50,8 +50,8 @@ proc ::ogsp::datasheet {info results} {
     lappend lines ""
 
     # ---- key figures
-    set slews [dict get $results $typical slews]
-    set loads [dict get $results $typical loads]
+    set slews [dict get $typ slews]
+    set loads [dict get $typ loads]
     set row [middle $slews]
     set column [middle $loads]
     lappend lines "## 3 Key figures" ""

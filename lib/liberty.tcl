@@ -3,10 +3,7 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ::ogsp::liberty {
-    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
-    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    variable delayTemplate TIMING_DELAY_7x7ds1
-    variable powerTemplate POWER_7x7ds1
+    variable templates {}
 }
 
 # ---- functions ---------------------------------------------------------------
@@ -147,10 +144,8 @@ proc ::ogsp::liberty::index_line {key values} {
     return "$key (\"[join [lmap value $values {number $value}] {, }]\");"
 }
 
-# one 7x7 table
-proc ::ogsp::liberty::table {linesName indent group template table} {
-    variable slews
-    variable loads
+# one table on the cell's grid
+proc ::ogsp::liberty::table {linesName indent group template table slews loads} {
     upvar 1 $linesName lines
     set pad [string repeat " " $indent]
     lappend lines "$pad$group ($template) \{"
@@ -168,18 +163,36 @@ proc ::ogsp::liberty::table {linesName indent group template table} {
 
 # ---- library -----------------------------------------------------------------
 
-proc ::ogsp::liberty::header {corner} {
-    variable slews
-    variable loads
-    variable delayTemplate
-    variable powerTemplate
+# Template names per grid: the first grid of the library keeps the kit's names,
+# and any other grid is numbered after it
+proc ::ogsp::liberty::templates {results} {
+    set grids {}
+    foreach name [dict get $results order] {
+        set grid [list [dict get $results cells $name slews] [dict get $results cells $name loads]]
+        if {$grid ni $grids} {
+            lappend grids $grid
+        }
+    }
+    set templates {}
+    set index 0
+    foreach grid $grids {
+        lassign $grid slews loads
+        incr index
+        set size [llength $slews]x[llength $loads]ds$index
+        dict set templates $grid [list TIMING_DELAY_$size POWER_$size]
+    }
+    return $templates
+}
+
+proc ::ogsp::liberty::header {corner title} {
+    variable templates
     set name [dict get $corner name]
     set vdd [number [dict get $corner vdd]]
     set temp [number [dict get $corner temp]]
     set lines [list \
-        "/* ogsparse_$name.lib : written by ogsparse views all from its own ngspice runs */" \
+        "/* ${title}_$name.lib : written by ogsparse views all from its own ngspice runs */" \
         "" \
-        "library (ogsparse_$name) \{" \
+        "library (${title}_$name) \{" \
         "  delay_model : table_lookup;" \
         "  capacitive_load_unit (1,pf);" \
         "  current_unit : \"1uA\";" \
@@ -214,25 +227,32 @@ proc ::ogsp::liberty::header {corner} {
         "    temperature : $temp;" \
         "    voltage : $vdd;" \
         "  \}" \
-        "  default_operating_conditions : $name;" \
-        "  power_lut_template ($powerTemplate) \{" \
-        "    variable_1 : input_transition_time;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    [index_line index_1 $slews]" \
-        "    [index_line index_2 $loads]" \
-        "  \}" \
-        "  lu_table_template ($delayTemplate) \{" \
-        "    variable_1 : input_net_transition;" \
-        "    variable_2 : total_output_net_capacitance;" \
-        "    [index_line index_1 $slews]" \
-        "    [index_line index_2 $loads]" \
-        "  \}"]
+        "  default_operating_conditions : $name;"]
+    dict for {grid names} $templates {
+        lassign $grid slews loads
+        lassign $names delayTemplate powerTemplate
+        lappend lines \
+            "  power_lut_template ($powerTemplate) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    [index_line index_1 $slews]" \
+            "    [index_line index_2 $loads]" \
+            "  \}" \
+            "  lu_table_template ($delayTemplate) \{" \
+            "    variable_1 : input_net_transition;" \
+            "    variable_2 : total_output_net_capacitance;" \
+            "    [index_line index_1 $slews]" \
+            "    [index_line index_2 $loads]" \
+            "  \}"
+    }
     return $lines
 }
 
 proc ::ogsp::liberty::cell_lines {info} {
-    variable delayTemplate
-    variable powerTemplate
+    variable templates
+    set slews [dict get $info slews]
+    set loads [dict get $info loads]
+    lassign [dict get $templates [list $slews $loads]] delayTemplate powerTemplate
     set name [dict get $info name]
     set lines [list \
         "  cell ($name) \{" \
@@ -254,7 +274,7 @@ proc ::ogsp::liberty::cell_lines {info} {
         lappend lines "      direction : \"output\";"
         lappend lines "      function : \"[dict get $info function $output]\";"
         lappend lines "      min_capacitance : 0.001;"
-        lappend lines "      max_capacitance : 0.3;"
+        lappend lines "      max_capacitance : [number [lindex $loads end]];"
         foreach arc [dict get $info arcs] {
             if {[dict get $arc pin] ne $output} {
                 continue
@@ -264,7 +284,7 @@ proc ::ogsp::liberty::cell_lines {info} {
             lappend lines "        timing_sense : [dict get $arc sense];"
             lappend lines "        timing_type : combinational;"
             foreach group {cell_rise rise_transition cell_fall fall_transition} {
-                table lines 8 $group $delayTemplate [dict get $arc $group]
+                table lines 8 $group $delayTemplate [dict get $arc $group] $slews $loads
             }
             lappend lines "      \}"
         }
@@ -275,7 +295,7 @@ proc ::ogsp::liberty::cell_lines {info} {
             lappend lines "      internal_power () \{"
             lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
             foreach group {rise_power fall_power} {
-                table lines 8 $group $powerTemplate [dict get $arc $group]
+                table lines 8 $group $powerTemplate [dict get $arc $group] $slews $loads
             }
             lappend lines "      \}"
         }
@@ -297,10 +317,9 @@ proc ::ogsp::liberty::cell_lines {info} {
     return $lines
 }
 
-proc ::ogsp::liberty::write {path corner results} {
-    variable slews [dict get $results slews]
-    variable loads [dict get $results loads]
-    set lines [header $corner]
+proc ::ogsp::liberty::write {path corner results {title ogsparse}} {
+    variable templates [templates $results]
+    set lines [header $corner $title]
     foreach name [dict get $results order] {
         lappend lines {*}[cell_lines [dict get $results cells $name]]
     }

@@ -308,7 +308,7 @@ proc ::ogsp::spice::batch {jobs workers} {
                 lappend failures "$name: [dict get $entry error]"
                 continue
             }
-            lappend timing [list $name [dict get $entry seconds] [dict get $job runs]]
+            lappend timing [list $name [dict get $entry seconds] [dict get $job runs] [dict get $job folder]]
             if {[catch {{*}[dict get $job done] $job [dict get $entry measures]} more]} {
                 lappend failures "$name: $more"
                 continue

@@ -2,11 +2,7 @@
 # verilog.tcl : behavioural Verilog model of one cell
 # ------------------------------------------------------------------------------
 
-namespace eval ::ogsp::verilog {
-    # middle grid point of the typical tables, ns and pF
-    variable slew 0.3294
-    variable load 0.0648
-}
+namespace eval ::ogsp::verilog {}
 
 # Verilog expression
 proc ::ogsp::verilog::expression {tree {top 1}} {
@@ -21,21 +17,8 @@ proc ::ogsp::verilog::expression {tree {top 1}} {
     return [expr {$top ? $text : "($text)"}]
 }
 
-proc ::ogsp::verilog::grid_index {values wanted what} {
-    set index 0
-    foreach value $values {
-        if {abs($value - $wanted) < 1e-9} {
-            return $index
-        }
-        incr index
-    }
-    error "the tables have no $what of $wanted"
-}
-
 # model writer, cell as dict or name
 proc ::ogsp::verilog::write {path cell results} {
-    variable slew
-    variable load
     set name [expr {[dict exists $cell name] ? [dict get $cell name] : $cell}]
     if {![dict exists $results cells $name]} {
         error "the results hold no cell $name"
@@ -47,8 +30,9 @@ proc ::ogsp::verilog::write {path cell results} {
         if {$port ni $inputs && $port ni $outputs} continue
         set port
     }]
-    set row [grid_index [dict get $results slews] $slew slew]
-    set column [grid_index [dict get $results loads] $load load]
+    # middle point of the cell's own grid
+    set row [expr {[llength [dict get $info slews]] / 2}]
+    set column [expr {[llength [dict get $info loads]] / 2}]
 
     set lines [list \
         "// [string repeat - 78]" \

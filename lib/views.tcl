@@ -55,19 +55,18 @@ proc ::ogsp::views_layout {words} {
 
 # ---- characterisation ------------------------------------------------------------
 
-proc ::ogsp::signoff_extract {} {
+proc ::ogsp::signoff_extract {configuration cells} {
     variable root
-    variable library
     require_tools signoff
     set here [pwd]
     cd $root
-    set status [catch {exec signoff extract signoff/ogsparse.toml {*}$library 2>@1} output]
+    set status [catch {exec signoff extract $configuration {*}$cells 2>@1} output]
     cd $here
     if {$status} {
-        fail "signoff extract failed: [lindex [split [string trim $output] \n] end]"
+        fail "signoff extract $configuration failed: [lindex [split [string trim $output] \n] end]"
     }
     set netlists {}
-    foreach cell $library {
+    foreach cell $cells {
         set netlist [build_path extracted $cell.spice]
         if {![file readable $netlist]} {
             fail "signoff extract wrote no $netlist"
@@ -75,6 +74,16 @@ proc ::ogsp::signoff_extract {} {
         dict set netlists $cell $netlist
     }
     return $netlists
+}
+
+# Slew and load indices of a library cell: the kit's, with the loads scaled
+# by the cell's drive as the kit scales them for its drive-2 cells
+proc ::ogsp::cell_grid {info} {
+    set drive [expr {[dict exists $info drive] ? [dict get $info drive] : 1}]
+    set loads [lmap load $::ogsp::char::loads {
+        expr {$load == [lindex $::ogsp::char::loads 0] ? $load : $load * $drive}
+    }]
+    return [list $::ogsp::char::slews $loads]
 }
 
 proc ::ogsp::views_all {words} {
@@ -86,7 +95,9 @@ proc ::ogsp::views_all {words} {
     set started [clock milliseconds]
 
     set built [views_layout {}]
-    set netlists [signoff_extract]
+    set netlists [signoff_extract signoff/ogsparse.toml $library]
+    set kitCells [kitref_cells]
+    set kitNetlists [signoff_extract signoff/kitref.toml $kitCells]
     set workers [cores]
     ::ogsp::spice::preflight [build_path char preflight]
 
@@ -99,19 +110,34 @@ proc ::ogsp::views_all {words} {
         dict set info width $width
         dict set info height $height
         dict set info netlist [dict get $netlists $cell]
+        lassign [cell_grid $info] slews loads
+        dict set info slews $slews
+        dict set info loads $loads
+        lappend cells $info
+    }
+    foreach info [kitref_infos $kitCells [dict get $corners $typical]] {
+        dict set info netlist [dict get $kitNetlists [dict get $info name]]
         lappend cells $info
     }
 
-    set results {}
+    # Library and kit cells share one pool over both corners
+    set work [build_path char]
     foreach {name corner} $corners {
-        set work [build_path char $name]
-        file delete -force $work
-        dict set results $name [::ogsp::char::library $cells $corner $work $workers]
+        file delete -force [file join $work $name]
+    }
+    set results [::ogsp::char::libraries $cells [dict values $corners] $work $workers]
+    set kitResults {}
+    foreach {name corner} $corners {
+        set all [dict get $results $name]
+        dict set results $name [dict replace $all order $library]
+        dict set kitResults $name [dict replace $all order $kitCells]
         ::ogsp::liberty::write [build_path views lib ogsparse_$name.lib] $corner [dict get $results $name]
         say "liberty      build/views/lib/ogsparse_$name.lib"
+        ::ogsp::liberty::write [build_path kitref lib kitref_$name.lib] $corner [dict get $kitResults $name] kitref
+        say "liberty      build/kitref/lib/kitref_$name.lib"
     }
 
-    foreach info $cells {
+    foreach info [lrange $cells 0 [expr {[llength $library] - 1}]] {
         set cell [dict get $info name]
         ::ogsp::verilog::write [build_path views verilog $cell.v] $info [dict get $results $typical]
         write_file [build_path views doc $cell.md] [datasheet $info $results]

@@ -203,8 +203,8 @@ proc state_runs {levels} {
 test leakage-1 {leakage states follow the input order and give the mean} -body {
     set ::ogsp::char::store {}
     ::ogsp::char::leakage_done $pg $typical {} [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]
-    list [lmap state [dict get $::ogsp::char::store ogsp_pg_1 leakage] {dict get $state when}] \
-        [format %.4g [dict get $::ogsp::char::store ogsp_pg_1 cell_leakage]]
+    list [lmap state [dict get $::ogsp::char::store typ_1p20V_25C ogsp_pg_1 leakage] {dict get $state when}] \
+        [format %.4g [dict get $::ogsp::char::store typ_1p20V_25C ogsp_pg_1 cell_leakage]]
 } -result {{!A_N&!B_N !A_N&B_N A_N&!B_N A_N&B_N} 240}
 
 test leakage-2 {a DC output level against the function is refused} -body {
@@ -240,7 +240,7 @@ test pin-1 {rise and fall capacitance from the charge through the input} -body {
     set job [::ogsp::char::pin_job $prepared $typical work A_N]
     ::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
         [pin_measures {-6e-15 -8e-15 9e-15 9e-15}]
-    lmap value [dict values [dict get $::ogsp::char::store ogsp_pg_1 pins A_N]] {format %.4g $value}
+    lmap value [dict values [dict get $::ogsp::char::store typ_1p20V_25C ogsp_pg_1 pins A_N]] {format %.4g $value}
 } -result {0.005833 0.0075 0.006667}
 
 test pin-2 {charge of the wrong sign is refused} -body {
@@ -318,9 +318,8 @@ proc synthetic_results {} {
         leakage {{when !A_N&!B_N value 287.5} {when !A_N&B_N value 236.1} {when A_N&!B_N value 203.7} {when A_N&B_N value 203.5}} \
         cell_leakage 232.7 \
         pins {A_N {rise_capacitance 0.0065 fall_capacitance 0.0066 capacitance 0.00655} B_N {rise_capacitance 0.0064 fall_capacitance 0.0065 capacitance 0.00645}} \
-        arcs $arcs]]
-    return [dict create corner $typical slews $::ogsp::char::slews loads $::ogsp::char::loads \
-        order ogsp_pg_1 cells [dict create ogsp_pg_1 $entry]]
+        arcs $arcs slews $::ogsp::char::slews loads $::ogsp::char::loads]]
+    return [dict create corner $typical order ogsp_pg_1 cells [dict create ogsp_pg_1 $entry]]
 }
 
 test liberty-1 {the library header carries the corner and the kit's grid} -setup {

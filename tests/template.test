@@ -51,4 +51,5 @@ test template-unknown-option "an unknown option is refused" -body {
     list $code [string match "template: unknown option -site*" $text]
 } -result {1 1}
 
+file delete $output
 cleanupTests
