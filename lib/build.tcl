@@ -50,6 +50,9 @@ proc ::ogsp::run_key {info sizes} {
         [file join $root tech template.tcl.out] [file join $root ogsparse.tcl] [parasitics_file]]
     lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib] *.tcl]]
     lappend sources {*}[lsort [glob -nocomplain -directory [file join $root lib magic] *.tcl]]
+
+    # A layout script may draw with another cell's plan, so every script counts
+    lappend sources {*}[lsort [glob -nocomplain [file join $root cells * ogsp_*.tcl]]]
     set token [sha2::SHA256Init]
     sha2::SHA256Update $token "[dict get $info name]\n"
     foreach name [lsort [dict keys $sizes]] {
@@ -212,19 +215,53 @@ proc ::ogsp::cell_build {cell sizes} {
 }
 
 # Magic writes the gate poly of a pin's net into the LEF as well. The kit's
-# LEF keeps routing layers only, so the GatPoly groups are dropped.
+# LEF keeps routing layers only, so the GatPoly groups are dropped. A signal
+# pin keeps its Metal1 alone, and its Metal2 straps become obstructions, so
+# that every pin is reached on Metal1 as the kit's are.
 proc ::ogsp::metal_only_lef {text} {
     set kept {}
-    set skipping 0
+    set moved {}
+    set group keep
+    set pin ""
     foreach line [split $text \n] {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> name]} {
+            set pin $name
+        } elseif {$pin ne "" && [regexp "^\\s*END\\s+$pin\\s*\$" $line]} {
+            set pin ""
+        }
         if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
-            set skipping [expr {$layer eq "GatPoly"}]
+            if {$layer eq "GatPoly"} {
+                set group drop
+            } elseif {$pin ne "" && $pin ni {VDD VSS} && $layer ne "Metal1"} {
+                set group move
+                lappend moved "      LAYER $layer ;"
+            } else {
+                set group keep
+            }
         } elseif {![regexp {^\s*RECT\s} $line]} {
-            set skipping 0
+            set group keep
         }
-        if {!$skipping} {
-            lappend kept $line
+        switch -- $group {
+            keep { lappend kept $line }
+            move {
+                if {![regexp {^\s*LAYER\s} $line]} {
+                    lappend moved "        [string trim $line]"
+                }
+            }
         }
+    }
+    if {![llength $moved]} {
+        return [join $kept \n]
+    }
+    set index [lsearch -regexp $kept {^\s*OBS\s*$}]
+    if {$index >= 0} {
+        set kept [linsert $kept [expr {$index + 1}] {*}$moved]
+    } else {
+        set index [lsearch -regexp $kept {^END\s+\S+\s*$}]
+        if {$index < 0} {
+            fail "the LEF has no END of its macro"
+        }
+        set kept [linsert $kept $index "  OBS" {*}$moved "  END"]
     }
     return [join $kept \n]
 }

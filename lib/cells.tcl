@@ -157,32 +157,59 @@ proc ::ogsp::width_limits {} {
 }
 
 # Device sizes for -wn, -wp and -l. Widths scale with the unit width of their
-# kind; -l sets the length of sidepath devices only.
+# kind; -l sets the length of sidepath devices only. A cell whose widest device
+# overflows one finger is drawn with two fingers on every device, so each total
+# is snapped to a whole number of 5 nm steps per finger.
 proc ::ogsp::sized_devices {info wn wp length} {
     set defaults [dict get $info sizing]
     set limits [width_limits]
+
+    # Widths on the 5 nm grid
+    set widths {}
+    set fingers 1
+    foreach device [dict get $info devices] {
+        set kind [dict get $device kind]
+        set unit [expr {$kind eq "n" ? $wn : $wp}]
+        set width [expr {int(round([dict get $device w] * $unit / [dict get $defaults w$kind] / 0.005)) * 5}]
+        dict set widths [dict get $device name] $width
+        if {$width > round([dict get $limits $kind] * 1000.0)} {
+            set fingers 2
+        }
+    }
+
+    # Totals in whole fingers, halves rounded up
+    set step [expr {5 * $fingers}]
     set sizes {}
     foreach device [dict get $info devices] {
         set name [dict get $device name]
         set kind [dict get $device kind]
-        set unit [expr {$kind eq "n" ? $wn : $wp}]
-        set width [snap [expr {[dict get $device w] * $unit / [dict get $defaults w$kind]}]]
+        set width [dict get $widths $name]
+        set total [expr {($width + $step / 2) / $step * $step}]
+        set finger [expr {$total / $fingers}]
         set channel [snap [dict get $device l]]
         if {$name in [dict get $info sidepath]} {
             set channel [snap $length]
         }
-        if {$width < [dict get $limits w_min]} {
-            fail "$name would be [format %.3f $width] um wide, below the [format %g [dict get $limits w_min]] um least width"
+        set least [expr {round([dict get $limits w_min] * 1000.0)}]
+        if {$fingers == 1 && $width < $least} {
+            fail "$name would be [microns $width] um wide, below the [format %g [dict get $limits w_min]] um least width"
         }
-        if {$width > [dict get $limits $kind]} {
-            fail "$name would be [format %.3f $width] um wide, above the [format %g [dict get $limits $kind]] um that one finger gets in the row"
+        if {$width > round([dict get $limits ${kind}_max] * 1000.0)} {
+            fail "$name would be [microns $width] um wide, above the [format %g [dict get $limits ${kind}_max]] um that two fingers get in the row"
+        }
+        if {$finger < $least} {
+            fail "$name would be drawn as fingers of [microns $finger] um, below the [format %g [dict get $limits w_min]] um least width"
         }
         if {$channel > [dict get $limits l_max]} {
             fail "$name would be [format %.3f $channel] um long, above the [format %g [dict get $limits l_max]] um longest channel"
         }
-        dict set sizes $name [dict create w $width l $channel]
+        dict set sizes $name [dict create w [microns $total] l $channel ng $fingers]
     }
     return $sizes
+}
+
+proc ::ogsp::microns {nanometres} {
+    return [format %.3f [expr {$nanometres / 1000.0}]]
 }
 
 proc ::ogsp::check_sizing {wn wp length} {
@@ -202,7 +229,8 @@ proc ::ogsp::nanometres {value} {
     return [format %.2fn [expr {$value * 1000.0}]]
 }
 
-# The cell's CDL with every device's w and l replaced by its sizing
+# The cell's CDL with every device's w, l and ng replaced by its sizing. The
+# width stays the total over all fingers, as the kit's own CDL writes it.
 proc ::ogsp::sized_cdl {info sizes} {
     set lines {}
     set cell [dict get $info name]
@@ -212,6 +240,9 @@ proc ::ogsp::sized_cdl {info sizes} {
             set size [dict get $sizes $name]
             regsub {\mw=\S+} $line "w=[nanometres [dict get $size w]]" line
             regsub {\ml=\S+} $line "l=[nanometres [dict get $size l]]" line
+            if {![regsub {\mng=\S+} $line "ng=[dict get $size ng]" line]} {
+                append line " ng=[dict get $size ng]"
+            }
         }
         lappend lines $line
     }

@@ -72,5 +72,52 @@ test build-lvs-stop "a layout that differs from its CDL stops the build" -body {
         [llength $finished]
 } -result {1 1 3}
 
-file delete -force $project
+# ---- two fingers -----------------------------------------------------------------
+
+# A project of its own, because the LVS stop above has broken this one's CDL
+set folded [copy_project]
+set fresh [list tclsh [file join $folded ogsparse.tcl]]
+
+# Code, width and finger count of each sizing in turn
+proc fold_builds {cell args} {
+    set results {}
+    foreach sizing $args {
+        lassign [run_command {*}$::fresh cell build $cell {*}$sizing] code output
+        if {$code} {
+            lappend results $output
+            continue
+        }
+        set folder [built_folder $output]
+        regexp -line {^size\s+(\S+)} $output -> width
+        set ng [regexp -inline {ng=\d} [tcltest::viewFile [file join $folder ogsp_$cell.cdl]]]
+        lappend results [list $code $width $ng [file exists [file join $folder done]]]
+    }
+    return $results
+}
+
+test build-fold-n "n widths below, at and past one finger's room draw and pass netgen" -body {
+    fold_builds cm2_1 {-wn 0.955} {-wn 0.96} {-wn 0.965}
+} -result {{0 5.28 ng=1 1} {0 5.28 ng=1 1} {0 9.60 ng=2 1}}
+
+test build-fold-p "p widths below, at and past one finger's room draw and pass netgen" -body {
+    fold_builds cm2_1 {-wp 1.235} {-wp 1.24} {-wp 1.245}
+} -result {{0 5.28 ng=1 1} {0 5.28 ng=1 1} {0 9.60 ng=2 1}}
+
+test build-fold-most "the greatest widths draw in two fingers" -body {
+    fold_builds cm2_1 {-wn 1.92 -wp 2.48}
+} -result {{0 9.60 ng=2 1}}
+
+test build-fold-cells "the other cells draw their two-finger plans" -body {
+    concat [fold_builds cm2_2 {}] [fold_builds pg_1 {-wn 1.0 -wp 1.5}]
+} -result {{0 9.60 ng=2 1} {0 8.64 ng=2 1}}
+
+test build-fold-refused "a width past two fingers is refused on one line before any drawing" -body {
+    set runs [file join $folded build runs ogsp_cm2_1]
+    set before [glob -nocomplain -directory $runs -types d .* *]
+    lassign [run_command {*}$fresh cell build cm2_1 -wn 2.0] code output
+    list $code [llength [split $output \n]] $output \
+        [expr {[glob -nocomplain -directory $runs -types d .* *] eq $before}]
+} -result {1 1 {ogsparse: MN0 would be 2.000 um wide, above the 1.92 um that two fingers get in the row} 1}
+
+file delete -force $project $folded
 cleanupTests

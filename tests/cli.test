@@ -30,9 +30,9 @@ foreach {name words pattern} {
     } -result {1 1 0}
 }
 
-test refusal-wide-device "a width past one finger of the row is refused" -body {
+test refusal-wide-device "a width past two fingers of the row is refused" -body {
     lassign [run_command {*}$tool cell build cm2_1 -wp 3.0] code output
-    list $code [regexp {^ogsparse: MP\d would be 3\.000 um wide, above the [0-9.]+ um that one finger} $output] \
+    list $code [regexp {^ogsparse: MP\d would be 3\.000 um wide, above the [0-9.]+ um that two fingers get in the row$} $output] \
         [file exists [file join $project build]]
 } -result {1 1 0}
 

@@ -3,6 +3,17 @@
 # ------------------------------------------------------------------------------
 
 source [file join $root lib magic draw.tcl]
+source [file join $root lib magic carry_merge.tcl]
+
+# ---- two-finger plan -----------------------------------------------------------
+
+if {[::ogsp::draw::fingers $sizes] > 1} {
+    ::ogsp::merge::folded $cellname $template $sizes \
+        [file join $root cells $cellname $cellname.cdl]
+    return
+}
+
+# ---- one-finger plan -----------------------------------------------------------
 
 namespace eval ::ogsp::cm2_1 {
     namespace path ::ogsp::draw

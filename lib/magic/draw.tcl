@@ -11,6 +11,9 @@ namespace eval ::ogsp::draw {
 
     # Longest channel the row accepts, in nm
     variable channel_limit 500
+
+    # Most fingers a device is drawn with
+    variable finger_limit 2
 }
 
 #----------------------------------------------------------------
@@ -108,15 +111,19 @@ proc ::ogsp::draw::frame {template} {
 
 proc ::ogsp::draw::width_limits {template} {
     variable channel_limit
+    variable finger_limit
     set frame [frame $template]
     set n_limit [expr {[dict get $frame n_top] - [dict get $frame n_bottom]}]
     set p_limit [expr {[dict get $frame p_top] - [dict get $frame p_bottom]}]
     set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
     return [dict create \
-        n      [um $n_limit] \
-        p      [um $p_limit] \
-        l_max  [format %.2f [expr {$channel_limit / 1000.0}]] \
-        w_min  [format %.2f [expr {$narrowest / 1000.0}]]]
+        n        [um $n_limit] \
+        p        [um $p_limit] \
+        fingers  $finger_limit \
+        n_max    [um [expr {$finger_limit * $n_limit}]] \
+        p_max    [um [expr {$finger_limit * $p_limit}]] \
+        l_max    [format %.2f [expr {$channel_limit / 1000.0}]] \
+        w_min    [format %.2f [expr {$narrowest / 1000.0}]]]
 }
 
 #----------------------------------------------------------------
@@ -181,8 +188,8 @@ proc ::ogsp::draw::begin {name template sizes ports} {
     set w_min [dict get $limits w_min]
     dict for {device size} $sizes {
         switch -glob -- $device {
-            MN*     { set w_max [dict get $limits n] }
-            MP*     { set w_max [dict get $limits p] }
+            MN*     { set w_max [dict get $limits n_max] }
+            MP*     { set w_max [dict get $limits p_max] }
             default { error "$device is neither MN* nor MP*" }
         }
         set w [nm [dict get $size w]]
@@ -198,6 +205,24 @@ proc ::ogsp::draw::begin {name template sizes ports} {
             error "$device: size is off the [um [rule grid]] grid"
         }
     }
+
+    # One finger count for every device
+    fingers
+}
+
+# Finger count of a sizing, the same for every device
+proc ::ogsp::draw::fingers {{sizes ""}} {
+    variable cell
+    if {$sizes eq ""} {
+        set sizes $cell(sizes)
+    }
+    set counts [lsort -unique [lmap {device size} $sizes {
+        expr {[dict exists $size ng] ? [dict get $size ng] : 1}
+    }]]
+    if {[llength $counts] != 1} {
+        error "devices differ in finger count: [join $counts {, }]"
+    }
+    return [lindex $counts 0]
 }
 
 proc ::ogsp::draw::frame_value {key} {
@@ -254,12 +279,20 @@ proc ::ogsp::draw::metal {net x1 y1 x2 y2} {
 #   gate  NAME N_DEVICE P_DEVICE
 # A net pair {left right} breaks that row's diffusion at the strip.  A
 # net seen once in the strips and not a port is a stack node and gets no
-# contact.
+# contact.  A device named in several gate entries is drawn as that many
+# fingers of equal width.
 
 proc ::ogsp::draw::row {spec} {
     variable cell
     set index 0
     set uses {}
+    set counts {}
+    foreach {kind name first second} $spec {
+        if {$kind eq "gate"} {
+            dict incr counts $first
+            dict incr counts $second
+        }
+    }
     foreach {kind name first second} $spec {
         set expected [expr {$index % 2 ? "gate" : "strip"}]
         if {$kind ne $expected} {
@@ -270,7 +303,7 @@ proc ::ogsp::draw::row {spec} {
             foreach row {n p} device [list $first $second] {
                 set cell(column,$name,$row) $device
                 set cell(column,$name,$row,l) [size_of $device l]
-                set cell(column,$name,$row,w) [size_of $device w]
+                set cell(column,$name,$row,w) [finger_width $device [dict get $counts $device]]
             }
         } else {
             lappend cell(strips) $name
@@ -317,6 +350,29 @@ proc ::ogsp::draw::poly_left {column row} {
 proc ::ogsp::draw::poly_right {column row} {
     variable cell
     return [expr {[poly_left $column $row] + $cell(column,$column,$row,l)}]
+}
+
+# Width of one finger of a device named in count gate entries
+proc ::ogsp::draw::finger_width {device count} {
+    variable cell
+    set w [size_of $device w]
+    set ng [expr {[dict exists $cell(sizes) $device ng] ? [dict get $cell(sizes) $device ng] : 1}]
+    if {$count != $ng} {
+        error "$device has $ng fingers but $count gate entries"
+    }
+    if {$w % (5 * $count)} {
+        error "$device: w [um $w] does not split into $count fingers on the [um [rule grid]] grid"
+    }
+    set finger [expr {$w / $count}]
+    set limits [width_limits $cell(template)]
+    switch -glob -- $device {
+        MN*     { set room [nm [dict get $limits n]] }
+        default { set room [nm [dict get $limits p]] }
+    }
+    if {$finger < [nm [dict get $limits w_min]] || $finger > $room} {
+        error "$device: finger w [um $finger] is outside [dict get $limits w_min] to [um $room]"
+    }
+    return $finger
 }
 
 proc ::ogsp::draw::is_contacted {net} {
@@ -573,6 +629,26 @@ proc ::ogsp::draw::bridge {left right} {
     shape poly [column_x $left] [expr {$y - $poly_half}] [column_x $right] [expr {$y + $poly_half}]
 }
 
+# Poly contact half way along the link of two fingers of one gate
+proc ::ogsp::draw::bridge_pad {net left right} {
+    variable cell
+    if {[lsearch -exact $cell(columns) $right] != [lsearch -exact $cell(columns) $left] + 1} {
+        error "$left and $right are not neighbouring columns"
+    }
+    bridge $left $right
+    set at [down [expr {([column_x $left] + [column_x $right]) / 2}]]
+    set y [frame_value pad_y]
+    set half [expr {[rule Cnt_a] / 2}]
+    set poly_half [expr {$half + [rule Cnt_d]}]
+    shape poly [expr {$at - $poly_half}] [expr {$y - $poly_half}] [expr {$at + $poly_half}] \
+        [expr {$y + $poly_half}]
+    shape pc [expr {$at - $half}] [expr {$y - $half}] [expr {$at + $half}] [expr {$y + $half}]
+    set metal_half [track_half [frame_value pad_track]]
+    metal $net [expr {$at - $half}] [expr {$y - $metal_half}] [expr {$at + $half}] \
+        [expr {$y + $metal_half}]
+    return $at
+}
+
 #----------------------------------------------------------------
 # Wiring: Metal1 on the horizontal tracks
 #----------------------------------------------------------------
@@ -603,6 +679,80 @@ proc ::ogsp::draw::riser {net strip row track} {
         error "$net in strip $strip is a stack node"
     }
     lappend cell(risers) [list $strip $row $net $x [track_y $track]]
+}
+
+#----------------------------------------------------------------
+# Metal2 straps
+#----------------------------------------------------------------
+# A strap joins the parts of a net that Metal1 cannot join in one row.
+# Each end is a Via1 on a Metal1 landing that encloses the cut by V1.c
+# across the landing and by V1.c1 along it.
+
+proc ::ogsp::draw::via {net x y {along x}} {
+    set cut [expr {[rule V1_a] / 2}]
+    set long [expr {$cut + [rule V1_c1]}]
+    set short [expr {$cut + [rule V1_c]}]
+    if {$along eq "x"} {
+        metal $net [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    } else {
+        metal $net [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] [expr {$y + $long}]
+    }
+    set edge [expr {$cut + [rule Mn_c]}]
+    shape via1 [expr {$x - $edge}] [expr {$y - $edge}] [expr {$x + $edge}] [expr {$y + $edge}]
+}
+
+# Via on the contact column of net in a strip row, the column run to y.
+# A short column may hold a single contact, so the landing alone is made
+# long enough for M1.d, reaching from the via toward the row.
+proc ::ogsp::draw::drop {net strip row y} {
+    variable cell
+    set x [contact_x $strip $row $net]
+    if {![is_contacted $net]} {
+        error "$net in strip $strip is a stack node"
+    }
+    lappend cell(risers) [list $strip $row $net $x $y]
+    via $net $x $y y
+    set short [expr {[rule V1_a] / 2 + [rule V1_c]}]
+    set long [expr {[rule V1_a] / 2 + [rule V1_c1]}]
+    set length [up [expr {[dict get [load_rules] M1_d] * 1e6 / (2 * $short)}]]
+    if {$row eq "n"} {
+        metal $net [expr {$x - $short}] [expr {$y - $long}] [expr {$x + $short}] \
+            [expr {$y - $long + $length}]
+    } else {
+        metal $net [expr {$x - $short}] [expr {$y + $long - $length}] [expr {$x + $short}] \
+            [expr {$y + $long}]
+    }
+    return $x
+}
+
+# Via on a gate contact at x, the landing long enough for M1.d along the
+# contact track
+proc ::ogsp::draw::pad_via {net x} {
+    set y [frame_value pad_y]
+    via $net $x $y x
+    set short [expr {[rule V1_a] / 2 + [rule V1_c]}]
+    set half [up [expr {[dict get [load_rules] M1_d] * 1e6 / (4 * $short)}]]
+    metal $net [expr {$x - $half}] [expr {$y - $short}] [expr {$x + $half}] [expr {$y + $short}]
+}
+
+# Strap height clear of the rails, low over the NMOS contacts or high
+# under the tops of the PMOS contacts
+proc ::ogsp::draw::strap_y {side} {
+    variable cell
+    set rail [expr {[nm [dict get $cell(template) rail_width]] / 2}]
+    set clear [expr {$rail + [rule M1_b] + [rule V1_a] / 2 + [rule V1_c1]}]
+    if {$side eq "low"} {
+        return [up $clear]
+    }
+    return [down [expr {[frame_value height] - $clear}]]
+}
+
+# Metal2 along y between two via centres
+proc ::ogsp::draw::strap {net y x1 x2} {
+    set half [expr {[rule Mn_a] / 2}]
+    set end [expr {[rule V1_a] / 2 + [rule V1_c1]}]
+    shape metal2 [expr {min($x1, $x2) - $end}] [expr {$y - $half}] [expr {max($x1, $x2) + $end}] \
+        [expr {$y + $half}]
 }
 
 #----------------------------------------------------------------
@@ -762,7 +912,8 @@ proc ::ogsp::draw::extents {} {
         ndiff   [diffusion_margin] \
         pdiff   [diffusion_margin] \
         poly    [expr {[rule Gat_b] / 2}] \
-        metal1  [expr {[rule M1_b] / 2}]]
+        metal1  [expr {[rule M1_b] / 2}] \
+        metal2  [expr {[rule Mn_b] / 2}]]
     set low 1000000
     set high -1000000
     foreach item $cell(shapes) {
@@ -930,7 +1081,7 @@ proc ::ogsp::draw::paint_box {layer x1 y1 x2 y2} {
 proc ::ogsp::draw::paint_all {shift} {
     variable cell
     # Contacts last, over the diffusion, poly and metal they sit on
-    foreach group {{nwell} {ndiff pdiff psd nsd} {poly} {metal1} {ndc pdc pc psc nsc}} {
+    foreach group {{nwell} {ndiff pdiff psd nsd} {poly} {metal1 metal2} {ndc pdc pc psc nsc via1}} {
         foreach item $cell(shapes) {
             lassign $item layer x1 y1 x2 y2
             if {$layer in $group} {

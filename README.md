@@ -10,8 +10,11 @@ The library holds the cells in the following table. Carries travel active low, s
 |---|---|---|
 | ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | 4.80 x 3.78 |
 | ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | 5.28 x 3.78 |
+| ogsp_cm2_2 | as ogsp_cm2_1, twice the output drive | 9.60 x 3.78 |
 
 The remaining cells of the first release, adder16 and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
+
+A device wider than one finger's room in the row (0.96 um n, 1.24 um p) is drawn as two equal fingers that share their diffusion, and a cell with such a device draws every device as two fingers. The CDL keeps one line per device with its total width and `ng=2`. ogsp_cm2_2 has drive 2, so its tables take the kit's doubled load index, as the kit's drive-2 cells do.
 
 ## 2 Set-up and use
 
@@ -29,11 +32,15 @@ The tests run with:
 
     tclsh ogsparse.tcl cell build cm2_1 -wn 0.74 -wp 1.12 -l 0.13
 
-which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<cell>/<key>/`. The key is a hash of the sizes and of every source that shapes the layout. `-wn` and `-wp` scale the n- and p-device widths from the cell's library sizing, and `-l` sets the channel length of sidepath devices. `tclsh ogsparse.tcl views install` copies the built views over the committed ones in `views/`.
+which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<cell>/<key>/`. The key is a hash of the sizes, of the extraction setting and of every source that shapes the layout. `-wn` and `-wp` scale the n- and p-device widths from the cell's library sizing, and `-l` sets the channel length of sidepath devices. A cell without sidepath devices refuses any other `-l` than its library length. `tclsh ogsparse.tcl views install` copies the built views over the committed ones in `views/`.
+
+The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in `doc/kit_reference.rst`.
+
+`views all` also characterises eight kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalents, once against the kit's shipped Liberty and once like for like.
 
 ## 3 Sign-off
 
-`signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff/ogsparse.limits.toml` is locked and must not be edited. The sign-off's DRC runs without the antenna rules, and without the density rules on these cells, so neither is claimed for the library.
+`signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff run signoff/kitref.toml` holds the project's characteriser to the kit's own cells, and CI runs both. `signoff/ogsparse.limits.toml` and `signoff/kitref.limits.toml` are locked and must not be edited. The sign-off's DRC runs without the antenna rules, and without the density rules on these cells, so neither is claimed for the library.
 
 ## 4 Layout
 
@@ -45,5 +52,6 @@ which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<
 | `cells/<cell>/` | CDL, Magic Tcl layout script, function and sizing |
 | `views/` | committed LEF, Liberty, Verilog and datasheets |
 | `signoff/` | sign-off configuration, locked limits, pending list |
+| `benches/` | ngspice decks and the sizing study of ogsp_cm2_2 |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, the kit reference and the kit comparison |
