@@ -131,7 +131,7 @@ set status [catch {
         dict set referenceRows $cornerName [list [dict get $reference width] [dict get $loads ogsp_cm2_1] $referenceDelay]
     }
     set scale [tcl::mathfunc::max {*}[lmap {name candidate} $chosen {dict get $candidate scale}]]
-} message options]
+} message details]
 if {$status} {
     puts stderr "cm2_2_sizing: $message"
     exit 1

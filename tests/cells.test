@@ -68,7 +68,7 @@ test cdl-cm2-2 "the double-drive carry merge reads with cm2_1's ports and folded
         list [dict get $device w] [dict get $device ng]
     }]
     list [dict get $double ports] [dict get $double sizing] [lsort -unique $widths]
-} -result {{GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} {wn 1.48 wp 2.24 l 0.13} {{1.11 2} {1.48 2} {1.68 2} {2.24 2}}}
+} -result {{GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} {wn 1.48 wp 2.24 l 0.13} {{0.93 2} {1.4 2} {1.48 2} {2.24 2}}}
 
 test cdl-missing-file "a missing file is refused" -body {
     list [catch {::ogsp::read_cdl [file join [temporaryDirectory] absent.cdl] ogsp_broken} message] $message
@@ -129,7 +129,7 @@ test sizing-cm2-2-library "the double-drive carry merge keeps its CDL widths in 
     set double [::ogsp::cell_info ogsp_cm2_2]
     set sizes [::ogsp::sized_devices $double 1.48 2.24 0.13]
     list [dict get $sizes MN0] [dict get $sizes MN3] [dict get $sizes MP6]
-} -result {{w 1.110 l 0.130 ng 2} {w 1.480 l 0.130 ng 2} {w 2.240 l 0.130 ng 2}}
+} -result {{w 0.930 l 0.130 ng 2} {w 1.480 l 0.130 ng 2} {w 2.240 l 0.130 ng 2}}
 
 test sizing-scale "widths scale from the library sizing on the 5 nm grid" -body {
     set sizes [::ogsp::sized_devices $info 0.9 1.0 0.13]

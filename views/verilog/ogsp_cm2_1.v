@@ -16,11 +16,11 @@ module ogsp_cm2_1 (GG_N, GP_N, G_N, P_N, GPREV_N, PPREV_N);
     assign GP_N    = P_N | PPREV_N;
 
     specify
-        (G_N => GG_N) = (0.346819, 0.2917);
-        (P_N => GG_N) = (0.341377, 0.340914);
-        (GPREV_N => GG_N) = (0.353018, 0.334746);
-        (P_N => GP_N) = (0.318251, 0.312093);
-        (PPREV_N => GP_N) = (0.306629, 0.314212);
+        (G_N => GG_N) = (0.349431, 0.294333);
+        (P_N => GG_N) = (0.344221, 0.34349);
+        (GPREV_N => GG_N) = (0.355789, 0.337474);
+        (P_N => GP_N) = (0.320758, 0.314599);
+        (PPREV_N => GP_N) = (0.309031, 0.316622);
     endspecify
 
 endmodule

@@ -1,0 +1,260 @@
+==============
+Kit comparison
+==============
+
+The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
+
+This document is written by the generator doc/kit_comparison.tcl from the run "views all of the scratch build in /tmp/kr, which holds ogsp_pg_1 and ogsp_cm2_1 only".
+
+1 Equivalents
+=============
+
+The kit equivalent of each cell is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cell
+     - Kit equivalent
+   * - ogsp_pg_1
+     - sg13g2_or2_1 and sg13g2_and2_1
+   * - ogsp_cm2_1
+     - sg13g2_a21o_1 and sg13g2_and2_1
+
+2 Figures
+=========
+
+Every timing figure is read at an input slew of 0.3294 ns and a load of 0.0648 pF, with bilinear interpolation between the grid points, because the drive-2 cells have load indices of their own. A table whose indices do not span this point stops the comparison. The figures are defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Figure
+     - Unit
+     - Definition
+   * - Area
+     - um2
+     - Cell area from the Liberty
+   * - Worst delay
+     - ns
+     - Largest cell_rise or cell_fall over every timing group of the cell
+   * - Mean leakage
+     - pW
+     - cell_leakage_power, the mean over the input states
+   * - Energy of the worst arc
+     - fJ
+     - rise_power plus fall_power of the internal_power group that matches the timing group of the worst delay, by related pin and condition
+
+3 Corner typ_1p20V_25C
+======================
+
+The figures at typ_1p20V_25C are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 14 10 16 12
+
+   * - Cell
+     - Figure
+     - ogsparse
+     - Kit, shipped
+     - Ratio
+     - Kit, like for like
+     - Ratio
+   * - ogsp_pg_1
+     - Area (um2)
+     - 18.14
+     - 18.14
+     - 1.00
+     - 18.14
+     - 1.00
+   * - ogsp_pg_1
+     - Worst delay (ns)
+     - 0.3323
+     - 0.3420
+     - 0.97
+     - 0.3326
+     - 1.00
+   * - ogsp_pg_1
+     - Mean leakage (pW)
+     - 223.1
+     - 252.5
+     - 0.88
+     - 198.3
+     - 1.13
+   * - ogsp_pg_1
+     - Energy of the worst arc (fJ)
+     - 15.78
+     - 26.37
+     - 0.60
+     - 25.88
+     - 0.61
+   * - ogsp_cm2_1
+     - Area (um2)
+     - 19.96
+     - 21.77
+     - 0.92
+     - 21.77
+     - 0.92
+   * - ogsp_cm2_1
+     - Worst delay (ns)
+     - 0.3530
+     - 0.3690
+     - 0.96
+     - 0.3581
+     - 0.99
+   * - ogsp_cm2_1
+     - Mean leakage (pW)
+     - 234.3
+     - 295.9
+     - 0.79
+     - 227.9
+     - 1.03
+   * - ogsp_cm2_1
+     - Energy of the worst arc (fJ)
+     - 17.31
+     - 29.67
+     - 0.58
+     - 28.78
+     - 0.60
+
+4 Corner slow_1p08V_125C
+========================
+
+The figures at slow_1p08V_125C are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 14 10 16 12
+
+   * - Cell
+     - Figure
+     - ogsparse
+     - Kit, shipped
+     - Ratio
+     - Kit, like for like
+     - Ratio
+   * - ogsp_pg_1
+     - Area (um2)
+     - 18.14
+     - 18.14
+     - 1.00
+     - 18.14
+     - 1.00
+   * - ogsp_pg_1
+     - Worst delay (ns)
+     - 0.4960
+     - 0.5158
+     - 0.96
+     - 0.4964
+     - 1.00
+   * - ogsp_pg_1
+     - Mean leakage (pW)
+     - 1316.1
+     - 1158.1
+     - 1.14
+     - 1138.5
+     - 1.16
+   * - ogsp_pg_1
+     - Energy of the worst arc (fJ)
+     - 12.40
+     - 22.21
+     - 0.56
+     - 21.25
+     - 0.58
+   * - ogsp_cm2_1
+     - Area (um2)
+     - 19.96
+     - 21.77
+     - 0.92
+     - 21.77
+     - 0.92
+   * - ogsp_cm2_1
+     - Worst delay (ns)
+     - 0.5235
+     - 0.5506
+     - 0.95
+     - 0.5261
+     - 0.99
+   * - ogsp_cm2_1
+     - Mean leakage (pW)
+     - 1396.7
+     - 1285.5
+     - 1.09
+     - 1262.9
+     - 1.11
+   * - ogsp_cm2_1
+     - Energy of the worst arc (fJ)
+     - 13.96
+     - 24.83
+     - 0.56
+     - 23.60
+     - 0.59
+
+5 Worst arcs
+============
+
+The arc that sets each worst delay, and whose energy is given, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Corner
+     - Cell
+     - ogsparse
+     - Kit, shipped
+     - Kit, like for like
+   * - typ_1p20V_25C
+     - ogsp_pg_1
+     - B_N to P_N, rise
+     - sg13g2_and2_1 B to X, rise
+     - sg13g2_and2_1 B to X, rise
+   * - typ_1p20V_25C
+     - ogsp_cm2_1
+     - GPREV_N to GG_N, rise
+     - sg13g2_a21o_1 A1 to X when !B1, rise
+     - sg13g2_a21o_1 A1 to X, rise
+   * - slow_1p08V_125C
+     - ogsp_pg_1
+     - B_N to P_N, rise
+     - sg13g2_or2_1 A to X, fall
+     - sg13g2_and2_1 B to X, rise
+   * - slow_1p08V_125C
+     - ogsp_cm2_1
+     - GPREV_N to GG_N, rise
+     - sg13g2_a21o_1 A2 to X when !B1, rise
+     - sg13g2_a21o_1 A2 to X, rise
+
+6 Sources
+=========
+
+The figures were read from the Liberty files in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Corner
+     - Library
+     - File
+   * - typ_1p20V_25C
+     - ogsparse
+     - ``/tmp/kr/build/views/lib/ogsparse_typ_1p20V_25C.lib``
+   * - typ_1p20V_25C
+     - Kit, shipped
+     - ``/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``
+   * - typ_1p20V_25C
+     - Kit, like for like
+     - ``/tmp/kr/build/kitref/lib/kitref_typ_1p20V_25C.lib``
+   * - slow_1p08V_125C
+     - ogsparse
+     - ``/tmp/kr/build/views/lib/ogsparse_slow_1p08V_125C.lib``
+   * - slow_1p08V_125C
+     - Kit, shipped
+     - ``/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib``
+   * - slow_1p08V_125C
+     - Kit, like for like
+     - ``/tmp/kr/build/kitref/lib/kitref_slow_1p08V_125C.lib``
