@@ -4,7 +4,7 @@ Kit comparison
 
 The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
-This document is written by the generator doc/kit_comparison.tcl from the run "views all of the scratch build in /tmp/kr, which holds ogsp_pg_1 and ogsp_cm2_1 only".
+This document is written by the generator doc/kit_comparison.tcl from the run "views all at commit 32defb9 on 8 cores".
 
 1 Equivalents
 =============
@@ -21,6 +21,8 @@ The kit equivalent of each cell is listed in the following table.
      - sg13g2_or2_1 and sg13g2_and2_1
    * - ogsp_cm2_1
      - sg13g2_a21o_1 and sg13g2_and2_1
+   * - ogsp_cm2_2
+     - sg13g2_a21o_2 and sg13g2_and2_2
 
 2 Figures
 =========
@@ -72,10 +74,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.00
    * - ogsp_pg_1
      - Worst delay (ns)
-     - 0.3323
+     - 0.3348
      - 0.3420
-     - 0.97
-     - 0.3326
+     - 0.98
+     - 0.3343
      - 1.00
    * - ogsp_pg_1
      - Mean leakage (pW)
@@ -86,10 +88,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.13
    * - ogsp_pg_1
      - Energy of the worst arc (fJ)
-     - 15.78
+     - 15.71
      - 26.37
      - 0.60
-     - 25.88
+     - 25.84
      - 0.61
    * - ogsp_cm2_1
      - Area (um2)
@@ -100,10 +102,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 0.92
    * - ogsp_cm2_1
      - Worst delay (ns)
-     - 0.3530
+     - 0.3558
      - 0.3690
      - 0.96
-     - 0.3581
+     - 0.3595
      - 0.99
    * - ogsp_cm2_1
      - Mean leakage (pW)
@@ -117,8 +119,36 @@ The figures at typ_1p20V_25C are given in the following table.
      - 17.31
      - 29.67
      - 0.58
-     - 28.78
+     - 28.73
      - 0.60
+   * - ogsp_cm2_2
+     - Area (um2)
+     - 36.29
+     - 25.40
+     - 1.43
+     - 25.40
+     - 1.43
+   * - ogsp_cm2_2
+     - Worst delay (ns)
+     - 0.2898
+     - 0.3261
+     - 0.89
+     - 0.2988
+     - 0.97
+   * - ogsp_cm2_2
+     - Mean leakage (pW)
+     - 377.9
+     - 434.6
+     - 0.87
+     - 351.1
+     - 1.08
+   * - ogsp_cm2_2
+     - Energy of the worst arc (fJ)
+     - 24.33
+     - 43.45
+     - 0.56
+     - 39.38
+     - 0.62
 
 4 Corner slow_1p08V_125C
 ========================
@@ -145,10 +175,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.00
    * - ogsp_pg_1
      - Worst delay (ns)
-     - 0.4960
+     - 0.4986
      - 0.5158
-     - 0.96
-     - 0.4964
+     - 0.97
+     - 0.4981
      - 1.00
    * - ogsp_pg_1
      - Mean leakage (pW)
@@ -159,10 +189,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.16
    * - ogsp_pg_1
      - Energy of the worst arc (fJ)
-     - 12.40
+     - 12.37
      - 22.21
      - 0.56
-     - 21.25
+     - 21.21
      - 0.58
    * - ogsp_cm2_1
      - Area (um2)
@@ -173,11 +203,11 @@ The figures at slow_1p08V_125C are given in the following table.
      - 0.92
    * - ogsp_cm2_1
      - Worst delay (ns)
-     - 0.5235
+     - 0.5264
      - 0.5506
-     - 0.95
-     - 0.5261
-     - 0.99
+     - 0.96
+     - 0.5276
+     - 1.00
    * - ogsp_cm2_1
      - Mean leakage (pW)
      - 1396.7
@@ -190,8 +220,36 @@ The figures at slow_1p08V_125C are given in the following table.
      - 13.96
      - 24.83
      - 0.56
-     - 23.60
+     - 23.57
      - 0.59
+   * - ogsp_cm2_2
+     - Area (um2)
+     - 36.29
+     - 25.40
+     - 1.43
+     - 25.40
+     - 1.43
+   * - ogsp_cm2_2
+     - Worst delay (ns)
+     - 0.4152
+     - 0.4752
+     - 0.87
+     - 0.4324
+     - 0.96
+   * - ogsp_cm2_2
+     - Mean leakage (pW)
+     - 2137.3
+     - 1956.7
+     - 1.09
+     - 1927.1
+     - 1.11
+   * - ogsp_cm2_2
+     - Energy of the worst arc (fJ)
+     - 20.94
+     - 37.31
+     - 0.56
+     - 33.86
+     - 0.62
 
 5 Worst arcs
 ============
@@ -217,6 +275,11 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - GPREV_N to GG_N, rise
      - sg13g2_a21o_1 A1 to X when !B1, rise
      - sg13g2_a21o_1 A1 to X, rise
+   * - typ_1p20V_25C
+     - ogsp_cm2_2
+     - P_N to GG_N, fall
+     - sg13g2_a21o_2 B1 to X when (A1 * !A2), fall
+     - sg13g2_a21o_2 B1 to X, fall
    * - slow_1p08V_125C
      - ogsp_pg_1
      - B_N to P_N, rise
@@ -227,6 +290,11 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - GPREV_N to GG_N, rise
      - sg13g2_a21o_1 A2 to X when !B1, rise
      - sg13g2_a21o_1 A2 to X, rise
+   * - slow_1p08V_125C
+     - ogsp_cm2_2
+     - GPREV_N to GG_N, fall
+     - sg13g2_a21o_2 A2 to X when !B1, fall
+     - sg13g2_a21o_2 A2 to X, fall
 
 6 Sources
 =========
@@ -242,19 +310,19 @@ The figures were read from the Liberty files in the following table.
      - File
    * - typ_1p20V_25C
      - ogsparse
-     - ``/tmp/kr/build/views/lib/ogsparse_typ_1p20V_25C.lib``
+     - ``build/views/lib/ogsparse_typ_1p20V_25C.lib``
    * - typ_1p20V_25C
      - Kit, shipped
      - ``/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``
    * - typ_1p20V_25C
      - Kit, like for like
-     - ``/tmp/kr/build/kitref/lib/kitref_typ_1p20V_25C.lib``
+     - ``build/kitref/lib/kitref_typ_1p20V_25C.lib``
    * - slow_1p08V_125C
      - ogsparse
-     - ``/tmp/kr/build/views/lib/ogsparse_slow_1p08V_125C.lib``
+     - ``build/views/lib/ogsparse_slow_1p08V_125C.lib``
    * - slow_1p08V_125C
      - Kit, shipped
      - ``/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib``
    * - slow_1p08V_125C
      - Kit, like for like
-     - ``/tmp/kr/build/kitref/lib/kitref_slow_1p08V_125C.lib``
+     - ``build/kitref/lib/kitref_slow_1p08V_125C.lib``
