@@ -144,15 +144,18 @@ proc ::ogsp::views_all {words} {
         layout_picture $cell
     }
 
-    set busy 0.0
+    # ngspice time of the library and of the kit reference
+    set busy {library 0.0 kitref 0.0}
     foreach {name corner} $corners {
         foreach job [dict get $results $name jobs] {
-            set busy [expr {$busy + [lindex $job 1]}]
+            set part [expr {[lindex [split [lindex $job 0] /] 0] in $kitCells ? "kitref" : "library"}]
+            dict set busy $part [expr {[dict get $busy $part] + [lindex $job 1]}]
         }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    say [format "views all    %.1f s wall on %d cores, %.1f core-minutes of ngspice" \
-        $seconds $workers [expr {$busy / 60.0}]]
+    say [format "views all    %.1f s wall on %d cores, %.1f core-minutes of ngspice (library %.1f, kit reference %.1f)" \
+        $seconds $workers [expr {([dict get $busy library] + [dict get $busy kitref]) / 60.0}] \
+        [expr {[dict get $busy library] / 60.0}] [expr {[dict get $busy kitref] / 60.0}]]
     return $results
 }
 
