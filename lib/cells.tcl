@@ -159,7 +159,9 @@ proc ::ogsp::width_limits {} {
 # Device sizes for -wn, -wp and -l. Widths scale with the unit width of their
 # kind; -l sets the length of sidepath devices only. A cell whose widest device
 # overflows one finger is drawn with two fingers on every device, so each total
-# is snapped to a whole number of 5 nm steps per finger.
+# is snapped to a whole number of 5 nm steps per finger. A finger narrower than
+# a contact is drawn with contact pads, so fingers have a least width of their
+# own, below the least width of a one-finger device.
 proc ::ogsp::sized_devices {info wn wp length} {
     set defaults [dict get $info sizing]
     set limits [width_limits]
@@ -197,8 +199,8 @@ proc ::ogsp::sized_devices {info wn wp length} {
         if {$width > round([dict get $limits ${kind}_max] * 1000.0)} {
             fail "$name would be [microns $width] um wide, above the [format %g [dict get $limits ${kind}_max]] um that two fingers get in the row"
         }
-        if {$finger < $least} {
-            fail "$name would be drawn as fingers of [microns $finger] um, below the [format %g [dict get $limits w_min]] um least width"
+        if {$finger < round([dict get $limits finger_min] * 1000.0)} {
+            fail "$name would be drawn as fingers of [microns $finger] um, below the [format %g [dict get $limits finger_min]] um least finger width"
         }
         if {$channel > [dict get $limits l_max]} {
             fail "$name would be [format %.3f $channel] um long, above the [format %g [dict get $limits l_max]] um longest channel"

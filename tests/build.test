@@ -119,5 +119,39 @@ test build-fold-refused "a width past two fingers is refused on one line before 
         [expr {[glob -nocomplain -directory $runs -types d .* *] eq $before}]
 } -result {1 1 {ogsparse: MN0 would be 2.000 um wide, above the 1.92 um that two fingers get in the row} 1}
 
+# ---- narrow fingers --------------------------------------------------------------
+
+# Builds a sizing and returns the widths of its extracted devices of one kind
+proc extracted_widths {cell sizing kind} {
+    lassign [run_command {*}$::fresh cell build $cell {*}$sizing] code output
+    if {$code} {
+        return $output
+    }
+    set text [tcltest::viewFile [file join [built_folder $output] ogsp_$cell.lvs.spice]]
+    set widths [regexp -all -inline -line "sg13_lv_$kind .* w=(\\S+)" $text]
+    return [lsort -unique [lmap {line width} $widths {set width}]]
+}
+
+test build-finger-least "fingers of the least finger width draw with contact pads and pass netgen" -body {
+    concat [fold_builds cm2_1 {-wn 1.0 -wp 0.3}] [fold_builds pg_1 {-wn 0.3 -wp 1.5}]
+} -result {{0 10.08 ng=2 1} {0 9.12 ng=2 1}}
+
+test build-finger-least-width "the narrowest fingers keep their width under the gate" -body {
+    list [extracted_widths cm2_1 {-wn 1.0 -wp 0.3} pmos] [extracted_widths pg_1 {-wn 0.3 -wp 1.5} nmos]
+} -result {0.15u 0.15u}
+
+test build-finger-mixed "a cell of wide n and narrow p fingers draws and passes netgen" -body {
+    concat [fold_builds cm2_1 {-wn 1.0 -wp 0.5}] [fold_builds pg_1 {-wn 1.0 -wp 0.5}] \
+        [fold_builds cm2_2 {-wn 1.48 -wp 0.6}]
+} -result {{0 10.08 ng=2 1} {0 9.12 ng=2 1} {0 10.08 ng=2 1}}
+
+test build-finger-refused "a finger 5 nm below the least finger width is refused on one line" -body {
+    set runs [file join $folded build runs ogsp_cm2_1]
+    set before [glob -nocomplain -directory $runs -types d .* *]
+    lassign [run_command {*}$fresh cell build cm2_1 -wn 1.0 -wp 0.29] code output
+    list $code [llength [split $output \n]] $output \
+        [expr {[glob -nocomplain -directory $runs -types d .* *] eq $before}]
+} -result {1 1 {ogsparse: MP0 would be drawn as fingers of 0.145 um, below the 0.15 um least finger width} 1}
+
 file delete -force $project $folded
 cleanupTests

@@ -12,6 +12,7 @@ set wpMax [dict get $limits p]
 set wnMost [dict get $limits n_max]
 set wpMost [dict get $limits p_max]
 set wMin [dict get $limits w_min]
+set fingerMin [dict get $limits finger_min]
 
 proc sizing_error {args} {
     if {[catch {::ogsp::sized_devices $::info {*}$args} message]} {
@@ -107,13 +108,25 @@ test sizing-past-most-p "a p width 5 nm past two fingers is refused on one line"
     sizing_error 0.74 [expr {$wpMost + 0.005}] 0.13
 } -result {MP0 would be 2.485 um wide, above the 2.48 um that two fingers get in the row}
 
-test sizing-finger-below-least "a finger below the least width is refused on one line" -body {
-    sizing_error 1.0 [expr {2 * $wMin - 0.01}] 0.13
-} -result {MP0 would be drawn as fingers of 0.295 um, below the 0.3 um least width}
+test sizing-least-widths "a device needs a contact's width and a finger the kit's least channel width" -body {
+    list $wMin $fingerMin
+} -result {0.30 0.15}
 
-test sizing-finger-at-least "fingers of exactly the least width are drawn" -body {
-    dict get [::ogsp::sized_devices $info 1.0 [expr {2 * $wMin}] 0.13] MP0
-} -result {w 0.600 l 0.130 ng 2}
+test sizing-finger-below-contact "fingers narrower than a contact are drawn" -body {
+    dict get [::ogsp::sized_devices $info 1.0 [expr {2 * $wMin - 0.01}] 0.13] MP0
+} -result {w 0.590 l 0.130 ng 2}
+
+test sizing-finger-below-least "a finger 5 nm below the least finger width is refused on one line" -body {
+    sizing_error 1.0 [expr {2 * $fingerMin - 0.01}] 0.13
+} -result {MP0 would be drawn as fingers of 0.145 um, below the 0.15 um least finger width}
+
+test sizing-finger-at-least "fingers of exactly the least finger width are drawn" -body {
+    dict get [::ogsp::sized_devices $info 1.0 [expr {2 * $fingerMin}] 0.13] MP0
+} -result {w 0.300 l 0.130 ng 2}
+
+test sizing-finger-n-at-least "n fingers of exactly the least finger width are drawn" -body {
+    dict get [::ogsp::sized_devices $info [expr {2 * $fingerMin}] 1.5 0.13] MN0
+} -result {w 0.300 l 0.130 ng 2}
 
 test sizing-below-least "a width 5 nm below the least width is refused" -body {
     sizing_error [expr {$wMin - 0.005}] 1.12 0.13

@@ -115,15 +115,20 @@ proc ::ogsp::draw::width_limits {template} {
     set frame [frame $template]
     set n_limit [expr {[dict get $frame n_top] - [dict get $frame n_bottom]}]
     set p_limit [expr {[dict get $frame p_top] - [dict get $frame p_bottom]}]
-    set narrowest [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
     return [dict create \
-        n        [um $n_limit] \
-        p        [um $p_limit] \
-        fingers  $finger_limit \
-        n_max    [um [expr {$finger_limit * $n_limit}]] \
-        p_max    [um [expr {$finger_limit * $p_limit}]] \
-        l_max    [format %.2f [expr {$channel_limit / 1000.0}]] \
-        w_min    [format %.2f [expr {$narrowest / 1000.0}]]]
+        n           [um $n_limit] \
+        p           [um $p_limit] \
+        fingers     $finger_limit \
+        n_max       [um [expr {$finger_limit * $n_limit}]] \
+        p_max       [um [expr {$finger_limit * $p_limit}]] \
+        l_max       [format %.2f [expr {$channel_limit / 1000.0}]] \
+        w_min       [format %.2f [expr {[contact_height] / 1000.0}]] \
+        finger_min  [format %.2f [expr {[rule Act_a] / 1000.0}]]]
+}
+
+# Least diffusion height that holds a contact
+proc ::ogsp::draw::contact_height {} {
+    return [expr {[rule Cnt_a] + 2 * [rule Cnt_c]}]
 }
 
 #----------------------------------------------------------------
@@ -369,8 +374,10 @@ proc ::ogsp::draw::finger_width {device count} {
         MN*     { set room [nm [dict get $limits n]] }
         default { set room [nm [dict get $limits p]] }
     }
-    if {$finger < [nm [dict get $limits w_min]] || $finger > $room} {
-        error "$device: finger w [um $finger] is outside [dict get $limits w_min] to [um $room]"
+    # Only a folded device may have fingers narrower than a contact
+    set least [dict get $limits [expr {$count > 1 ? "finger_min" : "w_min"}]]
+    if {$finger < [nm $least] || $finger > $room} {
+        error "$device: finger w [um $finger] is outside $least to [um $room]"
     }
     return $finger
 }
@@ -381,18 +388,110 @@ proc ::ogsp::draw::is_contacted {net} {
 }
 
 #----------------------------------------------------------------
+# Row: diffusion steps
+#----------------------------------------------------------------
+# Diffusion taller than the finger of a gate beside it steps up Gat.d
+# clear of that gate.  A stack node between unequal fingers steps so,
+# and so does the contact pad of a finger narrower than a contact, which
+# keeps the finger's width under its gate.
+
+proc ::ogsp::draw::step_clear {column row height} {
+    variable cell
+    if {$cell(column,$column,$row,w) < $height} {
+        return [rule Gat_d]
+    }
+    return 0
+}
+
+# Diffusion height at a contact between fingers of the given widths
+proc ::ogsp::draw::pad_height {widths} {
+    return [expr {max([tcl::mathfunc::min {*}$widths], [contact_height])}]
+}
+
+# Gate to contact space.  Behind a step the contact also keeps its Cnt.c
+# enclosure from the step's edge.
+proc ::ogsp::draw::contact_gap {column row height} {
+    set step [step_clear $column $row $height]
+    if {$step == 0} {
+        return [rule Cnt_f]
+    }
+    return [expr {max([rule Cnt_f], $step + [rule Cnt_c])}]
+}
+
+#----------------------------------------------------------------
+# Row: contact places
+#----------------------------------------------------------------
+# A strip row holds one place for each net, or two where its diffusion
+# breaks.  A place is a list of net, the gates before and after it
+# (empty at a cell end or a break), its diffusion height and the gate to
+# contact space on either side.
+
+proc ::ogsp::draw::row_places {strip row} {
+    variable cell
+    set nets $cell(strip,$strip,$row)
+    set left $cell(strip,$strip,left)
+    set right $cell(strip,$strip,right)
+    if {[llength $nets] != 2 || $left eq "" || $right eq ""} {
+        set nets [list $nets]
+    }
+    set last [expr {[llength $nets] - 1}]
+    set places {}
+    set index 0
+    foreach net $nets {
+        set before [expr {$index == 0 ? $left : ""}]
+        set after [expr {$index == $last ? $right : ""}]
+        incr index
+        set gates [lsearch -all -inline -not -exact [list $before $after] ""]
+        set widths [lmap gate $gates {set cell(column,$gate,$row,w)}]
+        if {![is_contacted $net]} {
+            lappend places [list $net $before $after [tcl::mathfunc::min {*}$widths] 0 0]
+            continue
+        }
+        set height [pad_height $widths]
+        set gaps [lmap gate [list $before $after] {
+            expr {$gate eq "" ? 0 : [contact_gap $gate $row $height]}
+        }]
+        lappend places [list $net $before $after $height {*}$gaps]
+    }
+    return $places
+}
+
+# A net in the same place in both rows is drawn on one contact column,
+# so that its risers meet, and it keeps the larger space of the two rows.
+proc ::ogsp::draw::strip_places {strip row} {
+    set places [row_places $strip $row]
+    set others [row_places $strip [expr {$row eq "n" ? "p" : "n"}]]
+    if {[llength $places] != [llength $others]} {
+        return $places
+    }
+    set index 0
+    foreach place $places other $others {
+        if {[lindex $place 0] eq [lindex $other 0]} {
+            foreach item {4 5} {
+                lset places $index $item [expr {max([lindex $place $item], [lindex $other $item])}]
+            }
+        }
+        incr index
+    }
+    return $places
+}
+
+#----------------------------------------------------------------
 # Row: column placement
 #----------------------------------------------------------------
 
 # Poly-to-poly space one row needs across a strip
-proc ::ogsp::draw::strip_need {nets left right row} {
+proc ::ogsp::draw::strip_need {strip row} {
     variable cell
     set contact [rule Cnt_a]
-    if {[llength $nets] == 2} {
-        return [expr {2 * ([rule Cnt_f] + $contact + [rule Cnt_c]) + [rule Act_b]}]
+    set places [strip_places $strip $row]
+    if {[llength $places] == 2} {
+        set ends [expr {2 * ($contact + [rule Cnt_c]) + [rule Act_b]}]
+        return [expr {[lindex $places 0 4] + $ends + [lindex $places 1 5]}]
     }
-    if {[is_contacted $nets]} {
-        return [expr {2 * [rule Cnt_f] + $contact}]
+    lassign [lindex $places 0] net left right height gap_left gap_right
+    if {[is_contacted $net]} {
+        return [expr {$gap_left + $contact + $gap_right}]
     }
     # A stack node between unequal widths gets a diffusion step, and the
     # wider gate then needs its full drain extension before the step.
@@ -404,6 +503,16 @@ proc ::ogsp::draw::strip_need {nets left right row} {
 
 proc ::ogsp::draw::place_columns {} {
     variable cell
+    set last [expr {[llength $cell(strips)] - 1}]
+    set index 0
+    foreach strip $cell(strips) {
+        set left [expr {$index > 0 ? [lindex $cell(columns) [expr {$index - 1}]] : ""}]
+        set right [expr {$index < $last ? [lindex $cell(columns) $index] : ""}]
+        set cell(strip,$strip,left) $left
+        set cell(strip,$strip,right) $right
+        incr index
+    }
+
     set previous ""
     set index 0
     foreach column $cell(columns) {
@@ -411,7 +520,7 @@ proc ::ogsp::draw::place_columns {} {
         if {$previous ne ""} {
             set strip [lindex $cell(strips) $index]
             foreach row {n p} {
-                set need [strip_need $cell(strip,$strip,$row) $previous $column $row]
+                set need [strip_need $strip $row]
                 set half [down [expr {$cell(column,$column,$row,l) / 2}]]
                 set x [expr {max($x, [poly_right $previous $row] + $need + $half)}]
             }
@@ -434,37 +543,38 @@ proc ::ogsp::draw::column_x {column} {
 # Row: contact placement
 #----------------------------------------------------------------
 # Each strip row keeps a list of places: net, left edge of the contact
-# column and the diffusion width available to it.
+# column, the diffusion height available to it and the gates before and
+# after it.
 
 proc ::ogsp::draw::place_contacts {} {
     variable cell
     set contact [rule Cnt_a]
-    set gap [rule Cnt_f]
-    set last [expr {[llength $cell(strips)] - 1}]
-    set index 0
     foreach strip $cell(strips) {
-        set left [expr {$index > 0 ? [lindex $cell(columns) [expr {$index - 1}]] : ""}]
-        set right [expr {$index < $last ? [lindex $cell(columns) $index] : ""}]
-        set cell(strip,$strip,left) $left
-        set cell(strip,$strip,right) $right
+        set left $cell(strip,$strip,left)
+        set right $cell(strip,$strip,right)
         foreach row {n p} {
-            set nets $cell(strip,$strip,$row)
             set places {}
-            if {$left eq ""} {
-                lappend places [list $nets [expr {[poly_left $right $row] - $gap - $contact}] \
-                    $cell(column,$right,$row,w)]
-            } elseif {$right eq ""} {
-                lappend places [list $nets [expr {[poly_right $left $row] + $gap}] \
-                    $cell(column,$left,$row,w)]
-            } elseif {[llength $nets] == 2} {
-                lappend places [list [lindex $nets 0] [expr {[poly_right $left $row] + $gap}] \
-                    $cell(column,$left,$row,w)]
-                lappend places [list [lindex $nets 1] \
-                    [expr {[poly_left $right $row] - $gap - $contact}] $cell(column,$right,$row,w)]
-            } else {
-                set middle [expr {([poly_right $left $row] + [poly_left $right $row] - $contact) / 2}]
-                set width [expr {min($cell(column,$left,$row,w), $cell(column,$right,$row,w))}]
-                lappend places [list $nets [down $middle] $width]
+            foreach place [strip_places $strip $row] {
+                lassign $place net before after height gap_before gap_after
+                if {$before ne ""} {
+                    set low [expr {[poly_right $before $row] + $gap_before}]
+                }
+                if {$after ne ""} {
+                    set high [expr {[poly_left $after $row] - $gap_after - $contact}]
+                }
+                if {$before eq ""} {
+                    set x $high
+                } elseif {$after eq ""} {
+                    set x $low
+                } else {
+                    set x [down [expr {([poly_right $before $row] + [poly_left $after $row] \
+                        - $contact) / 2}]]
+                    if {[is_contacted $net]} {
+                        # A step on one side only moves the contact off the middle
+                        set x [expr {min(max($x, $low), $high)}]
+                    }
+                }
+                lappend places [list $net $x $height $before $after]
             }
             set cell(strip,$strip,$row,places) $places
         }
@@ -481,7 +591,6 @@ proc ::ogsp::draw::place_contacts {} {
         } else {
             set cell(strip,$strip,x) [down [expr {([column_x $left] + [column_x $right]) / 2}]]
         }
-        incr index
     }
 }
 
@@ -515,6 +624,8 @@ proc ::ogsp::draw::strip_x {strip} {
 #----------------------------------------------------------------
 # One rectangle per device.  Where two devices of unequal width share a
 # strip, the wider one stops Gat.d short of the narrower one's gate.
+# A contact beside a finger narrower than a contact gets a pad of the
+# contact's height, which steps the same way.
 
 proc ::ogsp::draw::row_span {row width} {
     if {$row eq "n"} {
@@ -539,25 +650,49 @@ proc ::ogsp::draw::draw_diffusion {} {
             set neighbour $cell(strip,$before,left)
             if {$neighbour eq "" || [llength $cell(strip,$before,$row)] == 2} {
                 set x1 [expr {[lindex $cell(strip,$before,$row,places) end 1] - $enclosure}]
-            } elseif {$cell(column,$neighbour,$row,w) < $w} {
-                set x1 [expr {[poly_right $neighbour $row] + [rule Gat_d]}]
             } else {
-                set x1 [poly_right $neighbour $row]
+                set x1 [expr {[poly_right $neighbour $row] + [step_clear $neighbour $row $w]}]
             }
 
             set neighbour $cell(strip,$after,right)
             if {$neighbour eq "" || [llength $cell(strip,$after,$row)] == 2} {
                 set x2 [expr {[lindex $cell(strip,$after,$row,places) 0 1] + $contact + $enclosure}]
-            } elseif {$cell(column,$neighbour,$row,w) < $w} {
-                set x2 [expr {[poly_left $neighbour $row] - [rule Gat_d]}]
             } else {
-                set x2 [poly_left $neighbour $row]
+                set x2 [expr {[poly_left $neighbour $row] - [step_clear $neighbour $row $w]}]
             }
 
             lassign [row_span $row $w] y1 y2
             shape $layer $x1 $y1 $x2 $y2
         }
         incr index
+    }
+
+    # Contact pads
+    foreach strip $cell(strips) {
+        foreach row {n p} layer {ndiff pdiff} {
+            foreach place $cell(strip,$strip,$row,places) {
+                lassign $place net x height before after
+                set gates [lsearch -all -inline -not -exact [list $before $after] ""]
+                set narrowest [tcl::mathfunc::min {*}[lmap gate $gates {
+                    set cell(column,$gate,$row,w)
+                }]]
+                if {![is_contacted $net] || $narrowest >= $height} {
+                    continue
+                }
+                if {$before eq ""} {
+                    set x1 [expr {$x - $enclosure}]
+                } else {
+                    set x1 [expr {[poly_right $before $row] + [step_clear $before $row $height]}]
+                }
+                if {$after eq ""} {
+                    set x2 [expr {$x + $contact + $enclosure}]
+                } else {
+                    set x2 [expr {[poly_left $after $row] - [step_clear $after $row $height]}]
+                }
+                lassign [row_span $row $height] y1 y2
+                shape $layer $x1 $y1 $x2 $y2
+            }
+        }
     }
 }
 
