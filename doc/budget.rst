@@ -7,11 +7,11 @@ The budgets below are wall times for the 8-core machine and for a 2-core one. Ch
 1 Steps
 =======
 
-The steps and their budgets are listed in the following table.
+The steps and their budgets are listed in the following table. The library holds ogsp_pg_1, ogsp_cm2_1 and ogsp_cm2_2, and the kit reference eight kit cells. Both are extracted with rc and share the pool of ``views all``, which prints the ngspice time of each part.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 14 14 38
 
    * - Step
      - 8 cores
@@ -20,36 +20,48 @@ The steps and their budgets are listed in the following table.
    * - Build and extract one cell
      - 10 s
      - 10 s
-     - 1.5 to 1.8 s for ogsp_pg_1 and ogsp_cm2_1 (``cell build``, 8 cores)
+     - 0.9 to 1.5 s for each of the three cells with rc extraction (``cell build``, 8 cores, commit 4a1f3e6)
    * - Characterise the library at both corners
      - 8 min (60 core-min)
      - 30 min
-     - 126 s wall and 10.0 core-minutes for ogsp_pg_1 and ogsp_cm2_1 (``views all`` in CI, 8 cores, commit 47ffb46)
-   * - adder16 and twin through ORFS
-     - 6 min
-     - 10 min
+     - 17.3 to 17.7 core-minutes for the three cells (``views all``, commits c091e0c and 4a1f3e6)
+   * - Characterise the kit reference at both corners
+     - 4 min (30 core-min)
+     - 15 min
+     - 10.8 to 11.1 core-minutes for the eight kit cells, in the same pool (same runs)
+   * - ``views all``, library and kit reference together
+     - 12 min
+     - 45 min
+     - 222 to 248 s on 8 cores and 878 s on 2 cores (section 2)
+   * - ``signoff run signoff/kitref.toml``
+     - 5 min
+     - 15 min
+     - 7 s (8 cores, commit 4a1f3e6)
+   * - adder16, twin and pin-access array through ORFS
+     - 8 min
+     - 15 min
      - not built yet
    * - Project tests
      - 6 min
      - 12 min
-     - about 35 s (``make test``, 8 cores)
-   * - ``signoff run``, whole
-     - 20 min
-     - 45 min
-     - about 25 s with the four faults, the part of the 190 s CI run left after views and tests (8 cores, commit 47ffb46)
+     - 50 s (``make test``, 8 cores, commit 4a1f3e6)
+   * - ``signoff run signoff/ogsparse.toml``, whole
+     - 15 min
+     - 30 min
+     - 38 s with the four faults (8 cores, commit 4a1f3e6)
    * - ``.ci/run`` from a clean clone
      - 45 min
-     - 100 min
+     - 110 min
      - see section 2
 
 2 CI
 ====
 
-``.ci/run`` prints its wall time and the core count as its last line. The runs in the following table were made on a clean clone with an empty ``HOME``.
+``.ci/run`` prints its wall time and the core count as its last line. The runs in the following table were made on a clean clone with an empty ``HOME``. The 2-core runs were held to two cores of the 8-core machine with ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 50 10 40
 
    * - Run
      - Cores
@@ -60,6 +72,12 @@ The steps and their budgets are listed in the following table.
    * - clean clone of commit 47ffb46 (datasheet pictures and more tests), empty HOME
      - 8
      - 190 s, of which 126 s were ``views all`` (10.0 core-minutes of ngspice)
-   * - clean clone of commit 8c74403, run under ``taskset -c 0,1`` on the 8-core machine, empty HOME
+   * - clean clone of commit 8c74403, held to two cores, empty HOME
      - 2
      - 392 s, of which 283 s were ``views all`` (8.4 core-minutes of ngspice)
+   * - clean clone of commit 40f9283 (three cells and the kit reference, rc extraction), empty HOME
+     - 8
+     - 308 s, of which 222 s were ``views all`` (25.6 core-minutes of ngspice)
+   * - clean clone of commit c091e0c, held to two cores, empty HOME
+     - 2
+     - 1,027 s, of which 878 s were ``views all`` (28.4 core-minutes of ngspice: library 17.3, kit reference 11.1)
