@@ -24,15 +24,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - Characterise the library at both corners
      - 8 min (60 core-min)
      - 30 min
-     - 17.3 to 17.7 core-minutes for the three cells (``views all``, commits c091e0c and 4a1f3e6)
+     - 17.3 to 17.7 core-minutes for the three cells (``views all``, commits c091e0c, 4a1f3e6 and b77c338)
    * - Characterise the kit reference at both corners
      - 4 min (30 core-min)
      - 15 min
-     - 10.8 to 11.1 core-minutes for the eight kit cells, in the same pool (same runs)
+     - 10.4 to 11.1 core-minutes for the eight kit cells, in the same pool (same runs)
    * - ``views all``, library and kit reference together
      - 12 min
      - 45 min
-     - 222 to 248 s on 8 cores and 878 s on 2 cores (section 2)
+     - 222 to 248 s on 8 cores and 878 s on 2 cores (section 2 and commit 4a1f3e6)
    * - ``signoff run signoff/kitref.toml``
      - 5 min
      - 15 min
@@ -81,3 +81,6 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit c091e0c, held to two cores, empty HOME
      - 2
      - 1,027 s, of which 878 s were ``views all`` (28.4 core-minutes of ngspice: library 17.3, kit reference 11.1)
+   * - clean clone of commit b77c338 (fingers down to 0.15 um), empty HOME
+     - 8
+     - 328 s, of which 242 s were ``views all`` (27.7 core-minutes of ngspice: library 17.3, kit reference 10.4)
