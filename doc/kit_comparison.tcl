@@ -5,6 +5,7 @@
 # Usage: tclsh doc/kit_comparison.tcl -run TEXT ?-out PATH? ?-cells LIST? ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib ogsparse.tcl]
 source [file join $root lib compare.tcl]
 
 # ---- kit equivalents -----------------------------------------------------------
@@ -45,15 +46,7 @@ proc shown {path} {
 
 proc main {arguments} {
     global options pairs corners slew load
-    if {[llength $arguments] % 2} {
-        error "options come in pairs, but '[lindex $arguments end]' has no value"
-    }
-    foreach {name value} $arguments {
-        if {![dict exists $options $name]} {
-            error "unknown option '$name', expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $name $value
-    }
+    set options [::ogsp::parse_options $arguments $options]
     if {[string trim [dict get $options -run]] eq ""} {
         error "-run must name the run that made the Liberty files"
     }
@@ -98,14 +91,7 @@ proc main {arguments} {
     }
 
     set text [::ogsp::compare::document [dict get $options -run] $pairs $corners $figures $sources $slew $load]
-    set path [dict get $options -out]
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].part
-    set channel [open $temporary w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    ::ogsp::write_file [dict get $options -out] $text
 }
 
 # Any failure is one line on stderr, and the document is left as it was.
