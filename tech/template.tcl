@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # template.tcl : row template read from the kit's LEF and layout
 # ------------------------------------------------------------------------------
-# Usage: tclsh tech/template.tcl ?-kit NAME? ?-lef FILE? ?-techlef FILE? ?-gds FILE? ?-out FILE?
+# Usage: tclsh tech/template.tcl ?-kit NAME? ?-lef FILE? ?-techlef FILE? ?-gds FILE?
+#        ?-out FILE? ?-tracks FILE?
 
 set here [file dirname [file normalize [info script]]]
 
@@ -16,7 +17,7 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
 set options [dict create -kit ihp-sg13g2 -lef "" -techlef "" -gds "" \
-    -out [file join $here template.tcl.out]]
+    -out [file join $here template.tcl.out] -tracks [file join $here make_tracks.tcl]]
 if {[llength $argv] % 2} {
     fail "options come in pairs: $argv"
 }
@@ -159,6 +160,29 @@ if {![dict exists $tracks VERTICAL] || ![dict exists $tracks HORIZONTAL]} {
 lassign [dict get $tracks VERTICAL] trackXPitch trackXOffset
 lassign [dict get $tracks HORIZONTAL] trackYPitch trackYOffset
 
+# Routing layers take both grids, as the kit's own LibreLane track table does,
+# so every layer from Metal1 to Metal5 must agree with Metal1 and Metal2
+set routingLayers {Metal1 Metal2 Metal3 Metal4 Metal5}
+foreach layer [lrange $routingLayers 2 end] {
+    set direction ""
+    set pitch ""
+    set offset 0
+    foreach statement [lef_block $techText LAYER $layer $techPath] {
+        switch -- [lindex $statement 0] {
+            DIRECTION { set direction [lindex $statement 1] }
+            PITCH     { set pitch [number [lindex $statement 1] "$layer pitch" $techPath] }
+            OFFSET    { set offset [number [lindex $statement 1] "$layer offset" $techPath] }
+        }
+    }
+    if {![dict exists $tracks $direction]} {
+        fail "$techPath: LAYER $layer has no PITCH or DIRECTION"
+    }
+    lassign [dict get $tracks $direction] expectPitch expectOffset
+    if {$pitch eq "" || $pitch != $expectPitch || $offset != $expectOffset} {
+        fail "$techPath: LAYER $layer runs $direction at pitch '$pitch', not $expectPitch as Metal1 and Metal2"
+    }
+}
+
 # ---- layout reading ------------------------------------------------------------
 
 # Layers in the kit's GDS: NWell 31/0, Activ 1/0, pSD 14/0
@@ -244,6 +268,23 @@ foreach {key value} $rows {
     lappend lines [format "    %-18s {%s}" $key $value]
 }
 lappend lines "}"
+
+set trackLines {}
+lappend trackLines "# [string repeat - 78]"
+lappend trackLines "# make_tracks.tcl : routing tracks, written by tech/template.tcl"
+lappend trackLines "# [string repeat - 78]"
+lappend trackLines ""
+foreach layer $routingLayers {
+    lappend trackLines [format "make_tracks %-6s -x_offset %s -x_pitch %s -y_offset %s -y_pitch %s" \
+        $layer $trackXOffset $trackXPitch $trackYOffset $trackYPitch]
+}
+
+set tracksPath [dict get $options -tracks]
+set temporary $tracksPath.[pid]
+set channel [open $temporary w]
+puts $channel [join $trackLines \n]
+close $channel
+file rename -force $temporary $tracksPath
 
 set outPath [dict get $options -out]
 set temporary $outPath.[pid]
