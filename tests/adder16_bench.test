@@ -24,7 +24,7 @@ proc lines {output} {
     llength [split [string trim $output] \n]
 }
 
-# ---- right and wrong adders ------------------------------------------------------
+# ---- right and wrong adders --------------------------------------------------
 
 test bench-right "a right adder passes every corner and random vector" -body {
     lassign [bench adder16_right.v -count 200] code output
@@ -77,7 +77,7 @@ test bench-seed "the same seed gives the same log and another seed another log" 
     list [expr {$first eq $again}] [expr {$first ne $other}]
 } -result {1 1}
 
-# ---- runs that cannot finish -----------------------------------------------------
+# ---- runs that cannot finish -------------------------------------------------
 
 test bench-garbled "a netlist that does not compile fails with one line" -body {
     lassign [bench adder16_garbled.v -count 10] code output
@@ -117,7 +117,7 @@ test bench-missing-tool "a missing iverilog fails with one line and writes nothi
     list $code $output [file exists $::work]
 } -result {1 {simulate: iverilog is not on PATH} 0}
 
-# ---- options ---------------------------------------------------------------------
+# ---- options -----------------------------------------------------------------
 
 test bench-options "bad options fail with one line each and write nothing" -body {
     set results {}
@@ -149,7 +149,7 @@ test bench-width "a 16-bit netlist run as the 32-bit adder fails to compile" -bo
     list $code [lines $output] [string match "simulate: iverilog: *Unknown module type: adder32*" $output]
 } -result {1 1 1}
 
-# ---- generated netlist and planted fault -----------------------------------------
+# ---- generated netlist and planted fault -------------------------------------
 
 test bench-generated "the committed adder16 netlist passes the full bench" -body {
     set ::work [file join $scratchRuns sim[incr runs]]

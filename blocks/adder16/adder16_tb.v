@@ -20,13 +20,13 @@ module adder16_tb;
     localparam CORNERS = 64 + 4 * GROUPS;
     localparam NAME    = `QUOTE(`DUT);
 
-    // ---- clock phase, ns -------------------------------------------------------
+    // ---- clock phase, ns -----------------------------------------------------
 
     localparam HALF   = 5.0;
     localparam APPLY  = 1.0;
     localparam SAMPLE = 0.5;
 
-    // ---- device ----------------------------------------------------------------
+    // ---- device --------------------------------------------------------------
 
     reg              CLK;
     reg  [WIDTH-1:0] X, Y, Z;
@@ -34,7 +34,7 @@ module adder16_tb;
 
     `DUT dut (.CLK(CLK), .X(X), .Y(Y), .Z(Z), .S(S));
 
-    // ---- vectors ---------------------------------------------------------------
+    // ---- vectors -------------------------------------------------------------
 
     reg [WIDTH-1:0] cornerX [0:CORNERS-1];
     reg [WIDTH-1:0] cornerY [0:CORNERS-1];
@@ -122,7 +122,7 @@ module adder16_tb;
         end
     end
 
-    // ---- checks ----------------------------------------------------------------
+    // ---- checks --------------------------------------------------------------
 
     reg [WIDTH-1:0] heldX, heldY, heldZ, expected;
     reg [WIDTH+1:0] total;
@@ -143,7 +143,7 @@ module adder16_tb;
         end
     endtask
 
-    // ---- run -------------------------------------------------------------------
+    // ---- run -----------------------------------------------------------------
 
     // Vector i is applied in low phase i and read at the end of low phase i+1,
     // then again at the end of the high phase that follows, while the output
