@@ -2,9 +2,14 @@
 # Makefile : main job, tests and sign-off of the ogsparse library
 # ------------------------------------------------------------------------------
 
-TCLSH ?= tclsh
+TCLSH     ?= tclsh
+FLOW_HOME ?= /opt/orfs/flow
+NUM_CORES ?= $(shell nproc)
+ORFS       = $(MAKE) -C $(FLOW_HOME) WORK_HOME=$(CURDIR)/build/orfs NUM_CORES=$(NUM_CORES)
 
-.PHONY: views layout install test template signoff comparison clean
+.PHONY: all views layout install adder16 test template signoff comparison clean
+
+all: views adder16
 
 views:
 	$(TCLSH) ogsparse.tcl views all
@@ -14,6 +19,10 @@ layout:
 
 install:
 	$(TCLSH) ogsparse.tcl views install
+
+# adder16 from the committed netlist, placed and routed on the library's views
+adder16:
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/blocks/adder16/config.mk
 
 test:
 	$(TCLSH) tests/all.tcl

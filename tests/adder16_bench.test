@@ -157,6 +157,13 @@ test bench-generated "the committed adder16 netlist passes the full bench" -body
         -netlist [file join $testRoot blocks adder16 adder16.v] -work $::work
 } -result {0 {adder16 bench: PASS 10051 vectors}}
 
+# The routed netlist comes from make adder16, so a run without it fails here
+test bench-routed "the routed adder16 netlist passes the full bench" -body {
+    set ::work [file join $scratchRuns sim[incr runs]]
+    run_command [info nameofexecutable] $simulate \
+        -netlist [file join $testRoot build orfs results ihp-sg13g2 adder16 base 6_final.v] -work $::work
+} -result {0 {adder16 bench: PASS 10051 vectors}}
+
 # The copy needs the generator, the cell models and the bench as well
 set project [copy_project]
 foreach item {blocks views} {

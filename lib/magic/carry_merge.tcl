@@ -112,15 +112,20 @@ proc ::ogsp::merge::folded {name template sizes schematic} {
     jog    PPREV_N $x_pp2 $pad_track 5
     pin    PPREV_N 5 $x_pp1 $x_pp2
 
-    # P_N leaves the walled OAI21 on a strap along the contact track
+    # P_N leaves the walled OAI21 on a strap along the contact track.  The
+    # strap lands at the left end of the pin, so a router's Via1 still fits
+    # on the pin clear of it.
     set x_p1 [pad P_N merge_p_a [lindex [pad_limits merge_p_a] 1]]
     set x_p2 [pad P_N merge_p_b [lindex [pad_limits merge_p_b] 0]]
-    set x_p3 [bridge_pad P_N group_p_a group_p_b]
-    foreach x [list $x_p1 $x_p2 $x_p3] {
+    bridge_pad P_N group_p_a group_p_b
+    set x_pin [expr {$x_pp1 + $pitch}]
+    set x_p3 [expr {$x_pin - [rule M1_a] / 2 + [rule V1_a] / 2 + [rule V1_c1]}]
+    foreach x [list $x_p1 $x_p2] {
         pad_via P_N $x
     }
+    via    P_N $x_p3 $pad_y x
     strap  P_N $pad_y $x_p1 $x_p3
-    pin    P_N $pad_track [expr {$x_pp1 + $pitch}] [expr {$x_pp2 - $pitch}]
+    pin    P_N $pad_track $x_pin [expr {$x_pp2 - $pitch}]
 
     # ---- outputs ---------------------------------------------------------------
 
