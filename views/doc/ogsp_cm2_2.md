@@ -22,7 +22,7 @@ The pins and their capacitance at the typical corner are listed in the following
 | GG_N | output | |
 | GP_N | output | |
 | G_N | input | 4.82 |
-| P_N | input | 8.12 |
+| P_N | input | 8.09 |
 | GPREV_N | input | 4.08 |
 | PPREV_N | input | 4.30 |
 | VDD | supply | |
