@@ -77,7 +77,7 @@ The findings and their covers are listed in the following table.
 2 Second round
 ==============
 
-A second round read the kit reference, device folding and the routed block against the requirements and the sign-off's rules. The findings that this library has acted on so far are listed in the following table.
+A second round read the kit reference, device folding, the track grid and the routed block against the requirements and the sign-off's rules. The findings that this library has acted on so far are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -98,6 +98,11 @@ A second round read the kit reference, device folding and the routed block again
      - high
      - One setting, ``signoff/parasitics.toml``, is included by both sign-off configurations, read by ``cell build`` and hashed into the run key.
      - ``tests/kitref.test``: a changed setting gives a new run key, an rc build writes wire resistors, and a garbled or missing setting fails.
+   * - R14
+     - The installed platform lays Metal2 tracks at 0.42 um and Metal1 at 0.48 um, against the technology LEF's 0.48 um and 0.42 um. That grid meets the 0.48 um site at seven phases, so a pin with one via point is reached at one phase in seven, and adder16 alone tries only the orientations its placement happens to use.
+     - high
+     - ``tech/template.tcl`` writes ``tech/make_tracks.tcl`` from the technology LEF (x pitch 0.48 um and y pitch 0.42 um from Metal1 to Metal5), and adder16 and the pin-access array lay their tracks from it through ``MAKE_TRACKS``. The array places every ogsp cell in N, FN, FS and S beside itself and beside kit cells, and routes it with the same flow.
+     - ``tests/template.test``: the committed tracks file equals a fresh read, and a layer off the grid is refused. ``make pinaccess`` in ``.ci/run``: ``blocks/pinaccess/access.tcl`` fails the run on a route violation or a pin without an access point.
    * - R15
      - The budget left out the kit reference, whose characterisation takes a 2-core CI near its hard limit.
      - high
