@@ -12,7 +12,7 @@ The library holds the cells in the following table. Carries travel active low, s
 | ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | 5.28 x 3.78 |
 | ogsp_cm2_2 | as ogsp_cm2_1, twice the output drive | 9.60 x 3.78 |
 
-The remaining cells of the first release, adder16 and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
+The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
 
 A device wider than one finger's room in the row (0.96 um n, 1.24 um p) is drawn as two equal fingers that share their diffusion, and a cell with such a device draws every device as two fingers. A finger narrower than a contact's 0.30 um is widened to it at its source and drain, so fingers down to 0.15 um are drawn, and every width from 0.30 um up to 1.92 um n and 2.48 um p can be built. The CDL keeps one line per device with its total width and `ng=2`. The two-finger plans join the halves of a folded stack with short Metal2 straps inside the cell, which the LEF lists as obstructions, so every pin is still reached on Metal1. ogsp_cm2_2 has drive 2, so its tables take the kit's doubled load index, as the kit's drive-2 cells do.
 
@@ -20,9 +20,9 @@ A device wider than one finger's room in the row (0.96 um n, 1.24 um p) is drawn
 
 The tools below must be on PATH, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`: tclsh 8.6 with tcllib, Magic, Netgen, ngspice 45, KLayout and `signoff`. The machine's own `PDK` variable is ignored, because every ngspice run is given `PDK=ihp-sg13g2`.
 
-The main job builds every cell from source and writes its views under `build/views`:
+The main job builds every cell from source, writes its views under `build/views`, and places and routes adder16 with them:
 
-    make views
+    make
 
 The tests run with:
 
@@ -34,15 +34,25 @@ The tests run with:
 
 which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<cell>/<key>/`. The key is a hash of the sizes, of the extraction setting and of every source that shapes the layout. `-wn` and `-wp` scale the n- and p-device widths from the cell's library sizing, and `-l` sets the channel length of sidepath devices. A cell without sidepath devices refuses any other `-l` than its library length. `tclsh ogsparse.tcl views install` copies the built views over the committed ones in `views/`.
 
+`make views` builds the views alone, and `make adder16` runs ORFS on the committed adder16 netlist into `build/orfs`. ORFS must be installed with its ihp-sg13g2 platform, in `FLOW_HOME` (`/opt/orfs/flow` by default), and OpenROAD, OpenSTA (`sta`) and Icarus Verilog must be on PATH.
+
 The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in `doc/kit_reference.rst`.
 
 `views all` also characterises eight kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalents, once against the kit's shipped Liberty and once like for like.
 
-## 3 Sign-off
+## 3 adder16
+
+adder16 adds three 16-bit operands modulo 2^16 in two clock phases. Operands pass negative-level input latches while CLK is low and a row of full adders compresses them to S_N and CO_N. A row of the kit's positive-level latches (sg13g2_dlhq_1) holds them while the adder core evaluates with CLK high, and negative-level latches hold the sum. The core is a sparse tree of ogsp_pg_1 and ogsp_cm2 cells that gives every fourth carry, conditional sums for each 4-bit group and a select for each group.
+
+`blocks/adder16/adder16.tcl` writes the netlist (`blocks/adder16/adder16.v`, committed) from the tree, for any width that is a multiple of 4 from 8 to 32 (`-width 32` gives adder32). One table in the generator gives the cell of each role. Roles whose library cell is not built yet take kit stand-ins, each a row in `signoff/pending`. ORFS places and routes the netlist with the library's LEF, Liberty and GDS at the slow corner with a 5 ns clock, and lays its routing tracks from `tech/make_tracks.tcl`, which `tech/template.tcl` writes from the kit's technology LEF.
+
+`tclsh blocks/adder16/simulate.tcl -netlist FILE` runs the Icarus testbench, which checks a netlist against X + Y + Z modulo 2^16 on 51 corner cases and 10,000 random operand triples from a fixed seed. The tests run it on the generated and on the routed netlist.
+
+## 4 Sign-off
 
 `signoff` is a tool the project needs. `signoff run signoff/ogsparse.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. `signoff run signoff/kitref.toml` holds the project's characteriser to the kit's own cells, and CI runs both. `signoff/ogsparse.limits.toml` and `signoff/kitref.limits.toml` are locked and must not be edited. The sign-off's DRC runs without the antenna rules, and without the density rules on these cells, so neither is claimed for the library.
 
-## 4 Layout
+## 5 Layout
 
 | Path | Contents |
 |---|---|
@@ -51,6 +61,7 @@ The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`
 | `tech/` | template generator and the template it writes |
 | `cells/<cell>/` | CDL, Magic Tcl layout script, function and sizing |
 | `views/` | committed LEF, Liberty, Verilog and datasheets |
+| `blocks/adder16/` | netlist generator and netlist, ORFS configuration, SDC, testbench, path and area reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `benches/` | ngspice decks and the sizing study of ogsp_cm2_2 |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
