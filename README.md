@@ -46,7 +46,7 @@ adder16 adds three 16-bit operands modulo 2^16 in two clock phases. Operands pas
 
 `blocks/adder16/adder16.tcl` writes the netlist (`blocks/adder16/adder16.v`, committed) from the tree, for any width that is a multiple of 4 from 8 to 32 (`-width 32` gives adder32). One table in the generator gives the cell of each role. Roles whose library cell is not built yet take kit stand-ins, each a row in `signoff/pending`. ORFS places and routes the netlist with the library's LEF, Liberty and GDS at the slow corner with a 5 ns clock, and lays its routing tracks from `tech/make_tracks.tcl`, which `tech/template.tcl` writes from the kit's technology LEF.
 
-`tclsh blocks/adder16/simulate.tcl -netlist FILE` runs the Icarus testbench, which checks a netlist against X + Y + Z modulo 2^16 on 51 corner cases and 10,000 random operand triples from a fixed seed. The tests run it on the generated and on the routed netlist.
+`tclsh blocks/adder16/simulate.tcl -netlist FILE` runs the Icarus testbench, which checks a netlist against X + Y + Z modulo 2^16 on 51 corner cases and 10,000 random operand triples from a fixed seed. The tests run it on the generated and on the routed netlist. `make core_path` writes `build/adder16/core_path.txt`, the core path delay of the routed adder16 at both corners from the positive latches' Q to the output latches' D, on its own extracted parasitics. It is checked against a sum of the Liberty delays along the path and given in FO4 delays of sg13g2_inv_1, and `tclsh benches/fo4_inv.tcl` compares that FO4 with an ngspice chain on the kit's extracted inverter.
 
 ## 4 Sign-off
 
