@@ -1,0 +1,3 @@
+[library]
+layout = "build/gds/{cell}.gds"
+lef    = ["views/lef/{cell}.lef"]

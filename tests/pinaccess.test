@@ -1,0 +1,286 @@
+# ------------------------------------------------------------------------------
+# pinaccess.test : pin-access array generator and check
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set block [file join $testRoot blocks pinaccess]
+set generator [file join $block pinaccess.tcl]
+set check [file join $block access.tcl]
+set cases [file join $testRoot tests cases]
+set committedLefs [file join $testRoot views lef "{cell}.lef"]
+set kitLef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+
+# ---- helpers -----------------------------------------------------------------
+
+set generated {}
+proc generate {name args} {
+    global generator generated
+    set out [file join [tcltest::temporaryDirectory] $name]
+    lappend generated $out
+    file delete -force $out
+    return [list $out {*}[run_command tclsh $generator -out $out {*}$args]]
+}
+
+# Width in sites, from the first SIZE after the macro's name
+proc macro_width {path name} {
+    global widths
+    if {![info exists widths($name)]} {
+        set text [tcltest::viewFile $path]
+        set start [string first "MACRO $name\n" $text]
+        regexp -start $start {SIZE\s+(\S+)\s+BY} $text -> width
+        set widths($name) [expr {round($width / 0.48)}]
+    }
+    return $widths($name)
+}
+
+# Placements of a generated array, as rows of {site width master orientation}
+proc placed_rows {out lefPattern} {
+    global kitLef
+    set rows {}
+    foreach line [split [tcltest::viewFile [file join $out pinaccess.place]] \n] {
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        lassign $line instance master row site orientation
+        if {[string match sg13g2_* $master]} {
+            set width [macro_width $kitLef $master]
+        } else {
+            set width [macro_width [string map [list "{cell}" $master] $lefPattern] $master]
+        }
+        dict lappend rows $row [list $site $width $master $orientation]
+    }
+    return $rows
+}
+
+# Instances, left neighbours and right neighbours of each cell and
+# orientation. A neighbour is master:orientation, or - at a row's end.
+proc neighbours {rows} {
+    set found {}
+    dict for {row entries} $rows {
+        set entries [lsort -integer -index 0 $entries]
+        set last [expr {[llength $entries] - 1}]
+        for {set index 0} {$index <= $last} {incr index} {
+            lassign [lindex $entries $index] site width master orientation
+            if {![string match ogsp_* $master]} {
+                continue
+            }
+            set left -
+            set right -
+            if {$index > 0} {
+                lassign [lindex $entries $index-1] before beforeWidth beforeMaster beforeOrientation
+                if {$before + $beforeWidth == $site} {
+                    set left $beforeMaster:$beforeOrientation
+                }
+            }
+            if {$index < $last} {
+                lassign [lindex $entries $index+1] after - afterMaster afterOrientation
+                if {$site + $width == $after} {
+                    set right $afterMaster:$afterOrientation
+                }
+            }
+            dict incr found "$master $orientation count"
+            dict lappend found "$master $orientation left" $left
+            dict lappend found "$master $orientation right" $right
+        }
+    }
+    return $found
+}
+
+proc summary {found master orientation} {
+    list [dict get $found "$master $orientation count"] \
+        [lsort -unique [dict get $found "$master $orientation left"]] \
+        [lsort -unique [dict get $found "$master $orientation right"]]
+}
+
+# ---- generator -----------------------------------------------------------------
+
+test pinaccess-committed "the committed netlist, placement and floorplan equal a fresh generation" -body {
+    lassign [generate committed -lef $committedLefs] out code text
+    list $code {*}[lmap name {pinaccess.v pinaccess.place pinaccess.mk} {
+        expr {[tcltest::viewFile [file join $out $name]] eq [tcltest::viewFile [file join $block $name]]}
+    }]
+} -result {0 1 1 1}
+
+test pinaccess-cells "the cells come from the sign-off configuration, in its order" -body {
+    lassign [generate cells -lef $committedLefs] out code text
+    set masters {}
+    foreach line [split [tcltest::viewFile [file join $out pinaccess.place]] \n] {
+        if {[regexp {^\S+\s+(ogsp_\w+)} $line -> master] && $master ni $masters} {
+            lappend masters $master
+        }
+    }
+    set masters
+} -result {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2}
+
+test pinaccess-orientations "each cell in every orientation, beside itself and each kit cell" -body {
+    lassign [generate orientations -lef $committedLefs] out code text
+    set found [neighbours [placed_rows $out $committedLefs]]
+    set lines {}
+    foreach cell {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2} {
+        foreach orientation {N FN FS S} {
+            set text [summary $found $cell $orientation]
+            lappend lines [string map [list $cell C] "$orientation $text"]
+        }
+    }
+    lsort -unique $lines
+} -result [list \
+    {FN 5 {C:FN C:N sg13g2_and2_1:FN sg13g2_inv_1:N sg13g2_nand2_1:FN} {C:FN C:N sg13g2_and2_1:FN sg13g2_inv_1:FN sg13g2_nand2_1:FN}} \
+    {FS 6 {C:FS C:S sg13g2_and2_1:FS sg13g2_inv_1:FS sg13g2_inv_1:S sg13g2_nand2_1:FS} {- C:FS C:S sg13g2_and2_1:FS sg13g2_inv_1:FS sg13g2_nand2_1:FS}} \
+    {N 6 {C:FN C:N sg13g2_and2_1:N sg13g2_inv_1:FN sg13g2_inv_1:N sg13g2_nand2_1:N} {- C:FN C:N sg13g2_and2_1:N sg13g2_inv_1:N sg13g2_nand2_1:N}} \
+    {S 5 {C:FS C:S sg13g2_and2_1:S sg13g2_inv_1:FS sg13g2_nand2_1:S} {C:FS C:S sg13g2_and2_1:S sg13g2_inv_1:S sg13g2_nand2_1:S}}]
+
+test pinaccess-row-flip "N and FN stand on unflipped rows, FS and S on flipped ones" -body {
+    lassign [generate flip -lef $committedLefs] out code text
+    set wrong 0
+    dict for {row entries} [placed_rows $out $committedLefs] {
+        set allowed [expr {$row % 2 ? {FS S} : {N FN}}]
+        foreach entry $entries {
+            if {[lindex $entry 3] ni $allowed} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
+
+test pinaccess-ports "every signal pin of every instance has a port of its own" -body {
+    lassign [generate ports -lef $committedLefs] out code text
+    set verilog [tcltest::viewFile [file join $out pinaccess.v]]
+    set inputs [regexp -all -line {^\s+input\s+\S+;$} $verilog]
+    set outputs [regexp -all -line {^\s+output\s+\S+;$} $verilog]
+    set ports {}
+    set misnamed 0
+    foreach {match instance connections} [regexp -all -inline -line {^\s+\w+\s+(\w+)\s+\((.*)\);$} $verilog] {
+        foreach {match pin port} [regexp -all -inline {\.(\w+)\((\w+)\)} $connections] {
+            if {$port ne "${instance}_$pin"} {
+                incr misnamed
+            }
+            lappend ports $port
+        }
+    }
+    list $inputs $outputs [llength $ports] [llength [lsort -unique $ports]] $misnamed
+} -result {286 174 460 460 0}
+
+test pinaccess-double "a double-height cell stands on an unflipped row pair between stacked kit cells" -body {
+    set lefs [file join $cases "pinaccess_{cell}.lef"]
+    lassign [generate double -cells ogsp_tall_1 -lef $lefs] out code text
+    set found [neighbours [placed_rows $out $lefs]]
+    set stacked 0
+    dict for {row entries} [placed_rows $out $lefs] {
+        foreach entry $entries {
+            if {[string match sg13g2_* [lindex $entry 2]] && $row % 2} {
+                incr stacked
+            }
+        }
+    }
+    list $code [summary $found ogsp_tall_1 N] [dict exists $found "ogsp_tall_1 FS count"] $stacked \
+        [regexp -line {^export ADDITIONAL_SITES = DoubleCoreSite$} [tcltest::viewFile [file join $out pinaccess.mk]]]
+} -result {0 {6 {ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:FN sg13g2_inv_1:N sg13g2_nand2_1:N} {- ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:N sg13g2_nand2_1:N}} 0 7 1}
+
+test pinaccess-unknown-cell "a cell without a LEF is refused and nothing is written" -body {
+    lassign [generate unknown -cells {ogsp_pg_1 ogsp_fa_1} -lef $committedLefs] out code text
+    list $code $text [file exists $out]
+} -result [list 1 "pinaccess: ogsp_fa_1 has no LEF ([file join $testRoot views lef ogsp_fa_1.lef])" 0]
+
+test pinaccess-kit-cell "a kit cell in the cell list is refused" -body {
+    lassign [generate kit -cells {sg13g2_inv_1} -lef $committedLefs] out code text
+    list $code $text [file exists $out]
+} -result {1 {pinaccess: 'sg13g2_inv_1' is not an ogsp cell name} 0}
+
+test pinaccess-twice "a cell listed twice is refused" -body {
+    lassign [generate twice -cells {ogsp_pg_1 ogsp_pg_1} -lef $committedLefs] out code text
+    list $code $text [file exists $out]
+} -result {1 {pinaccess: ogsp_pg_1 is listed twice} 0}
+
+test pinaccess-width "a cell 0.01 um past whole sites is refused" -body {
+    lassign [generate wide -cells ogsp_wide_1 -lef [file join $cases "pinaccess_{cell}.lef"]] out code text
+    list $code $text [file exists $out]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_wide_1.lef]: MACRO ogsp_wide_1 is 2.89 um wide, not a whole number of sites" 0]
+
+test pinaccess-no-cells "a configuration without a cells array is refused" -body {
+    lassign [generate nocells -config [file join $cases pinaccess_nocells.toml]] out code text
+    list $code $text [file exists $out]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_nocells.toml] has no cells array in its \[library\] table" 0]
+
+# ---- check ---------------------------------------------------------------------
+
+set table [file join [tcltest::temporaryDirectory] pin_access.txt]
+set absentOdb [file join [tcltest::temporaryDirectory] absent.odb]
+
+proc run_check {log drc} {
+    global check block table absentOdb
+    array set saved [array get ::env PINACCESS_*]
+    set ::env(PINACCESS_ODB) $absentOdb
+    set ::env(PINACCESS_PLACE) [file join $block pinaccess.place]
+    set ::env(PINACCESS_DRC) $drc
+    set ::env(PINACCESS_LOG) $log
+    set ::env(PINACCESS_TABLE) $table
+    makeFile stale pin_access.txt
+    set result [run_command openroad -no_init -no_splash -exit $check]
+    foreach name [array names ::env PINACCESS_*] {
+        unset ::env($name)
+    }
+    array set ::env [array get saved]
+    return [list {*}$result [file exists $table]]
+}
+
+# With a clean log and report the check goes on to the routed database, which
+# these tests leave out
+test access-drc-none "an empty route DRC report passes on to the database" -body {
+    run_check [file join $cases pinaccess_route.out] [file join $cases pinaccess_drc_none.rpt]
+} -result [list 1 "access: the routed database $absentOdb is missing" 0]
+
+test access-drc-violation "one violation in the route DRC report fails" -body {
+    run_check [file join $cases pinaccess_route_violation.out] [file join $cases pinaccess_drc_violation.rpt]
+} -result {1 {access: the route DRC report holds 1 violation, the first a Short on Metal2 at (31.1000 94.3550 31.3000 94.6450)} 0}
+
+test access-drc-missing "a missing route DRC report fails" -body {
+    set absent [file join [tcltest::temporaryDirectory] absent.rpt]
+    list {*}[run_check [file join $cases pinaccess_route.out] $absent] $absent
+} -match glob -result {1 {access: the route DRC report * is missing} 0 *}
+
+test access-drc-garbled "a garbled route DRC report fails at its line" -body {
+    set garbled [file join $cases pinaccess_drc_garbled.rpt]
+    list {*}[run_check [file join $cases pinaccess_route.out] $garbled] 
+} -result [list 1 "access: [file join $cases pinaccess_drc_garbled.rpt]:3: cannot read 'bbox = (31.1000, 94.3550) - (31.3000'" 0]
+
+test access-count-disagrees "a log ending with a violation and an empty report fail" -body {
+    run_check [file join $cases pinaccess_route_violation.out] [file join $cases pinaccess_drc_none.rpt]
+} -result {1 {access: the route log ends with 1 violation, but the route DRC report holds none} 0}
+
+test access-unreachable "an unreachable pin in the route log fails with the router's message" -body {
+    run_check [file join $cases pinaccess_route_unreachable.out] [file join $cases pinaccess_drc_none.rpt]
+} -result {1 {access: route log: [ERROR DRT-0073] No access point for r22_s03/G_N (ogsp_cm2_2).} 0}
+
+test access-no-access-count "a pin without an access point in the router's summary fails" -body {
+    run_check [file join $cases pinaccess_route_noap.out] [file join $cases pinaccess_drc_none.rpt]
+} -result {1 {access: route log: the pin access left 2 pins without an access point} 0}
+
+test access-truncated-log "a route log cut off before the route finished fails" -body {
+    set truncated [file join $cases pinaccess_route_truncated.out]
+    run_check $truncated [file join $cases pinaccess_drc_none.rpt]
+} -result [list 1 "access: the route log [file join $cases pinaccess_route_truncated.out] does not show the detailed route finishing" 0]
+
+test access-unset "a check without its report named fails" -body {
+    set saved [array get ::env PINACCESS_*]
+    foreach name {ODB PLACE LOG TABLE} {
+        set ::env(PINACCESS_$name) x
+    }
+    set result [run_command openroad -no_init -no_splash -exit $check]
+    foreach name [array names ::env PINACCESS_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    set result
+} -result {1 {access: PINACCESS_DRC is not set}}
+
+test access-least "the least count over an orientation's access classes, in both orders" -body {
+    source [file join $block reports.tcl]
+    list [pinaccess::least {{0 5} {1 3}}] [pinaccess::least {{0 3} {1 5}}] [pinaccess::least {{2 4} {3 4}}] \
+        [catch {pinaccess::least {{0 x}}} message] $message
+} -result {3 3 4 1 {access count 'x' is not a count}}
+
+file delete $table
+file delete -force {*}$generated
+cleanupTests
