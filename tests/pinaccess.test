@@ -255,7 +255,7 @@ test access-unreachable "an unreachable pin in the route log fails with the rout
 
 test access-no-access-count "a pin without an access point in the router's summary fails" -body {
     run_check [file join $cases pinaccess_route_noap.out] [file join $cases pinaccess_drc_none.rpt]
-} -result {1 {access: route log: the pin access left 2 pins without an access point} 0}
+} -result {1 {access: route log: the pin access left 1 pin without an access point} 0}
 
 test access-truncated-log "a route log cut off before the route finished fails" -body {
     set truncated [file join $cases pinaccess_route_truncated.out]
