@@ -7,7 +7,7 @@ FLOW_HOME ?= /opt/orfs/flow
 NUM_CORES ?= $(shell nproc)
 ORFS       = $(MAKE) -C $(FLOW_HOME) WORK_HOME=$(CURDIR)/build/orfs NUM_CORES=$(NUM_CORES)
 
-.PHONY: all views layout install adder16 core_path test template signoff comparison clean
+.PHONY: all views layout install adder16 core_path pinaccess test template signoff comparison clean
 
 all: views adder16
 
@@ -23,6 +23,10 @@ install:
 # adder16 from the committed netlist, placed and routed on the library's views
 adder16:
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/blocks/adder16/config.mk
+
+# every ogsp cell in N, FN, FS and S beside kit cells, routed and checked
+pinaccess:
+	$(TCLSH) blocks/pinaccess/run.tcl
 
 # core path delay of the routed adder16 at both corners, with its Liberty sum
 core_path:

@@ -77,7 +77,7 @@ A double-height cell on DoubleCoreSite takes one band on an unflipped row pair, 
 2 Flow
 ======
 
-The block is run by ``tclsh blocks/pinaccess/run.tcl``, which clears the last run, calls ORFS with ``DESIGN_CONFIG=blocks/pinaccess/config.mk``, ``WORK_HOME=build/orfs`` and ``NUM_CORES=2``, and then runs the check of section 3. The settings that differ from the platform's are listed in the following table. Every other setting, the PDN, the tap cells and the routing layers Metal2 to Metal5 included, is the platform's own.
+The block is run by ``tclsh blocks/pinaccess/run.tcl``, which clears the last run, calls ORFS with ``DESIGN_CONFIG=blocks/pinaccess/config.mk``, ``WORK_HOME=build/orfs`` and ``NUM_CORES`` from the environment or else the machine's core count, and then runs the check of section 3. The settings that differ from the platform's are listed in the following table. Every other setting, the PDN, the tap cells and the routing layers Metal2 to Metal5 included, is the platform's own.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +98,13 @@ The block is run by ``tclsh blocks/pinaccess/run.tcl``, which clears the last ru
    * - ``MAKE_TRACKS``
      - ``tech/make_tracks.tcl``
    * - ``PRE_FLOORPLAN_TCL``
-     - ``hold.tcl``, which marks every instance and every net dont_touch
+     - ``hold.tcl``, which joins the supply pins and then marks every instance and every signal net dont_touch
    * - ``POST_FLOORPLAN_TCL``
      - ``place.tcl``, which places every instance from ``pinaccess.place`` with status FIRM (fixed)
    * - ``DONT_BUFFER_PORTS``, ``SKIP_CTS_REPAIR_TIMING``, ``SKIP_INCREMENTAL_REPAIR``
      - 1, since no buffer or repair could be placed among held nets and fixed cells
+
+OpenROAD's ``global_connect`` passes over dont_touch instances, so the supplies are joined before the cells are held, as in adder16. The supply nets themselves stay free, because the PDN adds their pins.
 
 The placement hook checks that each row has the flip that its index implies (R0 for even rows and MX for odd ones), that each instance stands on a row that allows its orientation, and that no instance is left out. With every instance fixed, global placement finds no movable instance and detailed placement keeps every cell where it stands.
 

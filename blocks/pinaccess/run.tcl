@@ -34,8 +34,9 @@ set work [file join $root build orfs]
 set design ihp-sg13g2/pinaccess/base
 set makeLog [file join $work pinaccess.make.log]
 file mkdir $work
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec nproc]}]
 set arguments [list -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $here config.mk] \
-    WORK_HOME=$work NUM_CORES=2]
+    WORK_HOME=$work NUM_CORES=$cores]
 
 if {[catch {exec make {*}$arguments clean_all >$makeLog 2>@1}]} {
     fail "ORFS could not clean the last run (see $makeLog)"
@@ -43,8 +44,8 @@ if {[catch {exec make {*}$arguments clean_all >$makeLog 2>@1}]} {
 set started [clock milliseconds]
 set flowStatus [catch {exec make {*}$arguments >>$makeLog 2>@1}]
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [format "pinaccess: ORFS %s after %.0f s on 2 cores (log %s)" \
-    [expr {$flowStatus ? "stopped" : "finished"}] $seconds $makeLog]
+puts [format "pinaccess: ORFS %s after %.0f s on %s cores (log %s)" \
+    [expr {$flowStatus ? "stopped" : "finished"}] $seconds $cores $makeLog]
 
 # ---- check -------------------------------------------------------------------
 
