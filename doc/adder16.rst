@@ -119,7 +119,7 @@ A node that reaches bit 0 gives a group carry, drives that group's three selects
 
 The platform's config.mk builds its Liberty list from its own corner lists and does not read ``ADDITIONAL_LIBS``, so the configuration sets ``LIB_FILES`` itself. OpenROAD's ``global_connect`` passes over dont_touch instances, so ``keep_cells.tcl`` joins the supply pins before it marks the cells. Without that, the cells' VDD and VSS stayed off the supply nets in the database and the sign-off's LVS of the routed block failed.
 
-The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it. The results of the route are listed in the following table (``make adder16`` at commit 72caf69).
+The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it. The results of the route are listed in the following table (``make adder16`` at commit 72caf69, and the same again in the CI run of a clean clone of commit e73eba5).
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ The cell area by group is listed in the following table. It is summed from the r
 4 Core path
 ===========
 
-The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results are listed in the following table (``make core_path`` on the route of commit 72caf69, script at commit 6d99478).
+The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results are listed in the following table (``make core_path`` in the CI run of a clean clone of commit e73eba5, and the same on the route of commit 72caf69).
 
 .. list-table::
    :header-rows: 1

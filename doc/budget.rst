@@ -7,7 +7,7 @@ The budgets below are wall times for the 8-core machine and for a 2-core one. Ch
 1 Steps
 =======
 
-The steps and their budgets are listed in the following table. The library holds ogsp_pg_1, ogsp_cm2_1 and ogsp_cm2_2, and the kit reference eight kit cells. Both are extracted with rc and share the pool of ``views all``, which prints the ngspice time of each part.
+The steps and their budgets are listed in the following table. The library holds ogsp_pg_1, ogsp_cm2_1 and ogsp_cm2_2, the kit reference eight kit cells, and adder16 and the pin-access array go through ORFS. Both are extracted with rc and share the pool of ``views all``, which prints the ngspice time of each part.
 
 .. list-table::
    :header-rows: 1
@@ -40,15 +40,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - adder16, twin and pin-access array through ORFS
      - 8 min
      - 15 min
-     - not built yet
+     - adder16 81 s and the pin-access array 74 s (``.ci/run``, 8 cores, clean clone of commit e73eba5). The twin is not built yet.
    * - Project tests
      - 6 min
      - 12 min
-     - 50 s (``make test``, 8 cores, commit 4a1f3e6)
+     - 76 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit e73eba5)
    * - ``signoff run signoff/ogsparse.toml``, whole
      - 15 min
      - 30 min
-     - 38 s with the four faults (8 cores, commit 4a1f3e6)
+     - about 40 s with the routed block and five faults (``.ci/run``, 8 cores, clean clone of commit e73eba5, its wall time less the timed steps and the kit reference's run)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 110 min
@@ -84,3 +84,6 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit b77c338 (fingers down to 0.15 um), empty HOME
      - 8
      - 328 s, of which 242 s were ``views all`` (27.7 core-minutes of ngspice: library 17.3, kit reference 10.4)
+   * - clean clone of commit e73eba5 (adder16 and the pin-access array through ORFS), empty HOME
+     - 8
+     - 505 s: ``views all`` 219 s (24.5 core-minutes of ngspice), adder16 81 s, pin-access array 74 s, core path 8 s, tests 76 s

@@ -137,7 +137,7 @@ The router stores the access points of each pin once for each class of instances
 4 Results
 =========
 
-The figures in this section come from ``tclsh blocks/pinaccess/run.tcl`` at commit 3e88346, on the 8-core machine with ``NUM_CORES=2``. The route ended with no violation (215 after the first iteration, 58, 24 and 0 after the following three), an empty route DRC report and no pin without an access point. The router found 24 classes of instances, which is the six masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 86 s of wall time, 23 s of it in the detailed route, and the whole run with the check took 88 s.
+The figures in this section come from ``tclsh blocks/pinaccess/run.tcl`` at commit 3e88346, on the 8-core machine with ``NUM_CORES=2``. The CI run of a clean clone of commit e73eba5 (``make pinaccess``, ``NUM_CORES=8``) gave the same access points and no violation in 74 s. The route ended with no violation (215 after the first iteration, 58, 24 and 0 after the following three), an empty route DRC report and no pin without an access point. The router found 24 classes of instances, which is the six masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 86 s of wall time, 23 s of it in the detailed route, and the whole run with the check took 88 s.
 
 The access points of each pin of each ogsp cell, as the router stored them in that run, are listed in the following table. Each orientation gives the same count. Every cell width is a whole number of 0.48 um sites and the row height is nine 0.42 um tracks, so a mirrored cell meets the tracks at the same offset as an unmirrored one.
 

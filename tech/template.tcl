@@ -279,16 +279,13 @@ foreach layer $routingLayers {
         $layer $trackXOffset $trackXPitch $trackYOffset $trackYPitch]
 }
 
-set tracksPath [dict get $options -tracks]
-set temporary $tracksPath.[pid]
-set channel [open $temporary w]
-puts $channel [join $trackLines \n]
-close $channel
-file rename -force $temporary $tracksPath
+proc write_lines {path lines} {
+    set temporary $path.[pid]
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
 
-set outPath [dict get $options -out]
-set temporary $outPath.[pid]
-set channel [open $temporary w]
-puts $channel [join $lines \n]
-close $channel
-file rename -force $temporary $outPath
+write_lines [dict get $options -tracks] $trackLines
+write_lines [dict get $options -out] $lines
