@@ -40,7 +40,7 @@ The steps and their budgets are listed in the following table. The library holds
    * - adder16, twin and pin-access array through ORFS
      - 8 min
      - 15 min
-     - adder16 81 s and the pin-access array 74 s (``.ci/run``, 8 cores, clean clone of commit e73eba5). The twin is not built yet.
+     - adder16 81 s and the pin-access array 74 s on 8 cores, 101 s and 86 s on 2 cores (``.ci/run``, clean clones of commit e73eba5). The twin is not built yet.
    * - Project tests
      - 6 min
      - 12 min
@@ -87,3 +87,6 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit e73eba5 (adder16 and the pin-access array through ORFS), empty HOME
      - 8
      - 505 s: ``views all`` 219 s (24.5 core-minutes of ngspice), adder16 81 s, pin-access array 74 s, core path 8 s, tests 76 s
+   * - clean clone of commit e73eba5, held to two cores, empty HOME
+     - 2
+     - 1,197 s: ``views all`` 781 s (25.3 core-minutes of ngspice), adder16 101 s, pin-access array 86 s, core path 9 s, tests 94 s
