@@ -17,9 +17,8 @@ export SDC_FILE            = $(OGSP_ROOT)/blocks/adder16/adder16.sdc
 
 # The platform builds LIB_FILES from its own corner lists, so the library's
 # slow Liberty is added here, and the flow times at the slow corner.
-export OGSP_CELLS      = ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2
-export ADDITIONAL_LEFS = $(foreach cell,$(OGSP_CELLS),$(OGSP_ROOT)/build/views/lef/$(cell).lef)
-export ADDITIONAL_GDS  = $(foreach cell,$(OGSP_CELLS),$(OGSP_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_LEFS = $(sort $(wildcard $(OGSP_ROOT)/build/views/lef/ogsp_*.lef))
+export ADDITIONAL_GDS  = $(sort $(wildcard $(OGSP_ROOT)/build/gds/ogsp_*.gds))
 export ADDITIONAL_LIBS = $(OGSP_ROOT)/build/views/lib/ogsparse_slow_1p08V_125C.lib
 export LIB_FILES       = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_LIBS)
 
