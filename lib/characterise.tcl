@@ -178,8 +178,9 @@ proc ::ogsp::char::arcs {info} {
                 }
                 foreach edge {rise fall} {
                     set outEdge [expr {($edge eq "rise") == ($high > $low) ? "rise" : "fall"}]
-                    dict lappend candidates $outEdge [dict create side $side edge $edge toggles $toggles]
                     set sense [expr {$edge eq $outEdge ? "positive_unate" : "negative_unate"}]
+                    dict lappend candidates $outEdge \
+                        [dict create side $side edge $edge sense $sense toggles $toggles]
                     if {$sense ni $senses} {
                         lappend senses $sense
                     }
@@ -217,6 +218,135 @@ proc ::ogsp::char::slowest {delays} {
         }
         incr index
     }
+}
+
+# Conditions of a non-unate arc, one per sense: the sense, the Liberty when
+# over the other inputs and the side states that it allows
+proc ::ogsp::char::conditions {arc} {
+    if {[dict get $arc sense] ne "non_unate"} {
+        return {}
+    }
+    set result {}
+    foreach sense {positive_unate negative_unate} {
+        set sides {}
+        foreach candidate [dict get $arc candidates rise] {
+            if {[dict get $candidate sense] eq $sense} {
+                lappend sides [dict get $candidate side]
+            }
+        }
+        if {![llength $sides]} {
+            error "non-unate arc [arc_name $arc] has no $sense side state"
+        }
+        set terms [lmap side $sides {::ogsp::liberty::when [dict keys $side] $side}]
+        lappend result [dict create sense $sense when [join $terms |] sides $sides]
+    }
+    return $result
+}
+
+# Candidates to run on the whole grid for one output edge, by role: default
+# is the slowest of all, and a non-unate arc adds the slowest of each sense.
+# delays lines up with the edge's candidates and may be empty when there is
+# a single candidate.
+proc ::ogsp::char::picks {arc outEdge delays} {
+    set candidates [dict get $arc candidates $outEdge]
+    if {[llength $candidates] == 1} {
+        return [dict create default [lindex $candidates 0]]
+    }
+    if {[llength $delays] != [llength $candidates]} {
+        error "[arc_name $arc]: [llength $delays] delays for [llength $candidates] side states"
+    }
+    set result [dict create default [lindex $candidates [slowest $delays]]]
+    if {[dict get $arc sense] eq "non_unate"} {
+        foreach sense {positive_unate negative_unate} {
+            set subset {}
+            set subsetDelays {}
+            foreach candidate $candidates delay $delays {
+                if {[dict get $candidate sense] eq $sense} {
+                    lappend subset $candidate
+                    lappend subsetDelays $delay
+                }
+            }
+            dict set result $sense [lindex $subset [slowest $subsetDelays]]
+        }
+    }
+    return $result
+}
+
+# Candidates of one output edge with the roles each serves, so that a state
+# picked for two roles runs once
+proc ::ogsp::char::runs_by_candidate {picks} {
+    set result {}
+    dict for {role candidate} $picks {
+        set index [lsearch -exact [lmap item $result {lindex $item 0}] $candidate]
+        if {$index < 0} {
+            lappend result [list $candidate [list $role]]
+        } else {
+            lset result $index 1 [concat [lindex $result $index 1] [list $role]]
+        }
+    }
+    return $result
+}
+
+# ---- internal nodes ----------------------------------------------------------
+
+# A cell may name internal nodes with their functions, such as the output of a
+# transmission gate. Each must sit at the rail its function gives in every
+# leakage state and at both ends of every transient, so a node that floats or
+# loses a threshold, or a window that closes before it settles, is caught.
+proc ::ogsp::char::nodes {info} {
+    if {![dict exists $info nodes]} {
+        return {}
+    }
+    return [dict keys [dict get $info nodes]]
+}
+
+proc ::ogsp::char::check_nodes {info} {
+    set cell [dict get $info name]
+    if {![dict exists $info nodes]} {
+        return
+    }
+    dict for {node function} [dict get $info nodes] {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $node]} {
+            ::ogsp::spice::fail "$cell: internal node '$node' is not a plain net name"
+        }
+        if {[catch {::ogsp::liberty::parse $function} tree]} {
+            ::ogsp::spice::fail "$cell: internal node $node: $tree"
+        }
+        foreach name [::ogsp::liberty::support $tree] {
+            if {$name ni [dict get $info inputs]} {
+                ::ogsp::spice::fail "$cell: function of internal node $node uses $name, which is not an input"
+            }
+        }
+        if {[dict exists $info prepared] && ![regexp -nocase "(^|\\s)${node}(\\s|\$)" [dict get $info prepared]]} {
+            ::ogsp::spice::fail "$cell: internal node $node is not a net of its netlist"
+        }
+    }
+}
+
+# Input levels at the start or the end of a run
+proc ::ogsp::char::run_state {run moment} {
+    set state {}
+    dict for {name levels} [dict get $run levels] {
+        dict set state $name [lindex $levels [expr {$moment eq "start" ? 0 : 1}]]
+    }
+    return $state
+}
+
+# Nodes off the rail their function gives, as a list of node and level
+proc ::ogsp::char::nodes_off {info vdd state values prefix} {
+    variable settled
+    set off {}
+    if {![dict exists $info nodes]} {
+        return $off
+    }
+    dict for {node function} [dict get $info nodes] {
+        set expected [::ogsp::liberty::evaluate [::ogsp::liberty::parse $function] $state]
+        set level [dict get $values [string tolower ${prefix}_$node]]
+        if {abs($level - $expected * $vdd) > $settled * $vdd} {
+            lappend off $node $level $expected
+        }
+    }
+    return $off
 }
 
 # ---- transient set-up --------------------------------------------------------
@@ -267,14 +397,17 @@ proc ::ogsp::char::net {info port} {
 
 # measure names per group kind
 proc ::ogsp::char::measures {kind info} {
+    set nodes [nodes $info]
     switch -- $kind {
-        arc   { return {level_end delay transition charge current_start level_start} }
+        arc   { return [concat {level_end delay transition charge current_start level_start} \
+            [lmap node $nodes {string tolower node_start_$node}] \
+            [lmap node $nodes {string tolower node_end_$node}]] }
         pin   { return [concat input_charge [lmap output [dict get $info outputs] {
             string tolower final_$output
         }]] }
         state { return [concat supply [lmap output [dict get $info outputs] {
             string tolower level_$output
-        }]] }
+        }] [lmap node $nodes {string tolower node_$node}]] }
     }
 }
 
@@ -380,18 +513,21 @@ proc ::ogsp::char::group_lines {info vdd prefix group} {
         foreach output [dict get $info outputs] {
             lappend lines "  let level_$output = v($output)" "  print level_$output"
         }
+        foreach node [nodes $info] {
+            lappend lines "  let node_$node = v(xcell.$node)" "  print node_$node"
+        }
     } else {
         lappend lines "  tran \$&now_step \$&now_stop 0 \$&now_step" \
             "  let now_end = now_stop - now_step" \
             "  echo $::ogsp::spice::runMark \$&run"
-        lappend lines {*}[measure_lines $kind $group $vdd]
+        lappend lines {*}[measure_lines $kind $group $vdd [nodes $info]]
     }
     lappend lines "  destroy all" "  let ${prefix}_index = ${prefix}_index + 1" \
         "  let run = run + 1" "end"
     return $lines
 }
 
-proc ::ogsp::char::measure_lines {kind group vdd} {
+proc ::ogsp::char::measure_lines {kind group vdd {nodes {}}} {
     variable settled
     set input [dict get $group input]
     set edge [dict get $group edge]
@@ -410,7 +546,7 @@ proc ::ogsp::char::measure_lines {kind group vdd} {
 
     # An output still on its way would fail the crossing measures and end the
     # session, so such a run is only marked short and run again later.
-    return [list \
+    set lines [list \
         "  meas tran level_end find v($output) at=\$&now_end" \
         "  if abs(level_end - [::ogsp::spice::number $rail]) > $margin" \
         "    echo $::ogsp::spice::shortMark" \
@@ -419,8 +555,14 @@ proc ::ogsp::char::measure_lines {kind group vdd} {
         "    meas tran transition trig v($output) val=\$&$first $outEdge=last targ v($output) val=\$&$last $outEdge=last" \
         "    meas tran charge integ i(vsupply) from=\$&t_start to=\$&now_end" \
         "    meas tran current_start find i(vsupply) at=\$&t_start" \
-        "    meas tran level_start find v($output) at=\$&t_start" \
-        "  end"]
+        "    meas tran level_start find v($output) at=\$&t_start"]
+    foreach node $nodes {
+        lappend lines \
+            "    meas tran node_start_$node find v(xcell.$node) at=\$&t_start" \
+            "    meas tran node_end_$node find v(xcell.$node) at=\$&now_end"
+    }
+    lappend lines "  end"
+    return $lines
 }
 
 # ---- jobs --------------------------------------------------------------------
@@ -488,6 +630,7 @@ proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
     if {[unsettled $info $corner $arc $measures [dict get $job groups]]} {
         return [list [select_job $info $corner $workdir $arc [longer $info $stretch]]]
     }
+    set runs [concat {*}[lmap group [dict get $job groups] {dict get $group runs}]]
     set index 0
     foreach outEdge {rise fall} {
         set candidates [dict get $arc candidates $outEdge]
@@ -498,14 +641,21 @@ proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
         foreach candidate $candidates {
             set values [lindex $measures $index]
             check_arc_run $info $corner $arc $outEdge $values
+            check_arc_nodes $info $corner $arc [lindex $runs $index] $values
             lappend delays [expr {[dict get $values delay] * 1e9}]
             incr index
         }
-        set chosen [lindex $candidates [slowest $delays]]
-        dict set arc candidates $outEdge [list $chosen]
+        dict set arc picks $outEdge [picks $arc $outEdge $delays]
         dict set arc delays $outEdge $delays
     }
     return [list [arc_job $info $corner $workdir $arc]]
+}
+
+proc ::ogsp::char::arc_picks {arc outEdge} {
+    if {[dict exists $arc picks $outEdge]} {
+        return [dict get $arc picks $outEdge]
+    }
+    return [picks $arc $outEdge {}]
 }
 
 # full grid of one arc
@@ -515,23 +665,25 @@ proc ::ogsp::char::arc_job {info corner workdir arc {stretch 1}} {
     set output [dict get $arc pin]
     set groups {}
     foreach outEdge {rise fall} {
-        set candidate [lindex [dict get $arc candidates $outEdge] 0]
-        set edge [dict get $candidate edge]
-        set levels [levels $info $input $edge [dict get $candidate side]]
-        set runs {}
-        foreach slew $slews {
-            foreach load $loads {
-                lappend runs [run $info $slew [list $output $load] $levels $stretch]
+        foreach item [runs_by_candidate [arc_picks $arc $outEdge]] {
+            lassign $item candidate roles
+            set edge [dict get $candidate edge]
+            set levels [levels $info $input $edge [dict get $candidate side]]
+            set runs {}
+            foreach slew $slews {
+                foreach load $loads {
+                    lappend runs [run $info $slew [list $output $load] $levels $stretch]
+                }
             }
+            lappend groups [dict create kind arc input $input output $output edge $edge \
+                outEdge $outEdge roles $roles candidate $candidate runs $runs]
         }
-        lappend groups [dict create kind arc input $input output $output edge $edge \
-            outEdge $outEdge runs $runs]
     }
     return [job $info $corner $workdir arc_[arc_name $arc] "arc [arc_name $arc]" $groups \
         [list ::ogsp::char::arc_done $info $corner $workdir $arc $stretch]]
 }
 
-# window length check
+# window length check, on the output and on the internal nodes
 proc ::ogsp::char::unsettled {info corner arc measures groups} {
     variable settled
     set vdd [dict get $corner vdd]
@@ -545,6 +697,10 @@ proc ::ogsp::char::unsettled {info corner arc measures groups} {
                 return 1
             }
             if {abs([dict get $values level_end] - $rail) > $settled * $vdd} {
+                return 1
+            }
+            if {[llength [nodes $info]]
+                    && [llength [nodes_off $info $vdd [run_state $run end] $values node_end]]} {
                 return 1
             }
         }
@@ -578,49 +734,86 @@ proc ::ogsp::char::check_arc_run {info corner arc outEdge values} {
     }
 }
 
+# internal node check at both ends of one run
+proc ::ogsp::char::check_arc_nodes {info corner arc run values} {
+    set vdd [dict get $corner vdd]
+    foreach {moment prefix} {start node_start end node_end} {
+        set state [run_state $run $moment]
+        foreach {node level expected} [nodes_off $info $vdd $state $values $prefix] {
+            set verb [expr {$moment eq "start" ? "starts" : "ends"}]
+            error "[dict get $info name]: internal node $node $verb at [format %.4g $level] V, but its function gives $expected, in a run of [arc_name $arc] from [::ogsp::liberty::when [dict keys $state] [run_state $run start]]"
+        }
+    }
+}
+
+# Tables of one group's runs
+proc ::ogsp::char::group_tables {info corner arc group measures indexName} {
+    upvar 1 $indexName index
+    variable start
+    set vdd [dict get $corner vdd]
+    set outEdge [dict get $group outEdge]
+    set size [llength [lindex [grid $info] 1]]
+    set delay {}
+    set transition {}
+    set energy {}
+    foreach run [dict get $group runs] {
+        set values [lindex $measures $index]
+        incr index
+        check_arc_run $info $corner $arc $outEdge $values
+        check_arc_nodes $info $corner $arc $run $values
+        set window [expr {([dict get $run stop] - [dict get $run step] - $start) * 1e-9}]
+        set supply [expr {-[dict get $values charge] * $vdd}]
+        set leakage [expr {-[dict get $values current_start] * $vdd * $window}]
+        set load 0.0
+        if {$outEdge eq "rise"} {
+            set load [expr {[dict get $run loads [dict get $arc pin]] * 1e-12 * $vdd * $vdd}]
+        }
+        lappend delay [expr {[dict get $values delay] * 1e9}]
+        lappend transition [expr {[dict get $values transition] * 1e9}]
+        lappend energy [expr {($supply - $leakage - $load) * 1e12}]
+    }
+    set candidate [dict get $group candidate]
+    return [dict create \
+        side_$outEdge [dict get $candidate side] \
+        input_$outEdge [dict get $candidate edge] \
+        cell_$outEdge [rows $delay $size] \
+        ${outEdge}_transition [rows $transition $size] \
+        ${outEdge}_power [rows $energy $size]]
+}
+
 proc ::ogsp::char::arc_done {info corner workdir arc stretch job measures} {
     variable store
-    variable start
-    lassign [grid $info] slews loads
     set groups [dict get $job groups]
     if {[unsettled $info $corner $arc $measures $groups]} {
         return [list [arc_job $info $corner $workdir $arc [longer $info $stretch]]]
     }
-    set vdd [dict get $corner vdd]
     set cell [dict get $info name]
     set index 0
     set entry [dict create related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
         sense [dict get $arc sense]]
+    set bySense {}
     foreach group $groups {
         set outEdge [dict get $group outEdge]
-        set candidate [lindex [dict get $arc candidates $outEdge] 0]
-        dict set entry side_$outEdge [dict get $candidate side]
-        dict set entry input_$outEdge [dict get $candidate edge]
-        if {[dict exists $arc delays $outEdge]} {
-            dict set entry select_$outEdge [dict get $arc delays $outEdge]
-        }
-        set delay {}
-        set transition {}
-        set energy {}
-        foreach run [dict get $group runs] {
-            set values [lindex $measures $index]
-            incr index
-            check_arc_run $info $corner $arc $outEdge $values
-            set window [expr {([dict get $run stop] - [dict get $run step] - $start) * 1e-9}]
-            set supply [expr {-[dict get $values charge] * $vdd}]
-            set leakage [expr {-[dict get $values current_start] * $vdd * $window}]
-            set load 0.0
-            if {$outEdge eq "rise"} {
-                set load [expr {[dict get $run loads [dict get $arc pin]] * 1e-12 * $vdd * $vdd}]
+        set tables [group_tables $info $corner $arc $group $measures index]
+        foreach role [dict get $group roles] {
+            if {$role eq "default"} {
+                set entry [dict merge $entry $tables]
+                if {[dict exists $arc delays $outEdge]} {
+                    dict set entry select_$outEdge [dict get $arc delays $outEdge]
+                }
+            } else {
+                dict set bySense $role [dict merge \
+                    [expr {[dict exists $bySense $role] ? [dict get $bySense $role] : {}}] $tables]
             }
-            lappend delay [expr {[dict get $values delay] * 1e9}]
-            lappend transition [expr {[dict get $values transition] * 1e9}]
-            lappend energy [expr {($supply - $leakage - $load) * 1e12}]
         }
-        set size [llength $loads]
-        dict set entry cell_$outEdge [rows $delay $size]
-        dict set entry ${outEdge}_transition [rows $transition $size]
-        dict set entry ${outEdge}_power [rows $energy $size]
+    }
+    set conditions {}
+    foreach condition [conditions $arc] {
+        lappend conditions [dict merge [dict remove $condition sides] \
+            [dict get $bySense [dict get $condition sense]]]
+    }
+    if {[llength $conditions]} {
+        dict set entry conditions $conditions
     }
     dict set store [dict get $corner name] $cell arcs [arc_name $arc] $entry
     return {}
@@ -736,6 +929,9 @@ proc ::ogsp::char::leakage_done {info corner job measures} {
                 error "$cell: $output sits at [format %.4g $level] V when $when, but its function gives $expected"
             }
         }
+        foreach {node level expected} [nodes_off $info $vdd $state $values node] {
+            error "$cell: internal node $node sits at [format %.4g $level] V when $when, but its function gives $expected"
+        }
         set supply [dict get $values supply]
         if {$supply <= 0} {
             error "$cell: supply current is $supply A when $when"
@@ -793,6 +989,7 @@ proc ::ogsp::char::libraries {cells corners workdir workers} {
         }]
         dict set info prepared $text
         rails $info
+        check_nodes $info
         set arcs [arcs $info]
         dict set prepared $cell [dict create info $info arcs $arcs]
 

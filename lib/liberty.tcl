@@ -248,6 +248,17 @@ proc ::ogsp::liberty::header {corner title} {
     return $lines
 }
 
+# Timing groups of one arc: each condition of a non-unate arc with its when,
+# then the arc over every side state
+proc ::ogsp::liberty::arc_parts {arc} {
+    set parts {}
+    if {[dict exists $arc conditions]} {
+        lappend parts {*}[dict get $arc conditions]
+    }
+    lappend parts $arc
+    return $parts
+}
+
 proc ::ogsp::liberty::cell_lines {info} {
     variable templates
     set slews [dict get $info slews]
@@ -279,25 +290,35 @@ proc ::ogsp::liberty::cell_lines {info} {
             if {[dict get $arc pin] ne $output} {
                 continue
             }
-            lappend lines "      timing () \{"
-            lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
-            lappend lines "        timing_sense : [dict get $arc sense];"
-            lappend lines "        timing_type : combinational;"
-            foreach group {cell_rise rise_transition cell_fall fall_transition} {
-                table lines 8 $group $delayTemplate [dict get $arc $group] $slews $loads
+            foreach part [arc_parts $arc] {
+                lappend lines "      timing () \{"
+                lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
+                lappend lines "        timing_sense : [dict get $part sense];"
+                lappend lines "        timing_type : combinational;"
+                if {[dict exists $part when]} {
+                    lappend lines "        when : \"[dict get $part when]\";"
+                }
+                foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                    table lines 8 $group $delayTemplate [dict get $part $group] $slews $loads
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}"
         }
         foreach arc [dict get $info arcs] {
             if {[dict get $arc pin] ne $output} {
                 continue
             }
-            lappend lines "      internal_power () \{"
-            lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
-            foreach group {rise_power fall_power} {
-                table lines 8 $group $powerTemplate [dict get $arc $group] $slews $loads
+            foreach part [arc_parts $arc] {
+                lappend lines "      internal_power () \{"
+                lappend lines "        related_pin : \"[dict get $arc related_pin]\";"
+                if {[dict exists $part when]} {
+                    lappend lines "        when : \"[dict get $part when]\";"
+                }
+                foreach group {rise_power fall_power} {
+                    table lines 8 $group $powerTemplate [dict get $part $group] $slews $loads
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}"
         }
         lappend lines "    \}"
     }

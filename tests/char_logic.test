@@ -126,6 +126,77 @@ test slowest-6 {no states is an error} -body {
     ::ogsp::char::slowest {}
 } -returnCodes error -result {no side states to choose from}
 
+# ---- conditions of non-unate arcs -----------------------------------------------
+
+set fa {
+    name ogsp_fa_1 footprint ogsp_fa inputs {A B CI} outputs {S_N CO_N}
+    function {S_N {!(A ^ B ^ CI)} CO_N {!((A & B) | (A & CI) | (B & CI))}}
+    ports {CO_N S_N A B CI VDD VSS} area 40.0
+    nodes {half {A ^ B} sum {A ^ B ^ CI} carry {(A & B) | (A & CI) | (B & CI)}}
+}
+
+test conditions-1 {the sum of the full adder splits by the other inputs' parity} -body {
+    set arc [find_arc [::ogsp::char::arcs $fa] A S_N]
+    list [dict get $arc sense] [lmap condition [::ogsp::char::conditions $arc] {
+        list [dict get $condition sense] [dict get $condition when]
+    }]
+} -result {non_unate {{positive_unate !B&CI|B&!CI} {negative_unate !B&!CI|B&CI}}}
+
+test conditions-2 {a unate arc has no conditions} -body {
+    ::ogsp::char::conditions [find_arc [::ogsp::char::arcs $fa] A CO_N]
+} -result {}
+
+test conditions-3 {the mux select is positive with A1 high and A0 low} -body {
+    set mux {name m inputs {A0 A1 S} outputs X function {X {(A0 & !S) | (A1 & S)}} ports {X A0 A1 S VDD VSS}}
+    lmap condition [::ogsp::char::conditions [find_arc [::ogsp::char::arcs $mux] S X]] {
+        dict get $condition when
+    }
+} -result {!A0&A1 A0&!A1}
+
+# Side states of A to S_N for a rising S_N, in candidate order: the two
+# negative ones (B = CI, CO_N still) come first.
+proc fa_rise_states {} {
+    set arc [find_arc [::ogsp::char::arcs $::fa] A S_N]
+    lmap candidate [dict get $arc candidates rise] {
+        list [dict get $candidate sense] [dict get $candidate side]
+    }
+}
+
+proc pick_sides {delays} {
+    set arc [find_arc [::ogsp::char::arcs $::fa] A S_N]
+    set picks [::ogsp::char::picks $arc rise $delays]
+    lmap role {default positive_unate negative_unate} {
+        dict get $picks $role side
+    }
+}
+
+test picks-1 {candidate order of the full adder's sum arc} -body {
+    fa_rise_states
+} -result {{negative_unate {B 0 CI 0}} {negative_unate {B 1 CI 1}} {positive_unate {B 0 CI 1}} {positive_unate {B 1 CI 0}}}
+
+test picks-2 {the slowest of each sense is taken, later state slower} -body {
+    pick_sides {0.30 0.32 0.40 0.45}
+} -result {{B 1 CI 0} {B 1 CI 0} {B 1 CI 1}}
+
+test picks-3 {the slowest of each sense is taken, earlier state slower} -body {
+    pick_sides {0.32 0.30 0.45 0.40}
+} -result {{B 0 CI 1} {B 0 CI 1} {B 0 CI 0}}
+
+test picks-4 {the default follows the slower sense either way} -body {
+    list [pick_sides {0.50 0.32 0.45 0.40}] [pick_sides {0.32 0.50 0.40 0.45}]
+} -result {{{B 0 CI 0} {B 0 CI 1} {B 0 CI 0}} {{B 1 CI 1} {B 1 CI 0} {B 1 CI 1}}}
+
+test picks-5 {a delay list that does not match the side states is refused} -body {
+    pick_sides {0.30 0.32 0.40}
+} -returnCodes error -result {A_to_S_N: 3 delays for 4 side states}
+
+test picks-6 {a state picked for two roles runs once} -body {
+    set arc [find_arc [::ogsp::char::arcs $::fa] A S_N]
+    lmap item [::ogsp::char::runs_by_candidate [::ogsp::char::picks $arc rise {0.30 0.32 0.40 0.45}]] {
+        list [dict get [lindex $item 0] side] [lindex $item 1]
+    }
+} -result {{{B 1 CI 0} {default positive_unate}} {{B 1 CI 1} negative_unate}}
+
 # ---- windows -----------------------------------------------------------------
 
 test window-1 {the step follows the output edge estimate} -body {
@@ -291,6 +362,80 @@ test rails-1 {a port that is neither pin nor rail is refused} -body {
     ::ogsp::char::rails {name c inputs A outputs Y ports {Y A EN VDD VSS}}
 } -returnCodes error -result {c: port EN is neither a pin nor a rail}
 
+# ---- internal nodes --------------------------------------------------------------
+
+# Full adder leakage runs in state order, nodes half, sum and carry at their
+# functions' rails unless a level is given for the first state
+proc fa_state_runs {{half 0}} {
+    set runs {}
+    foreach state [::ogsp::char::states {A B CI}] {
+        set values [dict create supply 5e-10]
+        dict set values level_s_n [expr {1.2 * ![::ogsp::liberty::evaluate [::ogsp::liberty::parse {A ^ B ^ CI}] $state]}]
+        dict set values level_co_n [expr {1.2 * ![::ogsp::liberty::evaluate [::ogsp::liberty::parse {(A & B) | (A & CI) | (B & CI)}] $state]}]
+        foreach {node function} [dict get $::fa nodes] {
+            dict set values node_$node [expr {1.2 * [::ogsp::liberty::evaluate [::ogsp::liberty::parse $function] $state]}]
+        }
+        lappend runs $values
+    }
+    lset runs 0 [dict replace [lindex $runs 0] node_half $half]
+    return $runs
+}
+
+test nodes-1 {internal nodes at their rails pass the leakage states} -body {
+    set ::ogsp::char::store {}
+    ::ogsp::char::leakage_done $fa $typical {} [fa_state_runs]
+    llength [dict get $::ogsp::char::store typ_1p20V_25C ogsp_fa_1 leakage]
+} -result 8
+
+test nodes-2 {a node just inside the margin passes, just past it fails} -body {
+    set inside [expr {1.2 * 0.99 * $::ogsp::char::settled}]
+    set outside [expr {1.2 * 1.01 * $::ogsp::char::settled}]
+    list [catch {::ogsp::char::leakage_done $fa $typical {} [fa_state_runs $inside]}] \
+        [catch {::ogsp::char::leakage_done $fa $typical {} [fa_state_runs $outside]} message] $message
+} -result {0 1 {ogsp_fa_1: internal node half sits at 0.02424 V when !A&!B&!CI, but its function gives 0}}
+
+test nodes-3 {a node that is not a net of the netlist is refused} -body {
+    ::ogsp::char::check_nodes [dict merge $fa {prepared "Xn0 sum half ci_n VSS sg13_lv_nmos\nXn1 half A b_n VSS sg13_lv_nmos"}]
+} -returnCodes error -result {ogsp_fa_1: internal node carry is not a net of its netlist}
+
+test nodes-4 {a node function over a name that is not an input is refused} -body {
+    ::ogsp::char::check_nodes [dict merge $fa {nodes {half {A ^ D}}}]
+} -returnCodes error -result {ogsp_fa_1: function of internal node half uses D, which is not an input}
+
+test nodes-5 {a garbled node function is refused} -body {
+    ::ogsp::char::check_nodes [dict merge $fa {nodes {half {A ^ (B}}}]
+} -returnCodes error -result {ogsp_fa_1: internal node half: function 'A ^ (B': missing ')'}
+
+# One arc run of A rising with B and CI low: half and sum rise, carry stays low
+proc fa_arc_run {halfStart halfEnd} {
+    dict create delay 1e-10 transition 5e-11 charge -1e-13 current_start -1e-10 \
+        level_start 1.2 level_end 0.0 \
+        node_start_half $halfStart node_end_half $halfEnd \
+        node_start_sum 0.0 node_end_sum 1.2 node_start_carry 0.0 node_end_carry 0.0
+}
+
+set faRun {levels {A {0 1} B {0 0} CI {0 0}} stop 1.0 step 0.001 slew 0.1}
+set faArc [find_arc [::ogsp::char::arcs $fa] A S_N]
+
+test nodes-6 {a node that has not reached its rail by the window end asks for a longer window} -body {
+    set groups [list [dict create outEdge fall runs [list $faRun]]]
+    list [::ogsp::char::unsettled $fa $typical $faArc [list [fa_arc_run 0.0 1.2]] $groups] \
+        [::ogsp::char::unsettled $fa $typical $faArc \
+            [list [fa_arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]] $groups] \
+        [::ogsp::char::unsettled $fa $typical $faArc \
+            [list [fa_arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]] $groups]
+} -result {0 1 0}
+
+test nodes-7 {a node off its rail at the start of a run is refused} -body {
+    ::ogsp::char::check_arc_nodes $fa $typical $faArc $faRun [fa_arc_run 0.6 1.2]
+} -returnCodes error -result {ogsp_fa_1: internal node half starts at 0.6 V, but its function gives 0, in a run of A_to_S_N from !A&!B&!CI}
+
+test nodes-8 {deck lines probe each node inside the cell} -body {
+    set lines [::ogsp::char::measure_lines arc {input A output S_N edge rise outEdge fall} 1.2 {half sum}]
+    list [llength [lsearch -all $lines {*v(xcell.half)*}]] [llength [lsearch -all $lines {*v(xcell.sum)*}]] \
+        [::ogsp::char::measures arc $fa]
+} -result {2 2 {level_end delay transition charge current_start level_start node_start_half node_start_sum node_start_carry node_end_half node_end_sum node_end_carry}}
+
 # ---- writers -------------------------------------------------------------------
 
 proc table {base} {
@@ -361,6 +506,30 @@ test liberty-3 {tables hold seven rows of seven values in braces balance} -setup
 } -cleanup {
     file delete $path
 } -result {7 7 1}
+
+test liberty-4 {a non-unate arc writes one timing and power group per condition and one over all} -setup {
+    set path [file join [temporaryDirectory] conditions.lib]
+} -body {
+    set results [synthetic_results]
+    set arcs [dict get $results cells ogsp_pg_1 arcs]
+    set arc [lindex $arcs 0]
+    set conditions {}
+    foreach sense {positive_unate negative_unate} when {!B_N B_N} base {0.5 0.6} {
+        lappend conditions [dict create sense $sense when $when \
+            cell_rise [table $base] cell_fall [table $base] rise_transition [table 0.02] \
+            fall_transition [table 0.03] rise_power [table 0.003] fall_power [table 0.016]]
+    }
+    lset arcs 0 [dict replace $arc sense non_unate conditions $conditions]
+    dict set results cells ogsp_pg_1 arcs $arcs
+    ::ogsp::liberty::write $path $typical $results
+    set text [::ogsp::spice::read_text $path]
+    list [regexp -all {timing \(\)} $text] [regexp -all {internal_power \(\)} $text] \
+        [regexp -all {when : "!B_N";} $text] [regexp -all {when : "B_N";} $text] \
+        [regexp {timing_sense : positive_unate;\s+timing_type : combinational;\s+when : "!B_N";} $text] \
+        [regexp {timing_sense : non_unate;\s+timing_type : combinational;\s+cell_rise} $text]
+} -cleanup {
+    file delete $path
+} -result {6 6 2 2 1 1}
 
 test verilog-1 {the model takes the middle table point and the port order} -setup {
     set path [file join [temporaryDirectory] ogsp_pg_1.v]

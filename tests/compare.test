@@ -426,6 +426,12 @@ test bench-2 {ogsp_cm2_1 energy of a slow rise into 0.3 pF agrees with its Liber
     energy_misses [run_bench cm2_1_energy.sp ogsp_cm2_1] $library $cell GP_N PPREV_N
 } -result {}
 
+# The one transmission-gate arc held to C x VDD^2: A1 to X with S high
+test bench-4 {ogsp_tgmux2_1 energy of a slow rise through its transmission gate agrees with its Liberty} -body {
+    lassign [liberty_cell [file join $build views lib ogsparse_typ_1p20V_25C.lib] ogsp_tgmux2_1] library cell
+    energy_misses [run_bench tgmux2_1_energy.sp ogsp_tgmux2_1] $library $cell X A1
+} -result {}
+
 test bench-3 {sg13g2_and2_1 energy of a slow rise into 0.3 pF agrees with the kit reference} -body {
     lassign [liberty_cell [file join $build kitref lib kitref_typ_1p20V_25C.lib] sg13g2_and2_1] library cell
     set output [run_bench and2_1_energy.sp sg13g2_and2_1]

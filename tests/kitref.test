@@ -98,8 +98,9 @@ test length-no-sidepath "-l on a cell without sidepath devices is refused in one
 
 test kitref-cells "the configuration's cells array is read in order" -body {
     set cells [::ogsp::kitref_cells]
-    list [lindex $cells 0] [expr {"sg13g2_a21o_2" in $cells}] [llength [lsort -unique $cells]]
-} -result {sg13g2_inv_1 1 8}
+    list [lindex $cells 0] [expr {"sg13g2_a21o_2" in $cells}] [lindex $cells end] \
+        [llength [lsort -unique $cells]]
+} -result {sg13g2_inv_1 1 sg13g2_mux2_1 12}
 
 test kitref-no-array "a configuration without a cells array is refused" -body {
     cells_error "\[library\]\nparasitics = \"c\"\n"
