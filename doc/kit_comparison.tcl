@@ -11,9 +11,34 @@ source [file join $root lib compare.tcl]
 # ---- kit equivalents -----------------------------------------------------------
 
 set pairs {
-    ogsp_pg_1   {sg13g2_or2_1  sg13g2_and2_1}
-    ogsp_cm2_1  {sg13g2_a21o_1 sg13g2_and2_1}
-    ogsp_cm2_2  {sg13g2_a21o_2 sg13g2_and2_2}
+    ogsp_pg_1      {sg13g2_or2_1  sg13g2_and2_1}
+    ogsp_cm2_1     {sg13g2_a21o_1 sg13g2_and2_1}
+    ogsp_cm2_2     {sg13g2_a21o_2 sg13g2_and2_2}
+    ogsp_tgmux2_1  {sg13g2_mux2_1}
+}
+
+# Gates list their input pins and nets, then the output pin and net. A path
+# stage is {cell entry output}, and an empty entry takes any input.
+set adders {
+    ogsp_fa_1 {
+        gates {
+            sg13g2_xor2_1   {A  A      B  B         X  half}
+            sg13g2_xnor2_1  {A  half   B  CI        Y  S_N}
+            sg13g2_nand2_1  {A  A      B  B         Y  both_n}
+            sg13g2_o21ai_1  {A1 A      A2 B  B1 CI  Y  either_n}
+            sg13g2_and2_1   {A  both_n B  either_n  X  CO_N}
+        }
+        paths {
+            S_N {
+                {{sg13g2_xor2_1  {} X} {sg13g2_xnor2_1 A Y}}
+                {{sg13g2_xnor2_1 B  Y}}
+            }
+            CO_N {
+                {{sg13g2_nand2_1 {} Y} {sg13g2_and2_1 A X}}
+                {{sg13g2_o21ai_1 {} Y} {sg13g2_and2_1 B X}}
+            }
+        }
+    }
 }
 set corners {typ_1p20V_25C slow_1p08V_125C}
 set slew    0.3294
@@ -29,7 +54,7 @@ if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
 set options [dict create \
     -run     "" \
     -out     [file join $root doc kit_comparison.rst] \
-    -cells   [dict keys $pairs] \
+    -cells   [concat [dict keys $pairs] [dict keys $adders]] \
     -ogsp    [file join $root build views lib ogsparse_CORNER.lib] \
     -kitref  [file join $root build kitref lib kitref_CORNER.lib] \
     -shipped $shipped]
@@ -44,8 +69,28 @@ proc shown {path} {
     return $full
 }
 
+# Figures of a cell, or of its kit equivalent, from one library
+proc figures_of {library key cell} {
+    global pairs adders slew load
+    if {[dict exists $adders $cell]} {
+        set paths [dict get $adders $cell paths]
+        if {$key eq "ours"} {
+            return [::ogsp::compare::output_figures $library $cell [dict keys $paths] $slew $load]
+        }
+        return [::ogsp::compare::standin_figures $library [dict keys [dict get $adders $cell gates]] $paths $slew $load]
+    }
+    if {$key eq "ours"} {
+        return [::ogsp::compare::cell_figures $library $cell $slew $load]
+    }
+    set named {}
+    foreach name [dict get $pairs $cell] {
+        lappend named $name [::ogsp::compare::cell_figures $library $name $slew $load]
+    }
+    return [::ogsp::compare::combine $named]
+}
+
 proc main {arguments} {
-    global options pairs corners slew load
+    global options pairs adders corners slew load
     set options [::ogsp::parse_options $arguments $options]
     if {[string trim [dict get $options -run]] eq ""} {
         error "-run must name the run that made the Liberty files"
@@ -58,8 +103,8 @@ proc main {arguments} {
         error "-cells names no cell"
     }
     foreach cell $cells {
-        if {![dict exists $pairs $cell]} {
-            error "$cell has no kit equivalent, expected one of [join [dict keys $pairs] {, }]"
+        if {![dict exists $pairs $cell] && ![dict exists $adders $cell]} {
+            error "$cell has no kit equivalent, expected one of [join [concat [dict keys $pairs] [dict keys $adders]] {, }]"
         }
     }
 
@@ -72,25 +117,15 @@ proc main {arguments} {
             dict set sources $corner $key [shown $path]
             set library [::ogsp::compare::open_library $path]
             foreach cell $cells {
-                set names [expr {$key eq "ours" ? [list $cell] : [dict get $pairs $cell]}]
-                set named {}
-                foreach name $names {
-                    if {[catch {::ogsp::compare::cell_figures $library $name $slew $load} result]} {
-                        error [expr {[string first $path $result] < 0 ? "$path: $result" : $result}]
-                    }
-                    lappend named $name $result
-                }
-                if {$key eq "ours"} {
-                    set result [lindex $named 1]
-                } else {
-                    set result [::ogsp::compare::combine $named]
+                if {[catch {figures_of $library $key $cell} result]} {
+                    error [expr {[string first $path $result] < 0 ? "$path: $result" : $result}]
                 }
                 dict set figures $corner $cell $key $result
             }
         }
     }
 
-    set text [::ogsp::compare::document [dict get $options -run] $pairs $corners $figures $sources $slew $load]
+    set text [::ogsp::compare::document [dict get $options -run] $pairs $adders $corners $figures $sources $slew $load]
     ::ogsp::write_file [dict get $options -out] $text
 }
 

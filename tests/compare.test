@@ -199,6 +199,110 @@ test pair-4 {a pair with one cell lacking internal power has no energy} -body {
     list [dict get $total energy] [::ogsp::compare::value energy [dict get $total energy]]
 } -result {{} {not given}}
 
+# ---- paths ---------------------------------------------------------------------
+
+# Every table of compare_paths.lib is a + b x slew + c x load, so bilinear
+# reading is exact. path_first from any input, at 0.3294 ns into pin A of
+# path_second (0.004 pF): A rise 0.10 + 0.20 x 0.3294 + 3 x 0.004 = 0.17788 ns,
+# transitions 0.06094 (A rise), 0.08294 (A fall), 0.08094 (B rise) and
+# 0.05094 ns (B fall). path_second from A at 0.08294 ns into 0.0648 pF:
+# rise 0.20 + 0.50 x 0.08294 + 0.0648 = 0.30627 ns. The path is 0.48415 ns.
+proc paths_library {} {
+    return [case_library compare_paths.lib]
+}
+
+set twoStages {{path_first {} X} {path_second A Y}}
+set oneStage {{path_second B Y}}
+
+test path-1 {a two-stage path adds its stages, each at its own load and slew} -body {
+    set figures [::ogsp::compare::path_delay [paths_library] $twoStages $slew $load]
+    list [near [dict get $figures delay] 0.48415] [dict get $figures arc]
+} -result {1 {path_first A to X, rise, then path_second A to Y, rise}}
+
+test path-2 {a rise slower than its fall sets the delay, and a larger fall transition is passed on} -body {
+    set figures [::ogsp::compare::stage [paths_library] path_first A X $slew 0.004]
+    list [near [dict get $figures delay] 0.17788] [near [dict get $figures transition] 0.08294] \
+        [dict get $figures arc]
+} -result {1 1 {A to X, rise}}
+
+# From B: fall 0.08 + 0.06588 + 0.012 = 0.15788 ns, rise transition 0.08094 ns
+test path-3 {a fall slower than its rise sets the delay, and a larger rise transition is passed on} -body {
+    set figures [::ogsp::compare::stage [paths_library] path_first B X $slew 0.004]
+    list [near [dict get $figures delay] 0.15788] [near [dict get $figures transition] 0.08094] \
+        [dict get $figures arc]
+} -result {1 1 {B to X, fall}}
+
+# path_second from B at 0.3294 ns into 0.0648 pF: 0.40 + 0.1647 + 0.0648 = 0.6295 ns
+test path-4 {the slower of two paths is taken with the slower path first} -body {
+    set figures [::ogsp::compare::worst_path [paths_library] [list $oneStage $twoStages] $slew $load]
+    list [near [dict get $figures delay] 0.6295] [dict get $figures arc]
+} -result {1 {path_second B to Y, rise}}
+
+test path-5 {the slower of two paths is taken with the slower path second} -body {
+    set figures [::ogsp::compare::worst_path [paths_library] [list $twoStages $oneStage] $slew $load]
+    list [near [dict get $figures delay] 0.6295] [dict get $figures arc]
+} -result {1 {path_second B to Y, rise}}
+
+test path-6 {a stand-in sums area and leakage and takes each output's worst path} -body {
+    set figures [::ogsp::compare::standin_figures [paths_library] {path_first path_second} \
+        [list Y [list $twoStages] Z [list $oneStage]] $slew $load]
+    list [near [dict get $figures area] 30.0] [near [dict get $figures leakage] 300.0] \
+        [near [dict get $figures outputs Y delay] 0.48415] [near [dict get $figures outputs Z delay] 0.6295]
+} -result {1 1 1 1}
+
+test path-7 {a stage whose cell is missing stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{nocell {} X}} $slew $load
+} -returnCodes error -match glob -result {*compare_paths.lib has no cell nocell}
+
+test path-8 {a next stage whose cell is missing stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_first {} X} {nocell A Y}} $slew $load
+} -returnCodes error -match glob -result {*compare_paths.lib has no cell nocell}
+
+test path-9 {a stage entered on a pin the cell lacks stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_second C Y}} $slew $load
+} -returnCodes error -result {cell path_second has no pin C}
+
+test path-10 {a stage leaving on a pin the cell lacks stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_second A Z}} $slew $load
+} -returnCodes error -result {cell path_second has no pin Z}
+
+test path-11 {a next stage entered on a pin the cell lacks stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_first {} X} {path_second C Y}} $slew $load
+} -returnCodes error -result {cell path_second has no pin C}
+
+test path-12 {a stage entered on a pin without timing stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_second EN Y}} $slew $load
+} -returnCodes error -result {cell path_second has no timing from EN to Y}
+
+test path-13 {a next pin without capacitance stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_first {} X} {path_second EN Y}} $slew $load
+} -returnCodes error -result {cell path_second pin EN has no capacitance}
+
+test path-14 {a stage without rise_transition stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_no_transition A Y}} $slew $load
+} -returnCodes error -result {path_no_transition A to Y has no rise_transition}
+
+test path-15 {a later stage entered on no pin stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_first {} X} {path_second {} Y}} $slew $load
+} -returnCodes error -result {a path enters path_second on no pin after its first stage}
+
+test path-16 {a stage whose output has no timing stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {{path_first {} A}} $slew $load
+} -returnCodes error -result {cell path_first has no timing into A}
+
+test path-17 {an empty path stops the read} -body {
+    ::ogsp::compare::path_delay [paths_library] {} $slew $load
+} -returnCodes error -result {a path holds no stage}
+
+test path-18 {an output without paths stops the read} -body {
+    ::ogsp::compare::worst_path [paths_library] {} $slew $load
+} -returnCodes error -result {an output has no path}
+
+test path-19 {a library cell's figure for an output is its worst arc into it} -body {
+    set figures [::ogsp::compare::output_figures [case_library compare_adder_ours.lib] ogsp_fa_1 {S_N CO_N} $slew $load]
+    list [dict get $figures outputs S_N] [dict get $figures outputs CO_N]
+} -result {{delay 0.32 arc {B to S_N, fall}} {delay 0.26 arc {CI to CO_N, rise}}}
+
 # ---- generator -----------------------------------------------------------------
 
 test generate-1 {the generator writes the figures, ratios and run} -body {
@@ -263,6 +367,61 @@ test generate-9 {CORNER in a path names each corner's file} -body {
     list [dict get $result code] \
         [regexp -all {ours_(typ_1p20V_25C|slow_1p08V_125C)\.lib} [dict get $result text]]
 } -result {0 2}
+
+# compare_adder_kit.lib has flat tables. S_N: xor2 0.2 + xnor2 from A 0.25 =
+# 0.45 ns against xnor2 from B 0.3 ns. CO_N: nand2 0.12 + and2 from A 0.2 =
+# 0.32 ns against o21ai 0.18 + and2 from B 0.22 = 0.40 ns. Area 50.8032 um2,
+# leakage 390 pW.
+proc generate_adders {args} {
+    global cases
+    return [generate -cells {ogsp_tgmux2_1 ogsp_fa_1} \
+        -ogsp [file join $cases compare_adder_ours.lib] \
+        -shipped [file join $cases compare_adder_kit.lib] \
+        -kitref [file join $cases compare_adder_kit.lib] {*}$args]
+}
+
+test generate-10 {the generator sets the full adder beside its stand-in and the mux beside the kit's} -body {
+    set result [generate_adders]
+    set rows [table_rows [dict get $result text]]
+    list [dict get $result code] [dict get $result stderr] \
+        [find_row $rows typ_1p20V_25C {Area (um2)}] \
+        [find_row $rows typ_1p20V_25C {Mean leakage (pW)}] \
+        [find_row $rows typ_1p20V_25C {Worst delay to S_N (ns)}] \
+        [find_row $rows slow_1p08V_125C {Worst delay to CO_N (ns)}] \
+        [find_row $rows typ_1p20V_25C S_N] \
+        [find_row $rows slow_1p08V_125C CO_N] \
+        [find_row $rows ogsp_tgmux2_1 {Worst delay (ns)}] \
+        [find_row $rows ogsp_tgmux2_1 {Energy of the worst arc (fJ)}] \
+        [find_row $rows sg13g2_o21ai_1]
+} -result [list 0 {} \
+    {typ_1p20V_25C {Area (um2)} 30.00 50.80 0.59 50.80 0.59} \
+    {typ_1p20V_25C {Mean leakage (pW)} 195.0 390.0 0.50 390.0 0.50} \
+    {typ_1p20V_25C {Worst delay to S_N (ns)} 0.3200 0.4500 0.71 0.4500 0.71} \
+    {slow_1p08V_125C {Worst delay to CO_N (ns)} 0.2600 0.4000 0.65 0.4000 0.65} \
+    {typ_1p20V_25C S_N {B to S_N, fall} {sg13g2_xor2_1 A to X, rise, then sg13g2_xnor2_1 A to Y, rise} {sg13g2_xor2_1 A to X, rise, then sg13g2_xnor2_1 A to Y, rise}} \
+    {slow_1p08V_125C CO_N {CI to CO_N, rise} {sg13g2_o21ai_1 B1 to Y, rise, then sg13g2_and2_1 B to X, fall} {sg13g2_o21ai_1 B1 to Y, rise, then sg13g2_and2_1 B to X, fall}} \
+    {ogsp_tgmux2_1 {Worst delay (ns)} 0.2800 0.3500 0.80 0.3500 0.80} \
+    {ogsp_tgmux2_1 {Energy of the worst arc (fJ)} 6.00 8.00 0.75 8.00 0.75} \
+    {sg13g2_o21ai_1 {A1 = A, A2 = B, B1 = CI} {Y = either_n}}]
+
+test generate-11 {a stand-in gate missing from the library stops the generator} -body {
+    set result [generate_adders -cells ogsp_fa_1 -kitref [file join $cases compare_kit.lib]]
+    list {*}[failure $result] [string match {*compare_kit.lib has no cell sg13g2_xor2_1} [lindex [dict get $result stderr] 0]]
+} -result {1 1 1 0 1}
+
+test generate-12 {a garbled library stops the generator on the full adder} -body {
+    set result [generate_adders -cells ogsp_fa_1 -shipped [file join $cases compare_garbled.lib]]
+    list {*}[failure $result] [string match {*compare_garbled.lib: * is cut off before its '\}'} [lindex [dict get $result stderr] 0]]
+} -result {1 1 1 0 1}
+
+test generate-13 {a full adder missing from the library stops the generator} -body {
+    set result [generate_adders -cells ogsp_fa_1 -ogsp [file join $cases compare_ours.lib]]
+    list {*}[failure $result] [string match {*compare_ours.lib has no cell ogsp_fa_1} [lindex [dict get $result stderr] 0]]
+} -result {1 1 1 0 1}
+
+test generate-14 {a cell without kit equivalent is named with the cells that have one} -body {
+    dict get [generate -cells ogsp_csum4_1] stderr
+} -result {{kit_comparison: ogsp_csum4_1 has no kit equivalent, expected one of ogsp_pg_1, ogsp_cm2_1, ogsp_cm2_2, ogsp_tgmux2_1, ogsp_fa_1}}
 
 # ---- benches -------------------------------------------------------------------
 
