@@ -51,7 +51,7 @@ A node that reaches bit 0 gives a group carry, drives that group's three selects
      - ogsp_dlln_1
      - 48
    * - compressor
-     - sg13g2_xor2_1, xnor2_1, nand2_1, o21ai_1 and and2_1 (bit 15 without its carry gates)
+     - ogsp_fa_1 (CO_N of bit 15 left open)
      - ogsp_fa_1
      - 16
    * - core_latch
@@ -79,7 +79,7 @@ A node that reaches bit 0 gives a group carry, drives that group's three selects
      - ogsp_csum4_1
      - 4
    * - select
-     - sg13g2_mux2_1
+     - ogsp_tgmux2_1
      - ogsp_tgmux2_1
      - 9
    * - low_sum

@@ -382,6 +382,12 @@ proc ::ogsp::draw::finger_width {device count} {
     return $finger
 }
 
+# Finger width of a column's device in one row
+proc ::ogsp::draw::column_width {column row} {
+    variable cell
+    return $cell(column,$column,$row,w)
+}
+
 proc ::ogsp::draw::is_contacted {net} {
     variable cell
     return [expr {$net in $cell(contacted)}]
@@ -947,6 +953,12 @@ proc ::ogsp::draw::free_span {net x1 x2 y} {
         }
     }
     return [list $low $high]
+}
+
+# Keeps contact columns of every net out of a box, which is never painted
+proc ::ogsp::draw::keep_clear {x1 y1 x2 y2} {
+    variable cell
+    lappend cell(metal) [list "" $x1 $y1 $x2 $y2]
 }
 
 proc ::ogsp::draw::contact_column {strip row net x target} {

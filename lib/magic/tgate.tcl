@@ -30,26 +30,16 @@ proc ::ogsp::tgate::side_pad {net column x track} {
     return $x
 }
 
-# Finger width of a column's device in one row
-proc ::ogsp::tgate::column_width {column row} {
-    upvar #0 ::ogsp::draw::cell cell
-    return $cell(column,$column,$row,w)
-}
-
 #----------------------------------------------------------------
 # Contact columns clear of Metal2 straps
 #----------------------------------------------------------------
 
 # Keeps the contact column of net in a strip row out of the height
 # band y1 to y2, so that a Metal2 strap of another net can cross it
-# without covering that net's Metal1.  The band is entered as Metal1
-# of no net, which draw.tcl trims contact columns around but never
-# paints.
+# without covering that net's Metal1
 proc ::ogsp::tgate::clear_band {net strip row y1 y2} {
-    upvar #0 ::ogsp::draw::cell cell
     set x [contact_x $strip $row $net]
     set half [expr {[rule Cnt_a] / 2}]
     set space [rule M1_b]
-    lappend cell(metal) [list "" [expr {$x - $half}] [expr {$y1 + $space}] \
-        [expr {$x + $half}] [expr {$y2 - $space}]]
+    keep_clear [expr {$x - $half}] [expr {$y1 + $space}] [expr {$x + $half}] [expr {$y2 - $space}]
 }

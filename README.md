@@ -38,7 +38,7 @@ which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<
 
 The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in `doc/kit_reference.rst`.
 
-`views all` also characterises eight kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalents, once against the kit's shipped Liberty and once like for like.
+`views all` also characterises twelve kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalent, and ogsp_fa_1 beside the five kit gates that stand in for it in adder16, once against the kit's shipped Liberty and once like for like.
 
 ## 3 adder16
 
