@@ -46,7 +46,8 @@ set load    0.0648
 
 # ---- options -------------------------------------------------------------------
 
-# CORNER in a Liberty path is replaced by each corner's name.
+# CORNER in a Liberty path is replaced by each corner's name. The cells are
+# by default those of the library that have an equivalent here.
 set shipped ""
 if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
     set shipped [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_CORNER.lib]
@@ -54,7 +55,10 @@ if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
 set options [dict create \
     -run     "" \
     -out     [file join $root doc kit_comparison.rst] \
-    -cells   [concat [dict keys $pairs] [dict keys $adders]] \
+    -cells   [lmap cell $::ogsp::library {
+        if {![dict exists $pairs $cell] && ![dict exists $adders $cell]} continue
+        set cell
+    }] \
     -ogsp    [file join $root build views lib ogsparse_CORNER.lib] \
     -kitref  [file join $root build kitref lib kitref_CORNER.lib] \
     -shipped $shipped]

@@ -12,19 +12,19 @@
 //   merge          ogsp_cm2_1          8
 //   carry_merge    ogsp_cm2_2          3
 //   csum           csum4_stand_in      4
-//   select         sg13g2_mux2_1       9
+//   select         ogsp_tgmux2_1       9
 //   low_sum        sg13g2_xnor2_1      3
 //   output_latch   dlln_stand_in      16
 // instances:
 //   ogsp_cm2_1          8
 //   ogsp_cm2_2          3
 //   ogsp_pg_1          15
+//   ogsp_tgmux2_1       9
 //   sg13g2_a21oi_1      7
 //   sg13g2_and2_1      15
 //   sg13g2_dlhq_1      31
 //   sg13g2_dllrq_1     64
 //   sg13g2_inv_1        8
-//   sg13g2_mux2_1       9
 //   sg13g2_nand2_1     15
 //   sg13g2_o21ai_1     22
 //   sg13g2_tiehi        1
@@ -364,9 +364,9 @@ module adder16 (CLK, X, Y, Z, S);
     sg13g2_xor2_1 csum_1_sum1_2 (.A(h[6]), .B(csum_1_c1_1), .X(sum1[6]));
     sg13g2_xnor2_1 csum_1_sum1_3 (.A(h[7]), .B(csum_1_c1_2_n), .Y(sum1[7]));
     sg13g2_xnor2_1 low_sum_4 (.A(h[4]), .B(g_n_3_0), .Y(sum[4]));
-    sg13g2_mux2_1 select_5 (.A0(sum1[5]), .A1(sum0[5]), .S(g_n_3_0), .X(sum[5]));
-    sg13g2_mux2_1 select_6 (.A0(sum1[6]), .A1(sum0[6]), .S(g_n_3_0), .X(sum[6]));
-    sg13g2_mux2_1 select_7 (.A0(sum1[7]), .A1(sum0[7]), .S(g_n_3_0), .X(sum[7]));
+    ogsp_tgmux2_1 select_5 (.A0(sum1[5]), .A1(sum0[5]), .S(g_n_3_0), .X(sum[5]));
+    ogsp_tgmux2_1 select_6 (.A0(sum1[6]), .A1(sum0[6]), .S(g_n_3_0), .X(sum[6]));
+    ogsp_tgmux2_1 select_7 (.A0(sum1[7]), .A1(sum0[7]), .S(g_n_3_0), .X(sum[7]));
     sg13g2_inv_1 csum_2_g2_inv (.A(g_n[10]), .Y(csum_2_g2));
     sg13g2_inv_1 csum_2_p2_inv (.A(p_n[10]), .Y(csum_2_p2));
     sg13g2_o21ai_1 csum_2_c0_1_o21ai (.A1(p_n[9]), .A2(g_n[8]), .B1(g_n[9]), .Y(csum_2_c0_1));
@@ -380,9 +380,9 @@ module adder16 (CLK, X, Y, Z, S);
     sg13g2_xor2_1 csum_2_sum1_2 (.A(h[10]), .B(csum_2_c1_1), .X(sum1[10]));
     sg13g2_xnor2_1 csum_2_sum1_3 (.A(h[11]), .B(csum_2_c1_2_n), .Y(sum1[11]));
     sg13g2_xnor2_1 low_sum_8 (.A(h[8]), .B(g_n_7_0), .Y(sum[8]));
-    sg13g2_mux2_1 select_9 (.A0(sum1[9]), .A1(sum0[9]), .S(g_n_7_0), .X(sum[9]));
-    sg13g2_mux2_1 select_10 (.A0(sum1[10]), .A1(sum0[10]), .S(g_n_7_0), .X(sum[10]));
-    sg13g2_mux2_1 select_11 (.A0(sum1[11]), .A1(sum0[11]), .S(g_n_7_0), .X(sum[11]));
+    ogsp_tgmux2_1 select_9 (.A0(sum1[9]), .A1(sum0[9]), .S(g_n_7_0), .X(sum[9]));
+    ogsp_tgmux2_1 select_10 (.A0(sum1[10]), .A1(sum0[10]), .S(g_n_7_0), .X(sum[10]));
+    ogsp_tgmux2_1 select_11 (.A0(sum1[11]), .A1(sum0[11]), .S(g_n_7_0), .X(sum[11]));
     sg13g2_inv_1 csum_3_g2_inv (.A(g_n[14]), .Y(csum_3_g2));
     sg13g2_inv_1 csum_3_p2_inv (.A(p_n[14]), .Y(csum_3_p2));
     sg13g2_o21ai_1 csum_3_c0_1_o21ai (.A1(p_n[13]), .A2(g_n[12]), .B1(g_n[13]), .Y(csum_3_c0_1));
@@ -396,9 +396,9 @@ module adder16 (CLK, X, Y, Z, S);
     sg13g2_xor2_1 csum_3_sum1_2 (.A(h[14]), .B(csum_3_c1_1), .X(sum1[14]));
     sg13g2_xnor2_1 csum_3_sum1_3 (.A(h[15]), .B(csum_3_c1_2_n), .Y(sum1[15]));
     sg13g2_xnor2_1 low_sum_12 (.A(h[12]), .B(g_n_11_0), .Y(sum[12]));
-    sg13g2_mux2_1 select_13 (.A0(sum1[13]), .A1(sum0[13]), .S(g_n_11_0), .X(sum[13]));
-    sg13g2_mux2_1 select_14 (.A0(sum1[14]), .A1(sum0[14]), .S(g_n_11_0), .X(sum[14]));
-    sg13g2_mux2_1 select_15 (.A0(sum1[15]), .A1(sum0[15]), .S(g_n_11_0), .X(sum[15]));
+    ogsp_tgmux2_1 select_13 (.A0(sum1[13]), .A1(sum0[13]), .S(g_n_11_0), .X(sum[13]));
+    ogsp_tgmux2_1 select_14 (.A0(sum1[14]), .A1(sum0[14]), .S(g_n_11_0), .X(sum[14]));
+    ogsp_tgmux2_1 select_15 (.A0(sum1[15]), .A1(sum0[15]), .S(g_n_11_0), .X(sum[15]));
     sg13g2_dllrq_1 output_latch_0 (.D(sum[0]), .GATE_N(CLK), .RESET_B(one), .Q(S[0]));
     sg13g2_dllrq_1 output_latch_1 (.D(sum[1]), .GATE_N(CLK), .RESET_B(one), .Q(S[1]));
     sg13g2_dllrq_1 output_latch_2 (.D(sum[2]), .GATE_N(CLK), .RESET_B(one), .Q(S[2]));

@@ -3,1035 +3,1319 @@
 // ------------------------------------------------------------------------------
 
 module pinaccess (
-    r14_s00_Y,
-    r14_s00_A,
-    r14_s01_G_N,
-    r14_s01_P_N,
-    r14_s01_A_N,
-    r14_s01_B_N,
-    r14_s02_G_N,
-    r14_s02_P_N,
-    r14_s02_A_N,
-    r14_s02_B_N,
-    r14_s03_Y,
-    r14_s03_A,
-    r14_s03_B,
-    r14_s04_G_N,
-    r14_s04_P_N,
-    r14_s04_A_N,
-    r14_s04_B_N,
-    r14_s05_A,
-    r14_s05_B,
-    r14_s05_X,
-    r14_s06_G_N,
-    r14_s06_P_N,
-    r14_s06_A_N,
-    r14_s06_B_N,
-    r14_s07_Y,
-    r14_s07_A,
-    r14_s08_G_N,
-    r14_s08_P_N,
-    r14_s08_A_N,
-    r14_s08_B_N,
-    r14_s09_G_N,
-    r14_s09_P_N,
-    r14_s09_A_N,
-    r14_s09_B_N,
-    r14_s10_Y,
-    r14_s10_A,
-    r14_s10_B,
-    r14_s11_G_N,
-    r14_s11_P_N,
-    r14_s11_A_N,
-    r14_s11_B_N,
-    r14_s12_A,
-    r14_s12_B,
-    r14_s12_X,
-    r14_s13_G_N,
-    r14_s13_P_N,
-    r14_s13_A_N,
-    r14_s13_B_N,
-    r14_s14_Y,
-    r14_s14_A,
-    r14_s15_G_N,
-    r14_s15_P_N,
-    r14_s15_A_N,
-    r14_s15_B_N,
-    r14_s16_G_N,
-    r14_s16_P_N,
-    r14_s16_A_N,
-    r14_s16_B_N,
-    r14_s17_G_N,
-    r14_s17_P_N,
-    r14_s17_A_N,
-    r14_s17_B_N,
-    r15_s00_Y,
-    r15_s00_A,
-    r15_s01_G_N,
-    r15_s01_P_N,
-    r15_s01_A_N,
-    r15_s01_B_N,
-    r15_s02_G_N,
-    r15_s02_P_N,
-    r15_s02_A_N,
-    r15_s02_B_N,
-    r15_s03_Y,
-    r15_s03_A,
-    r15_s03_B,
-    r15_s04_G_N,
-    r15_s04_P_N,
-    r15_s04_A_N,
-    r15_s04_B_N,
-    r15_s05_A,
-    r15_s05_B,
-    r15_s05_X,
-    r15_s06_G_N,
-    r15_s06_P_N,
-    r15_s06_A_N,
-    r15_s06_B_N,
-    r15_s07_Y,
-    r15_s07_A,
-    r15_s08_G_N,
-    r15_s08_P_N,
-    r15_s08_A_N,
-    r15_s08_B_N,
-    r15_s09_G_N,
-    r15_s09_P_N,
-    r15_s09_A_N,
-    r15_s09_B_N,
-    r15_s10_Y,
-    r15_s10_A,
-    r15_s10_B,
-    r15_s11_G_N,
-    r15_s11_P_N,
-    r15_s11_A_N,
-    r15_s11_B_N,
-    r15_s12_A,
-    r15_s12_B,
-    r15_s12_X,
-    r15_s13_G_N,
-    r15_s13_P_N,
-    r15_s13_A_N,
-    r15_s13_B_N,
-    r15_s14_Y,
-    r15_s14_A,
-    r15_s15_G_N,
-    r15_s15_P_N,
-    r15_s15_A_N,
-    r15_s15_B_N,
-    r15_s16_G_N,
-    r15_s16_P_N,
-    r15_s16_A_N,
-    r15_s16_B_N,
-    r15_s17_G_N,
-    r15_s17_P_N,
-    r15_s17_A_N,
-    r15_s17_B_N,
-    r18_s00_Y,
-    r18_s00_A,
-    r18_s01_GG_N,
-    r18_s01_GP_N,
-    r18_s01_G_N,
-    r18_s01_P_N,
-    r18_s01_GPREV_N,
-    r18_s01_PPREV_N,
-    r18_s02_GG_N,
-    r18_s02_GP_N,
-    r18_s02_G_N,
-    r18_s02_P_N,
-    r18_s02_GPREV_N,
-    r18_s02_PPREV_N,
-    r18_s03_Y,
-    r18_s03_A,
-    r18_s03_B,
-    r18_s04_GG_N,
-    r18_s04_GP_N,
-    r18_s04_G_N,
-    r18_s04_P_N,
-    r18_s04_GPREV_N,
-    r18_s04_PPREV_N,
-    r18_s05_A,
-    r18_s05_B,
-    r18_s05_X,
-    r18_s06_GG_N,
-    r18_s06_GP_N,
-    r18_s06_G_N,
-    r18_s06_P_N,
-    r18_s06_GPREV_N,
-    r18_s06_PPREV_N,
-    r18_s07_Y,
-    r18_s07_A,
-    r18_s08_GG_N,
-    r18_s08_GP_N,
-    r18_s08_G_N,
-    r18_s08_P_N,
-    r18_s08_GPREV_N,
-    r18_s08_PPREV_N,
-    r18_s09_GG_N,
-    r18_s09_GP_N,
-    r18_s09_G_N,
-    r18_s09_P_N,
-    r18_s09_GPREV_N,
-    r18_s09_PPREV_N,
-    r18_s10_Y,
-    r18_s10_A,
-    r18_s10_B,
-    r18_s11_GG_N,
-    r18_s11_GP_N,
-    r18_s11_G_N,
-    r18_s11_P_N,
-    r18_s11_GPREV_N,
-    r18_s11_PPREV_N,
-    r18_s12_A,
-    r18_s12_B,
-    r18_s12_X,
-    r18_s13_GG_N,
-    r18_s13_GP_N,
-    r18_s13_G_N,
-    r18_s13_P_N,
-    r18_s13_GPREV_N,
-    r18_s13_PPREV_N,
-    r18_s14_Y,
-    r18_s14_A,
-    r18_s15_GG_N,
-    r18_s15_GP_N,
-    r18_s15_G_N,
-    r18_s15_P_N,
-    r18_s15_GPREV_N,
-    r18_s15_PPREV_N,
-    r18_s16_GG_N,
-    r18_s16_GP_N,
-    r18_s16_G_N,
-    r18_s16_P_N,
-    r18_s16_GPREV_N,
-    r18_s16_PPREV_N,
-    r18_s17_GG_N,
-    r18_s17_GP_N,
-    r18_s17_G_N,
-    r18_s17_P_N,
-    r18_s17_GPREV_N,
-    r18_s17_PPREV_N,
-    r19_s00_Y,
-    r19_s00_A,
-    r19_s01_GG_N,
-    r19_s01_GP_N,
-    r19_s01_G_N,
-    r19_s01_P_N,
-    r19_s01_GPREV_N,
-    r19_s01_PPREV_N,
-    r19_s02_GG_N,
-    r19_s02_GP_N,
-    r19_s02_G_N,
-    r19_s02_P_N,
-    r19_s02_GPREV_N,
-    r19_s02_PPREV_N,
-    r19_s03_Y,
-    r19_s03_A,
-    r19_s03_B,
-    r19_s04_GG_N,
-    r19_s04_GP_N,
-    r19_s04_G_N,
-    r19_s04_P_N,
-    r19_s04_GPREV_N,
-    r19_s04_PPREV_N,
-    r19_s05_A,
-    r19_s05_B,
-    r19_s05_X,
-    r19_s06_GG_N,
-    r19_s06_GP_N,
-    r19_s06_G_N,
-    r19_s06_P_N,
-    r19_s06_GPREV_N,
-    r19_s06_PPREV_N,
-    r19_s07_Y,
-    r19_s07_A,
-    r19_s08_GG_N,
-    r19_s08_GP_N,
-    r19_s08_G_N,
-    r19_s08_P_N,
-    r19_s08_GPREV_N,
-    r19_s08_PPREV_N,
-    r19_s09_GG_N,
-    r19_s09_GP_N,
-    r19_s09_G_N,
-    r19_s09_P_N,
-    r19_s09_GPREV_N,
-    r19_s09_PPREV_N,
-    r19_s10_Y,
-    r19_s10_A,
-    r19_s10_B,
-    r19_s11_GG_N,
-    r19_s11_GP_N,
-    r19_s11_G_N,
-    r19_s11_P_N,
-    r19_s11_GPREV_N,
-    r19_s11_PPREV_N,
-    r19_s12_A,
-    r19_s12_B,
-    r19_s12_X,
-    r19_s13_GG_N,
-    r19_s13_GP_N,
-    r19_s13_G_N,
-    r19_s13_P_N,
-    r19_s13_GPREV_N,
-    r19_s13_PPREV_N,
-    r19_s14_Y,
-    r19_s14_A,
-    r19_s15_GG_N,
-    r19_s15_GP_N,
-    r19_s15_G_N,
-    r19_s15_P_N,
-    r19_s15_GPREV_N,
-    r19_s15_PPREV_N,
-    r19_s16_GG_N,
-    r19_s16_GP_N,
-    r19_s16_G_N,
-    r19_s16_P_N,
-    r19_s16_GPREV_N,
-    r19_s16_PPREV_N,
-    r19_s17_GG_N,
-    r19_s17_GP_N,
-    r19_s17_G_N,
-    r19_s17_P_N,
-    r19_s17_GPREV_N,
-    r19_s17_PPREV_N,
-    r22_s00_Y,
-    r22_s00_A,
-    r22_s01_GG_N,
-    r22_s01_GP_N,
-    r22_s01_G_N,
-    r22_s01_P_N,
-    r22_s01_GPREV_N,
-    r22_s01_PPREV_N,
-    r22_s02_GG_N,
-    r22_s02_GP_N,
-    r22_s02_G_N,
-    r22_s02_P_N,
-    r22_s02_GPREV_N,
-    r22_s02_PPREV_N,
-    r22_s03_Y,
-    r22_s03_A,
-    r22_s03_B,
-    r22_s04_GG_N,
-    r22_s04_GP_N,
-    r22_s04_G_N,
-    r22_s04_P_N,
-    r22_s04_GPREV_N,
-    r22_s04_PPREV_N,
-    r22_s05_A,
-    r22_s05_B,
-    r22_s05_X,
-    r22_s06_GG_N,
-    r22_s06_GP_N,
-    r22_s06_G_N,
-    r22_s06_P_N,
-    r22_s06_GPREV_N,
-    r22_s06_PPREV_N,
-    r22_s07_Y,
-    r22_s07_A,
-    r22_s08_GG_N,
-    r22_s08_GP_N,
-    r22_s08_G_N,
-    r22_s08_P_N,
-    r22_s08_GPREV_N,
-    r22_s08_PPREV_N,
-    r22_s09_GG_N,
-    r22_s09_GP_N,
-    r22_s09_G_N,
-    r22_s09_P_N,
-    r22_s09_GPREV_N,
-    r22_s09_PPREV_N,
-    r22_s10_Y,
-    r22_s10_A,
-    r22_s10_B,
-    r22_s11_GG_N,
-    r22_s11_GP_N,
-    r22_s11_G_N,
-    r22_s11_P_N,
-    r22_s11_GPREV_N,
-    r22_s11_PPREV_N,
-    r22_s12_A,
-    r22_s12_B,
-    r22_s12_X,
-    r22_s13_GG_N,
-    r22_s13_GP_N,
-    r22_s13_G_N,
-    r22_s13_P_N,
-    r22_s13_GPREV_N,
-    r22_s13_PPREV_N,
-    r22_s14_Y,
-    r22_s14_A,
-    r22_s15_GG_N,
-    r22_s15_GP_N,
-    r22_s15_G_N,
-    r22_s15_P_N,
-    r22_s15_GPREV_N,
-    r22_s15_PPREV_N,
-    r22_s16_GG_N,
-    r22_s16_GP_N,
-    r22_s16_G_N,
-    r22_s16_P_N,
-    r22_s16_GPREV_N,
-    r22_s16_PPREV_N,
-    r22_s17_GG_N,
-    r22_s17_GP_N,
-    r22_s17_G_N,
-    r22_s17_P_N,
-    r22_s17_GPREV_N,
-    r22_s17_PPREV_N,
-    r23_s00_Y,
-    r23_s00_A,
-    r23_s01_GG_N,
-    r23_s01_GP_N,
-    r23_s01_G_N,
-    r23_s01_P_N,
-    r23_s01_GPREV_N,
-    r23_s01_PPREV_N,
-    r23_s02_GG_N,
-    r23_s02_GP_N,
-    r23_s02_G_N,
-    r23_s02_P_N,
-    r23_s02_GPREV_N,
-    r23_s02_PPREV_N,
-    r23_s03_Y,
-    r23_s03_A,
-    r23_s03_B,
-    r23_s04_GG_N,
-    r23_s04_GP_N,
-    r23_s04_G_N,
-    r23_s04_P_N,
-    r23_s04_GPREV_N,
-    r23_s04_PPREV_N,
-    r23_s05_A,
-    r23_s05_B,
-    r23_s05_X,
-    r23_s06_GG_N,
-    r23_s06_GP_N,
-    r23_s06_G_N,
-    r23_s06_P_N,
-    r23_s06_GPREV_N,
-    r23_s06_PPREV_N,
-    r23_s07_Y,
-    r23_s07_A,
-    r23_s08_GG_N,
-    r23_s08_GP_N,
-    r23_s08_G_N,
-    r23_s08_P_N,
-    r23_s08_GPREV_N,
-    r23_s08_PPREV_N,
-    r23_s09_GG_N,
-    r23_s09_GP_N,
-    r23_s09_G_N,
-    r23_s09_P_N,
-    r23_s09_GPREV_N,
-    r23_s09_PPREV_N,
-    r23_s10_Y,
-    r23_s10_A,
-    r23_s10_B,
-    r23_s11_GG_N,
-    r23_s11_GP_N,
-    r23_s11_G_N,
-    r23_s11_P_N,
-    r23_s11_GPREV_N,
-    r23_s11_PPREV_N,
-    r23_s12_A,
-    r23_s12_B,
-    r23_s12_X,
-    r23_s13_GG_N,
-    r23_s13_GP_N,
-    r23_s13_G_N,
-    r23_s13_P_N,
-    r23_s13_GPREV_N,
-    r23_s13_PPREV_N,
-    r23_s14_Y,
-    r23_s14_A,
-    r23_s15_GG_N,
-    r23_s15_GP_N,
-    r23_s15_G_N,
-    r23_s15_P_N,
-    r23_s15_GPREV_N,
-    r23_s15_PPREV_N,
-    r23_s16_GG_N,
-    r23_s16_GP_N,
-    r23_s16_G_N,
-    r23_s16_P_N,
-    r23_s16_GPREV_N,
-    r23_s16_PPREV_N,
-    r23_s17_GG_N,
-    r23_s17_GP_N,
-    r23_s17_G_N,
-    r23_s17_P_N,
-    r23_s17_GPREV_N,
-    r23_s17_PPREV_N
+    r26_s00_Y,
+    r26_s00_A,
+    r26_s01_G_N,
+    r26_s01_P_N,
+    r26_s01_A_N,
+    r26_s01_B_N,
+    r26_s02_G_N,
+    r26_s02_P_N,
+    r26_s02_A_N,
+    r26_s02_B_N,
+    r26_s03_Y,
+    r26_s03_A,
+    r26_s03_B,
+    r26_s04_G_N,
+    r26_s04_P_N,
+    r26_s04_A_N,
+    r26_s04_B_N,
+    r26_s05_A,
+    r26_s05_B,
+    r26_s05_X,
+    r26_s06_G_N,
+    r26_s06_P_N,
+    r26_s06_A_N,
+    r26_s06_B_N,
+    r26_s07_Y,
+    r26_s07_A,
+    r26_s08_G_N,
+    r26_s08_P_N,
+    r26_s08_A_N,
+    r26_s08_B_N,
+    r26_s09_G_N,
+    r26_s09_P_N,
+    r26_s09_A_N,
+    r26_s09_B_N,
+    r26_s10_Y,
+    r26_s10_A,
+    r26_s10_B,
+    r26_s11_G_N,
+    r26_s11_P_N,
+    r26_s11_A_N,
+    r26_s11_B_N,
+    r26_s12_A,
+    r26_s12_B,
+    r26_s12_X,
+    r26_s13_G_N,
+    r26_s13_P_N,
+    r26_s13_A_N,
+    r26_s13_B_N,
+    r26_s14_Y,
+    r26_s14_A,
+    r26_s15_G_N,
+    r26_s15_P_N,
+    r26_s15_A_N,
+    r26_s15_B_N,
+    r26_s16_G_N,
+    r26_s16_P_N,
+    r26_s16_A_N,
+    r26_s16_B_N,
+    r26_s17_G_N,
+    r26_s17_P_N,
+    r26_s17_A_N,
+    r26_s17_B_N,
+    r27_s00_Y,
+    r27_s00_A,
+    r27_s01_G_N,
+    r27_s01_P_N,
+    r27_s01_A_N,
+    r27_s01_B_N,
+    r27_s02_G_N,
+    r27_s02_P_N,
+    r27_s02_A_N,
+    r27_s02_B_N,
+    r27_s03_Y,
+    r27_s03_A,
+    r27_s03_B,
+    r27_s04_G_N,
+    r27_s04_P_N,
+    r27_s04_A_N,
+    r27_s04_B_N,
+    r27_s05_A,
+    r27_s05_B,
+    r27_s05_X,
+    r27_s06_G_N,
+    r27_s06_P_N,
+    r27_s06_A_N,
+    r27_s06_B_N,
+    r27_s07_Y,
+    r27_s07_A,
+    r27_s08_G_N,
+    r27_s08_P_N,
+    r27_s08_A_N,
+    r27_s08_B_N,
+    r27_s09_G_N,
+    r27_s09_P_N,
+    r27_s09_A_N,
+    r27_s09_B_N,
+    r27_s10_Y,
+    r27_s10_A,
+    r27_s10_B,
+    r27_s11_G_N,
+    r27_s11_P_N,
+    r27_s11_A_N,
+    r27_s11_B_N,
+    r27_s12_A,
+    r27_s12_B,
+    r27_s12_X,
+    r27_s13_G_N,
+    r27_s13_P_N,
+    r27_s13_A_N,
+    r27_s13_B_N,
+    r27_s14_Y,
+    r27_s14_A,
+    r27_s15_G_N,
+    r27_s15_P_N,
+    r27_s15_A_N,
+    r27_s15_B_N,
+    r27_s16_G_N,
+    r27_s16_P_N,
+    r27_s16_A_N,
+    r27_s16_B_N,
+    r27_s17_G_N,
+    r27_s17_P_N,
+    r27_s17_A_N,
+    r27_s17_B_N,
+    r30_s00_Y,
+    r30_s00_A,
+    r30_s01_GG_N,
+    r30_s01_GP_N,
+    r30_s01_G_N,
+    r30_s01_P_N,
+    r30_s01_GPREV_N,
+    r30_s01_PPREV_N,
+    r30_s02_GG_N,
+    r30_s02_GP_N,
+    r30_s02_G_N,
+    r30_s02_P_N,
+    r30_s02_GPREV_N,
+    r30_s02_PPREV_N,
+    r30_s03_Y,
+    r30_s03_A,
+    r30_s03_B,
+    r30_s04_GG_N,
+    r30_s04_GP_N,
+    r30_s04_G_N,
+    r30_s04_P_N,
+    r30_s04_GPREV_N,
+    r30_s04_PPREV_N,
+    r30_s05_A,
+    r30_s05_B,
+    r30_s05_X,
+    r30_s06_GG_N,
+    r30_s06_GP_N,
+    r30_s06_G_N,
+    r30_s06_P_N,
+    r30_s06_GPREV_N,
+    r30_s06_PPREV_N,
+    r30_s07_Y,
+    r30_s07_A,
+    r30_s08_GG_N,
+    r30_s08_GP_N,
+    r30_s08_G_N,
+    r30_s08_P_N,
+    r30_s08_GPREV_N,
+    r30_s08_PPREV_N,
+    r30_s09_GG_N,
+    r30_s09_GP_N,
+    r30_s09_G_N,
+    r30_s09_P_N,
+    r30_s09_GPREV_N,
+    r30_s09_PPREV_N,
+    r30_s10_Y,
+    r30_s10_A,
+    r30_s10_B,
+    r30_s11_GG_N,
+    r30_s11_GP_N,
+    r30_s11_G_N,
+    r30_s11_P_N,
+    r30_s11_GPREV_N,
+    r30_s11_PPREV_N,
+    r30_s12_A,
+    r30_s12_B,
+    r30_s12_X,
+    r30_s13_GG_N,
+    r30_s13_GP_N,
+    r30_s13_G_N,
+    r30_s13_P_N,
+    r30_s13_GPREV_N,
+    r30_s13_PPREV_N,
+    r30_s14_Y,
+    r30_s14_A,
+    r30_s15_GG_N,
+    r30_s15_GP_N,
+    r30_s15_G_N,
+    r30_s15_P_N,
+    r30_s15_GPREV_N,
+    r30_s15_PPREV_N,
+    r30_s16_GG_N,
+    r30_s16_GP_N,
+    r30_s16_G_N,
+    r30_s16_P_N,
+    r30_s16_GPREV_N,
+    r30_s16_PPREV_N,
+    r30_s17_GG_N,
+    r30_s17_GP_N,
+    r30_s17_G_N,
+    r30_s17_P_N,
+    r30_s17_GPREV_N,
+    r30_s17_PPREV_N,
+    r31_s00_Y,
+    r31_s00_A,
+    r31_s01_GG_N,
+    r31_s01_GP_N,
+    r31_s01_G_N,
+    r31_s01_P_N,
+    r31_s01_GPREV_N,
+    r31_s01_PPREV_N,
+    r31_s02_GG_N,
+    r31_s02_GP_N,
+    r31_s02_G_N,
+    r31_s02_P_N,
+    r31_s02_GPREV_N,
+    r31_s02_PPREV_N,
+    r31_s03_Y,
+    r31_s03_A,
+    r31_s03_B,
+    r31_s04_GG_N,
+    r31_s04_GP_N,
+    r31_s04_G_N,
+    r31_s04_P_N,
+    r31_s04_GPREV_N,
+    r31_s04_PPREV_N,
+    r31_s05_A,
+    r31_s05_B,
+    r31_s05_X,
+    r31_s06_GG_N,
+    r31_s06_GP_N,
+    r31_s06_G_N,
+    r31_s06_P_N,
+    r31_s06_GPREV_N,
+    r31_s06_PPREV_N,
+    r31_s07_Y,
+    r31_s07_A,
+    r31_s08_GG_N,
+    r31_s08_GP_N,
+    r31_s08_G_N,
+    r31_s08_P_N,
+    r31_s08_GPREV_N,
+    r31_s08_PPREV_N,
+    r31_s09_GG_N,
+    r31_s09_GP_N,
+    r31_s09_G_N,
+    r31_s09_P_N,
+    r31_s09_GPREV_N,
+    r31_s09_PPREV_N,
+    r31_s10_Y,
+    r31_s10_A,
+    r31_s10_B,
+    r31_s11_GG_N,
+    r31_s11_GP_N,
+    r31_s11_G_N,
+    r31_s11_P_N,
+    r31_s11_GPREV_N,
+    r31_s11_PPREV_N,
+    r31_s12_A,
+    r31_s12_B,
+    r31_s12_X,
+    r31_s13_GG_N,
+    r31_s13_GP_N,
+    r31_s13_G_N,
+    r31_s13_P_N,
+    r31_s13_GPREV_N,
+    r31_s13_PPREV_N,
+    r31_s14_Y,
+    r31_s14_A,
+    r31_s15_GG_N,
+    r31_s15_GP_N,
+    r31_s15_G_N,
+    r31_s15_P_N,
+    r31_s15_GPREV_N,
+    r31_s15_PPREV_N,
+    r31_s16_GG_N,
+    r31_s16_GP_N,
+    r31_s16_G_N,
+    r31_s16_P_N,
+    r31_s16_GPREV_N,
+    r31_s16_PPREV_N,
+    r31_s17_GG_N,
+    r31_s17_GP_N,
+    r31_s17_G_N,
+    r31_s17_P_N,
+    r31_s17_GPREV_N,
+    r31_s17_PPREV_N,
+    r34_s00_Y,
+    r34_s00_A,
+    r34_s01_GG_N,
+    r34_s01_GP_N,
+    r34_s01_G_N,
+    r34_s01_P_N,
+    r34_s01_GPREV_N,
+    r34_s01_PPREV_N,
+    r34_s02_GG_N,
+    r34_s02_GP_N,
+    r34_s02_G_N,
+    r34_s02_P_N,
+    r34_s02_GPREV_N,
+    r34_s02_PPREV_N,
+    r34_s03_Y,
+    r34_s03_A,
+    r34_s03_B,
+    r34_s04_GG_N,
+    r34_s04_GP_N,
+    r34_s04_G_N,
+    r34_s04_P_N,
+    r34_s04_GPREV_N,
+    r34_s04_PPREV_N,
+    r34_s05_A,
+    r34_s05_B,
+    r34_s05_X,
+    r34_s06_GG_N,
+    r34_s06_GP_N,
+    r34_s06_G_N,
+    r34_s06_P_N,
+    r34_s06_GPREV_N,
+    r34_s06_PPREV_N,
+    r34_s07_Y,
+    r34_s07_A,
+    r34_s08_GG_N,
+    r34_s08_GP_N,
+    r34_s08_G_N,
+    r34_s08_P_N,
+    r34_s08_GPREV_N,
+    r34_s08_PPREV_N,
+    r34_s09_GG_N,
+    r34_s09_GP_N,
+    r34_s09_G_N,
+    r34_s09_P_N,
+    r34_s09_GPREV_N,
+    r34_s09_PPREV_N,
+    r34_s10_Y,
+    r34_s10_A,
+    r34_s10_B,
+    r34_s11_GG_N,
+    r34_s11_GP_N,
+    r34_s11_G_N,
+    r34_s11_P_N,
+    r34_s11_GPREV_N,
+    r34_s11_PPREV_N,
+    r34_s12_A,
+    r34_s12_B,
+    r34_s12_X,
+    r34_s13_GG_N,
+    r34_s13_GP_N,
+    r34_s13_G_N,
+    r34_s13_P_N,
+    r34_s13_GPREV_N,
+    r34_s13_PPREV_N,
+    r34_s14_Y,
+    r34_s14_A,
+    r34_s15_GG_N,
+    r34_s15_GP_N,
+    r34_s15_G_N,
+    r34_s15_P_N,
+    r34_s15_GPREV_N,
+    r34_s15_PPREV_N,
+    r34_s16_GG_N,
+    r34_s16_GP_N,
+    r34_s16_G_N,
+    r34_s16_P_N,
+    r34_s16_GPREV_N,
+    r34_s16_PPREV_N,
+    r34_s17_GG_N,
+    r34_s17_GP_N,
+    r34_s17_G_N,
+    r34_s17_P_N,
+    r34_s17_GPREV_N,
+    r34_s17_PPREV_N,
+    r35_s00_Y,
+    r35_s00_A,
+    r35_s01_GG_N,
+    r35_s01_GP_N,
+    r35_s01_G_N,
+    r35_s01_P_N,
+    r35_s01_GPREV_N,
+    r35_s01_PPREV_N,
+    r35_s02_GG_N,
+    r35_s02_GP_N,
+    r35_s02_G_N,
+    r35_s02_P_N,
+    r35_s02_GPREV_N,
+    r35_s02_PPREV_N,
+    r35_s03_Y,
+    r35_s03_A,
+    r35_s03_B,
+    r35_s04_GG_N,
+    r35_s04_GP_N,
+    r35_s04_G_N,
+    r35_s04_P_N,
+    r35_s04_GPREV_N,
+    r35_s04_PPREV_N,
+    r35_s05_A,
+    r35_s05_B,
+    r35_s05_X,
+    r35_s06_GG_N,
+    r35_s06_GP_N,
+    r35_s06_G_N,
+    r35_s06_P_N,
+    r35_s06_GPREV_N,
+    r35_s06_PPREV_N,
+    r35_s07_Y,
+    r35_s07_A,
+    r35_s08_GG_N,
+    r35_s08_GP_N,
+    r35_s08_G_N,
+    r35_s08_P_N,
+    r35_s08_GPREV_N,
+    r35_s08_PPREV_N,
+    r35_s09_GG_N,
+    r35_s09_GP_N,
+    r35_s09_G_N,
+    r35_s09_P_N,
+    r35_s09_GPREV_N,
+    r35_s09_PPREV_N,
+    r35_s10_Y,
+    r35_s10_A,
+    r35_s10_B,
+    r35_s11_GG_N,
+    r35_s11_GP_N,
+    r35_s11_G_N,
+    r35_s11_P_N,
+    r35_s11_GPREV_N,
+    r35_s11_PPREV_N,
+    r35_s12_A,
+    r35_s12_B,
+    r35_s12_X,
+    r35_s13_GG_N,
+    r35_s13_GP_N,
+    r35_s13_G_N,
+    r35_s13_P_N,
+    r35_s13_GPREV_N,
+    r35_s13_PPREV_N,
+    r35_s14_Y,
+    r35_s14_A,
+    r35_s15_GG_N,
+    r35_s15_GP_N,
+    r35_s15_G_N,
+    r35_s15_P_N,
+    r35_s15_GPREV_N,
+    r35_s15_PPREV_N,
+    r35_s16_GG_N,
+    r35_s16_GP_N,
+    r35_s16_G_N,
+    r35_s16_P_N,
+    r35_s16_GPREV_N,
+    r35_s16_PPREV_N,
+    r35_s17_GG_N,
+    r35_s17_GP_N,
+    r35_s17_G_N,
+    r35_s17_P_N,
+    r35_s17_GPREV_N,
+    r35_s17_PPREV_N,
+    r38_s00_Y,
+    r38_s00_A,
+    r38_s01_X,
+    r38_s01_A0,
+    r38_s01_A1,
+    r38_s01_S,
+    r38_s02_X,
+    r38_s02_A0,
+    r38_s02_A1,
+    r38_s02_S,
+    r38_s03_Y,
+    r38_s03_A,
+    r38_s03_B,
+    r38_s04_X,
+    r38_s04_A0,
+    r38_s04_A1,
+    r38_s04_S,
+    r38_s05_A,
+    r38_s05_B,
+    r38_s05_X,
+    r38_s06_X,
+    r38_s06_A0,
+    r38_s06_A1,
+    r38_s06_S,
+    r38_s07_Y,
+    r38_s07_A,
+    r38_s08_X,
+    r38_s08_A0,
+    r38_s08_A1,
+    r38_s08_S,
+    r38_s09_X,
+    r38_s09_A0,
+    r38_s09_A1,
+    r38_s09_S,
+    r38_s10_Y,
+    r38_s10_A,
+    r38_s10_B,
+    r38_s11_X,
+    r38_s11_A0,
+    r38_s11_A1,
+    r38_s11_S,
+    r38_s12_A,
+    r38_s12_B,
+    r38_s12_X,
+    r38_s13_X,
+    r38_s13_A0,
+    r38_s13_A1,
+    r38_s13_S,
+    r38_s14_Y,
+    r38_s14_A,
+    r38_s15_X,
+    r38_s15_A0,
+    r38_s15_A1,
+    r38_s15_S,
+    r38_s16_X,
+    r38_s16_A0,
+    r38_s16_A1,
+    r38_s16_S,
+    r38_s17_X,
+    r38_s17_A0,
+    r38_s17_A1,
+    r38_s17_S,
+    r39_s00_Y,
+    r39_s00_A,
+    r39_s01_X,
+    r39_s01_A0,
+    r39_s01_A1,
+    r39_s01_S,
+    r39_s02_X,
+    r39_s02_A0,
+    r39_s02_A1,
+    r39_s02_S,
+    r39_s03_Y,
+    r39_s03_A,
+    r39_s03_B,
+    r39_s04_X,
+    r39_s04_A0,
+    r39_s04_A1,
+    r39_s04_S,
+    r39_s05_A,
+    r39_s05_B,
+    r39_s05_X,
+    r39_s06_X,
+    r39_s06_A0,
+    r39_s06_A1,
+    r39_s06_S,
+    r39_s07_Y,
+    r39_s07_A,
+    r39_s08_X,
+    r39_s08_A0,
+    r39_s08_A1,
+    r39_s08_S,
+    r39_s09_X,
+    r39_s09_A0,
+    r39_s09_A1,
+    r39_s09_S,
+    r39_s10_Y,
+    r39_s10_A,
+    r39_s10_B,
+    r39_s11_X,
+    r39_s11_A0,
+    r39_s11_A1,
+    r39_s11_S,
+    r39_s12_A,
+    r39_s12_B,
+    r39_s12_X,
+    r39_s13_X,
+    r39_s13_A0,
+    r39_s13_A1,
+    r39_s13_S,
+    r39_s14_Y,
+    r39_s14_A,
+    r39_s15_X,
+    r39_s15_A0,
+    r39_s15_A1,
+    r39_s15_S,
+    r39_s16_X,
+    r39_s16_A0,
+    r39_s16_A1,
+    r39_s16_S,
+    r39_s17_X,
+    r39_s17_A0,
+    r39_s17_A1,
+    r39_s17_S
 );
-    output r14_s00_Y;
-    input  r14_s00_A;
-    output r14_s01_G_N;
-    output r14_s01_P_N;
-    input  r14_s01_A_N;
-    input  r14_s01_B_N;
-    output r14_s02_G_N;
-    output r14_s02_P_N;
-    input  r14_s02_A_N;
-    input  r14_s02_B_N;
-    output r14_s03_Y;
-    input  r14_s03_A;
-    input  r14_s03_B;
-    output r14_s04_G_N;
-    output r14_s04_P_N;
-    input  r14_s04_A_N;
-    input  r14_s04_B_N;
-    input  r14_s05_A;
-    input  r14_s05_B;
-    output r14_s05_X;
-    output r14_s06_G_N;
-    output r14_s06_P_N;
-    input  r14_s06_A_N;
-    input  r14_s06_B_N;
-    output r14_s07_Y;
-    input  r14_s07_A;
-    output r14_s08_G_N;
-    output r14_s08_P_N;
-    input  r14_s08_A_N;
-    input  r14_s08_B_N;
-    output r14_s09_G_N;
-    output r14_s09_P_N;
-    input  r14_s09_A_N;
-    input  r14_s09_B_N;
-    output r14_s10_Y;
-    input  r14_s10_A;
-    input  r14_s10_B;
-    output r14_s11_G_N;
-    output r14_s11_P_N;
-    input  r14_s11_A_N;
-    input  r14_s11_B_N;
-    input  r14_s12_A;
-    input  r14_s12_B;
-    output r14_s12_X;
-    output r14_s13_G_N;
-    output r14_s13_P_N;
-    input  r14_s13_A_N;
-    input  r14_s13_B_N;
-    output r14_s14_Y;
-    input  r14_s14_A;
-    output r14_s15_G_N;
-    output r14_s15_P_N;
-    input  r14_s15_A_N;
-    input  r14_s15_B_N;
-    output r14_s16_G_N;
-    output r14_s16_P_N;
-    input  r14_s16_A_N;
-    input  r14_s16_B_N;
-    output r14_s17_G_N;
-    output r14_s17_P_N;
-    input  r14_s17_A_N;
-    input  r14_s17_B_N;
-    output r15_s00_Y;
-    input  r15_s00_A;
-    output r15_s01_G_N;
-    output r15_s01_P_N;
-    input  r15_s01_A_N;
-    input  r15_s01_B_N;
-    output r15_s02_G_N;
-    output r15_s02_P_N;
-    input  r15_s02_A_N;
-    input  r15_s02_B_N;
-    output r15_s03_Y;
-    input  r15_s03_A;
-    input  r15_s03_B;
-    output r15_s04_G_N;
-    output r15_s04_P_N;
-    input  r15_s04_A_N;
-    input  r15_s04_B_N;
-    input  r15_s05_A;
-    input  r15_s05_B;
-    output r15_s05_X;
-    output r15_s06_G_N;
-    output r15_s06_P_N;
-    input  r15_s06_A_N;
-    input  r15_s06_B_N;
-    output r15_s07_Y;
-    input  r15_s07_A;
-    output r15_s08_G_N;
-    output r15_s08_P_N;
-    input  r15_s08_A_N;
-    input  r15_s08_B_N;
-    output r15_s09_G_N;
-    output r15_s09_P_N;
-    input  r15_s09_A_N;
-    input  r15_s09_B_N;
-    output r15_s10_Y;
-    input  r15_s10_A;
-    input  r15_s10_B;
-    output r15_s11_G_N;
-    output r15_s11_P_N;
-    input  r15_s11_A_N;
-    input  r15_s11_B_N;
-    input  r15_s12_A;
-    input  r15_s12_B;
-    output r15_s12_X;
-    output r15_s13_G_N;
-    output r15_s13_P_N;
-    input  r15_s13_A_N;
-    input  r15_s13_B_N;
-    output r15_s14_Y;
-    input  r15_s14_A;
-    output r15_s15_G_N;
-    output r15_s15_P_N;
-    input  r15_s15_A_N;
-    input  r15_s15_B_N;
-    output r15_s16_G_N;
-    output r15_s16_P_N;
-    input  r15_s16_A_N;
-    input  r15_s16_B_N;
-    output r15_s17_G_N;
-    output r15_s17_P_N;
-    input  r15_s17_A_N;
-    input  r15_s17_B_N;
-    output r18_s00_Y;
-    input  r18_s00_A;
-    output r18_s01_GG_N;
-    output r18_s01_GP_N;
-    input  r18_s01_G_N;
-    input  r18_s01_P_N;
-    input  r18_s01_GPREV_N;
-    input  r18_s01_PPREV_N;
-    output r18_s02_GG_N;
-    output r18_s02_GP_N;
-    input  r18_s02_G_N;
-    input  r18_s02_P_N;
-    input  r18_s02_GPREV_N;
-    input  r18_s02_PPREV_N;
-    output r18_s03_Y;
-    input  r18_s03_A;
-    input  r18_s03_B;
-    output r18_s04_GG_N;
-    output r18_s04_GP_N;
-    input  r18_s04_G_N;
-    input  r18_s04_P_N;
-    input  r18_s04_GPREV_N;
-    input  r18_s04_PPREV_N;
-    input  r18_s05_A;
-    input  r18_s05_B;
-    output r18_s05_X;
-    output r18_s06_GG_N;
-    output r18_s06_GP_N;
-    input  r18_s06_G_N;
-    input  r18_s06_P_N;
-    input  r18_s06_GPREV_N;
-    input  r18_s06_PPREV_N;
-    output r18_s07_Y;
-    input  r18_s07_A;
-    output r18_s08_GG_N;
-    output r18_s08_GP_N;
-    input  r18_s08_G_N;
-    input  r18_s08_P_N;
-    input  r18_s08_GPREV_N;
-    input  r18_s08_PPREV_N;
-    output r18_s09_GG_N;
-    output r18_s09_GP_N;
-    input  r18_s09_G_N;
-    input  r18_s09_P_N;
-    input  r18_s09_GPREV_N;
-    input  r18_s09_PPREV_N;
-    output r18_s10_Y;
-    input  r18_s10_A;
-    input  r18_s10_B;
-    output r18_s11_GG_N;
-    output r18_s11_GP_N;
-    input  r18_s11_G_N;
-    input  r18_s11_P_N;
-    input  r18_s11_GPREV_N;
-    input  r18_s11_PPREV_N;
-    input  r18_s12_A;
-    input  r18_s12_B;
-    output r18_s12_X;
-    output r18_s13_GG_N;
-    output r18_s13_GP_N;
-    input  r18_s13_G_N;
-    input  r18_s13_P_N;
-    input  r18_s13_GPREV_N;
-    input  r18_s13_PPREV_N;
-    output r18_s14_Y;
-    input  r18_s14_A;
-    output r18_s15_GG_N;
-    output r18_s15_GP_N;
-    input  r18_s15_G_N;
-    input  r18_s15_P_N;
-    input  r18_s15_GPREV_N;
-    input  r18_s15_PPREV_N;
-    output r18_s16_GG_N;
-    output r18_s16_GP_N;
-    input  r18_s16_G_N;
-    input  r18_s16_P_N;
-    input  r18_s16_GPREV_N;
-    input  r18_s16_PPREV_N;
-    output r18_s17_GG_N;
-    output r18_s17_GP_N;
-    input  r18_s17_G_N;
-    input  r18_s17_P_N;
-    input  r18_s17_GPREV_N;
-    input  r18_s17_PPREV_N;
-    output r19_s00_Y;
-    input  r19_s00_A;
-    output r19_s01_GG_N;
-    output r19_s01_GP_N;
-    input  r19_s01_G_N;
-    input  r19_s01_P_N;
-    input  r19_s01_GPREV_N;
-    input  r19_s01_PPREV_N;
-    output r19_s02_GG_N;
-    output r19_s02_GP_N;
-    input  r19_s02_G_N;
-    input  r19_s02_P_N;
-    input  r19_s02_GPREV_N;
-    input  r19_s02_PPREV_N;
-    output r19_s03_Y;
-    input  r19_s03_A;
-    input  r19_s03_B;
-    output r19_s04_GG_N;
-    output r19_s04_GP_N;
-    input  r19_s04_G_N;
-    input  r19_s04_P_N;
-    input  r19_s04_GPREV_N;
-    input  r19_s04_PPREV_N;
-    input  r19_s05_A;
-    input  r19_s05_B;
-    output r19_s05_X;
-    output r19_s06_GG_N;
-    output r19_s06_GP_N;
-    input  r19_s06_G_N;
-    input  r19_s06_P_N;
-    input  r19_s06_GPREV_N;
-    input  r19_s06_PPREV_N;
-    output r19_s07_Y;
-    input  r19_s07_A;
-    output r19_s08_GG_N;
-    output r19_s08_GP_N;
-    input  r19_s08_G_N;
-    input  r19_s08_P_N;
-    input  r19_s08_GPREV_N;
-    input  r19_s08_PPREV_N;
-    output r19_s09_GG_N;
-    output r19_s09_GP_N;
-    input  r19_s09_G_N;
-    input  r19_s09_P_N;
-    input  r19_s09_GPREV_N;
-    input  r19_s09_PPREV_N;
-    output r19_s10_Y;
-    input  r19_s10_A;
-    input  r19_s10_B;
-    output r19_s11_GG_N;
-    output r19_s11_GP_N;
-    input  r19_s11_G_N;
-    input  r19_s11_P_N;
-    input  r19_s11_GPREV_N;
-    input  r19_s11_PPREV_N;
-    input  r19_s12_A;
-    input  r19_s12_B;
-    output r19_s12_X;
-    output r19_s13_GG_N;
-    output r19_s13_GP_N;
-    input  r19_s13_G_N;
-    input  r19_s13_P_N;
-    input  r19_s13_GPREV_N;
-    input  r19_s13_PPREV_N;
-    output r19_s14_Y;
-    input  r19_s14_A;
-    output r19_s15_GG_N;
-    output r19_s15_GP_N;
-    input  r19_s15_G_N;
-    input  r19_s15_P_N;
-    input  r19_s15_GPREV_N;
-    input  r19_s15_PPREV_N;
-    output r19_s16_GG_N;
-    output r19_s16_GP_N;
-    input  r19_s16_G_N;
-    input  r19_s16_P_N;
-    input  r19_s16_GPREV_N;
-    input  r19_s16_PPREV_N;
-    output r19_s17_GG_N;
-    output r19_s17_GP_N;
-    input  r19_s17_G_N;
-    input  r19_s17_P_N;
-    input  r19_s17_GPREV_N;
-    input  r19_s17_PPREV_N;
-    output r22_s00_Y;
-    input  r22_s00_A;
-    output r22_s01_GG_N;
-    output r22_s01_GP_N;
-    input  r22_s01_G_N;
-    input  r22_s01_P_N;
-    input  r22_s01_GPREV_N;
-    input  r22_s01_PPREV_N;
-    output r22_s02_GG_N;
-    output r22_s02_GP_N;
-    input  r22_s02_G_N;
-    input  r22_s02_P_N;
-    input  r22_s02_GPREV_N;
-    input  r22_s02_PPREV_N;
-    output r22_s03_Y;
-    input  r22_s03_A;
-    input  r22_s03_B;
-    output r22_s04_GG_N;
-    output r22_s04_GP_N;
-    input  r22_s04_G_N;
-    input  r22_s04_P_N;
-    input  r22_s04_GPREV_N;
-    input  r22_s04_PPREV_N;
-    input  r22_s05_A;
-    input  r22_s05_B;
-    output r22_s05_X;
-    output r22_s06_GG_N;
-    output r22_s06_GP_N;
-    input  r22_s06_G_N;
-    input  r22_s06_P_N;
-    input  r22_s06_GPREV_N;
-    input  r22_s06_PPREV_N;
-    output r22_s07_Y;
-    input  r22_s07_A;
-    output r22_s08_GG_N;
-    output r22_s08_GP_N;
-    input  r22_s08_G_N;
-    input  r22_s08_P_N;
-    input  r22_s08_GPREV_N;
-    input  r22_s08_PPREV_N;
-    output r22_s09_GG_N;
-    output r22_s09_GP_N;
-    input  r22_s09_G_N;
-    input  r22_s09_P_N;
-    input  r22_s09_GPREV_N;
-    input  r22_s09_PPREV_N;
-    output r22_s10_Y;
-    input  r22_s10_A;
-    input  r22_s10_B;
-    output r22_s11_GG_N;
-    output r22_s11_GP_N;
-    input  r22_s11_G_N;
-    input  r22_s11_P_N;
-    input  r22_s11_GPREV_N;
-    input  r22_s11_PPREV_N;
-    input  r22_s12_A;
-    input  r22_s12_B;
-    output r22_s12_X;
-    output r22_s13_GG_N;
-    output r22_s13_GP_N;
-    input  r22_s13_G_N;
-    input  r22_s13_P_N;
-    input  r22_s13_GPREV_N;
-    input  r22_s13_PPREV_N;
-    output r22_s14_Y;
-    input  r22_s14_A;
-    output r22_s15_GG_N;
-    output r22_s15_GP_N;
-    input  r22_s15_G_N;
-    input  r22_s15_P_N;
-    input  r22_s15_GPREV_N;
-    input  r22_s15_PPREV_N;
-    output r22_s16_GG_N;
-    output r22_s16_GP_N;
-    input  r22_s16_G_N;
-    input  r22_s16_P_N;
-    input  r22_s16_GPREV_N;
-    input  r22_s16_PPREV_N;
-    output r22_s17_GG_N;
-    output r22_s17_GP_N;
-    input  r22_s17_G_N;
-    input  r22_s17_P_N;
-    input  r22_s17_GPREV_N;
-    input  r22_s17_PPREV_N;
-    output r23_s00_Y;
-    input  r23_s00_A;
-    output r23_s01_GG_N;
-    output r23_s01_GP_N;
-    input  r23_s01_G_N;
-    input  r23_s01_P_N;
-    input  r23_s01_GPREV_N;
-    input  r23_s01_PPREV_N;
-    output r23_s02_GG_N;
-    output r23_s02_GP_N;
-    input  r23_s02_G_N;
-    input  r23_s02_P_N;
-    input  r23_s02_GPREV_N;
-    input  r23_s02_PPREV_N;
-    output r23_s03_Y;
-    input  r23_s03_A;
-    input  r23_s03_B;
-    output r23_s04_GG_N;
-    output r23_s04_GP_N;
-    input  r23_s04_G_N;
-    input  r23_s04_P_N;
-    input  r23_s04_GPREV_N;
-    input  r23_s04_PPREV_N;
-    input  r23_s05_A;
-    input  r23_s05_B;
-    output r23_s05_X;
-    output r23_s06_GG_N;
-    output r23_s06_GP_N;
-    input  r23_s06_G_N;
-    input  r23_s06_P_N;
-    input  r23_s06_GPREV_N;
-    input  r23_s06_PPREV_N;
-    output r23_s07_Y;
-    input  r23_s07_A;
-    output r23_s08_GG_N;
-    output r23_s08_GP_N;
-    input  r23_s08_G_N;
-    input  r23_s08_P_N;
-    input  r23_s08_GPREV_N;
-    input  r23_s08_PPREV_N;
-    output r23_s09_GG_N;
-    output r23_s09_GP_N;
-    input  r23_s09_G_N;
-    input  r23_s09_P_N;
-    input  r23_s09_GPREV_N;
-    input  r23_s09_PPREV_N;
-    output r23_s10_Y;
-    input  r23_s10_A;
-    input  r23_s10_B;
-    output r23_s11_GG_N;
-    output r23_s11_GP_N;
-    input  r23_s11_G_N;
-    input  r23_s11_P_N;
-    input  r23_s11_GPREV_N;
-    input  r23_s11_PPREV_N;
-    input  r23_s12_A;
-    input  r23_s12_B;
-    output r23_s12_X;
-    output r23_s13_GG_N;
-    output r23_s13_GP_N;
-    input  r23_s13_G_N;
-    input  r23_s13_P_N;
-    input  r23_s13_GPREV_N;
-    input  r23_s13_PPREV_N;
-    output r23_s14_Y;
-    input  r23_s14_A;
-    output r23_s15_GG_N;
-    output r23_s15_GP_N;
-    input  r23_s15_G_N;
-    input  r23_s15_P_N;
-    input  r23_s15_GPREV_N;
-    input  r23_s15_PPREV_N;
-    output r23_s16_GG_N;
-    output r23_s16_GP_N;
-    input  r23_s16_G_N;
-    input  r23_s16_P_N;
-    input  r23_s16_GPREV_N;
-    input  r23_s16_PPREV_N;
-    output r23_s17_GG_N;
-    output r23_s17_GP_N;
-    input  r23_s17_G_N;
-    input  r23_s17_P_N;
-    input  r23_s17_GPREV_N;
-    input  r23_s17_PPREV_N;
+    output r26_s00_Y;
+    input  r26_s00_A;
+    output r26_s01_G_N;
+    output r26_s01_P_N;
+    input  r26_s01_A_N;
+    input  r26_s01_B_N;
+    output r26_s02_G_N;
+    output r26_s02_P_N;
+    input  r26_s02_A_N;
+    input  r26_s02_B_N;
+    output r26_s03_Y;
+    input  r26_s03_A;
+    input  r26_s03_B;
+    output r26_s04_G_N;
+    output r26_s04_P_N;
+    input  r26_s04_A_N;
+    input  r26_s04_B_N;
+    input  r26_s05_A;
+    input  r26_s05_B;
+    output r26_s05_X;
+    output r26_s06_G_N;
+    output r26_s06_P_N;
+    input  r26_s06_A_N;
+    input  r26_s06_B_N;
+    output r26_s07_Y;
+    input  r26_s07_A;
+    output r26_s08_G_N;
+    output r26_s08_P_N;
+    input  r26_s08_A_N;
+    input  r26_s08_B_N;
+    output r26_s09_G_N;
+    output r26_s09_P_N;
+    input  r26_s09_A_N;
+    input  r26_s09_B_N;
+    output r26_s10_Y;
+    input  r26_s10_A;
+    input  r26_s10_B;
+    output r26_s11_G_N;
+    output r26_s11_P_N;
+    input  r26_s11_A_N;
+    input  r26_s11_B_N;
+    input  r26_s12_A;
+    input  r26_s12_B;
+    output r26_s12_X;
+    output r26_s13_G_N;
+    output r26_s13_P_N;
+    input  r26_s13_A_N;
+    input  r26_s13_B_N;
+    output r26_s14_Y;
+    input  r26_s14_A;
+    output r26_s15_G_N;
+    output r26_s15_P_N;
+    input  r26_s15_A_N;
+    input  r26_s15_B_N;
+    output r26_s16_G_N;
+    output r26_s16_P_N;
+    input  r26_s16_A_N;
+    input  r26_s16_B_N;
+    output r26_s17_G_N;
+    output r26_s17_P_N;
+    input  r26_s17_A_N;
+    input  r26_s17_B_N;
+    output r27_s00_Y;
+    input  r27_s00_A;
+    output r27_s01_G_N;
+    output r27_s01_P_N;
+    input  r27_s01_A_N;
+    input  r27_s01_B_N;
+    output r27_s02_G_N;
+    output r27_s02_P_N;
+    input  r27_s02_A_N;
+    input  r27_s02_B_N;
+    output r27_s03_Y;
+    input  r27_s03_A;
+    input  r27_s03_B;
+    output r27_s04_G_N;
+    output r27_s04_P_N;
+    input  r27_s04_A_N;
+    input  r27_s04_B_N;
+    input  r27_s05_A;
+    input  r27_s05_B;
+    output r27_s05_X;
+    output r27_s06_G_N;
+    output r27_s06_P_N;
+    input  r27_s06_A_N;
+    input  r27_s06_B_N;
+    output r27_s07_Y;
+    input  r27_s07_A;
+    output r27_s08_G_N;
+    output r27_s08_P_N;
+    input  r27_s08_A_N;
+    input  r27_s08_B_N;
+    output r27_s09_G_N;
+    output r27_s09_P_N;
+    input  r27_s09_A_N;
+    input  r27_s09_B_N;
+    output r27_s10_Y;
+    input  r27_s10_A;
+    input  r27_s10_B;
+    output r27_s11_G_N;
+    output r27_s11_P_N;
+    input  r27_s11_A_N;
+    input  r27_s11_B_N;
+    input  r27_s12_A;
+    input  r27_s12_B;
+    output r27_s12_X;
+    output r27_s13_G_N;
+    output r27_s13_P_N;
+    input  r27_s13_A_N;
+    input  r27_s13_B_N;
+    output r27_s14_Y;
+    input  r27_s14_A;
+    output r27_s15_G_N;
+    output r27_s15_P_N;
+    input  r27_s15_A_N;
+    input  r27_s15_B_N;
+    output r27_s16_G_N;
+    output r27_s16_P_N;
+    input  r27_s16_A_N;
+    input  r27_s16_B_N;
+    output r27_s17_G_N;
+    output r27_s17_P_N;
+    input  r27_s17_A_N;
+    input  r27_s17_B_N;
+    output r30_s00_Y;
+    input  r30_s00_A;
+    output r30_s01_GG_N;
+    output r30_s01_GP_N;
+    input  r30_s01_G_N;
+    input  r30_s01_P_N;
+    input  r30_s01_GPREV_N;
+    input  r30_s01_PPREV_N;
+    output r30_s02_GG_N;
+    output r30_s02_GP_N;
+    input  r30_s02_G_N;
+    input  r30_s02_P_N;
+    input  r30_s02_GPREV_N;
+    input  r30_s02_PPREV_N;
+    output r30_s03_Y;
+    input  r30_s03_A;
+    input  r30_s03_B;
+    output r30_s04_GG_N;
+    output r30_s04_GP_N;
+    input  r30_s04_G_N;
+    input  r30_s04_P_N;
+    input  r30_s04_GPREV_N;
+    input  r30_s04_PPREV_N;
+    input  r30_s05_A;
+    input  r30_s05_B;
+    output r30_s05_X;
+    output r30_s06_GG_N;
+    output r30_s06_GP_N;
+    input  r30_s06_G_N;
+    input  r30_s06_P_N;
+    input  r30_s06_GPREV_N;
+    input  r30_s06_PPREV_N;
+    output r30_s07_Y;
+    input  r30_s07_A;
+    output r30_s08_GG_N;
+    output r30_s08_GP_N;
+    input  r30_s08_G_N;
+    input  r30_s08_P_N;
+    input  r30_s08_GPREV_N;
+    input  r30_s08_PPREV_N;
+    output r30_s09_GG_N;
+    output r30_s09_GP_N;
+    input  r30_s09_G_N;
+    input  r30_s09_P_N;
+    input  r30_s09_GPREV_N;
+    input  r30_s09_PPREV_N;
+    output r30_s10_Y;
+    input  r30_s10_A;
+    input  r30_s10_B;
+    output r30_s11_GG_N;
+    output r30_s11_GP_N;
+    input  r30_s11_G_N;
+    input  r30_s11_P_N;
+    input  r30_s11_GPREV_N;
+    input  r30_s11_PPREV_N;
+    input  r30_s12_A;
+    input  r30_s12_B;
+    output r30_s12_X;
+    output r30_s13_GG_N;
+    output r30_s13_GP_N;
+    input  r30_s13_G_N;
+    input  r30_s13_P_N;
+    input  r30_s13_GPREV_N;
+    input  r30_s13_PPREV_N;
+    output r30_s14_Y;
+    input  r30_s14_A;
+    output r30_s15_GG_N;
+    output r30_s15_GP_N;
+    input  r30_s15_G_N;
+    input  r30_s15_P_N;
+    input  r30_s15_GPREV_N;
+    input  r30_s15_PPREV_N;
+    output r30_s16_GG_N;
+    output r30_s16_GP_N;
+    input  r30_s16_G_N;
+    input  r30_s16_P_N;
+    input  r30_s16_GPREV_N;
+    input  r30_s16_PPREV_N;
+    output r30_s17_GG_N;
+    output r30_s17_GP_N;
+    input  r30_s17_G_N;
+    input  r30_s17_P_N;
+    input  r30_s17_GPREV_N;
+    input  r30_s17_PPREV_N;
+    output r31_s00_Y;
+    input  r31_s00_A;
+    output r31_s01_GG_N;
+    output r31_s01_GP_N;
+    input  r31_s01_G_N;
+    input  r31_s01_P_N;
+    input  r31_s01_GPREV_N;
+    input  r31_s01_PPREV_N;
+    output r31_s02_GG_N;
+    output r31_s02_GP_N;
+    input  r31_s02_G_N;
+    input  r31_s02_P_N;
+    input  r31_s02_GPREV_N;
+    input  r31_s02_PPREV_N;
+    output r31_s03_Y;
+    input  r31_s03_A;
+    input  r31_s03_B;
+    output r31_s04_GG_N;
+    output r31_s04_GP_N;
+    input  r31_s04_G_N;
+    input  r31_s04_P_N;
+    input  r31_s04_GPREV_N;
+    input  r31_s04_PPREV_N;
+    input  r31_s05_A;
+    input  r31_s05_B;
+    output r31_s05_X;
+    output r31_s06_GG_N;
+    output r31_s06_GP_N;
+    input  r31_s06_G_N;
+    input  r31_s06_P_N;
+    input  r31_s06_GPREV_N;
+    input  r31_s06_PPREV_N;
+    output r31_s07_Y;
+    input  r31_s07_A;
+    output r31_s08_GG_N;
+    output r31_s08_GP_N;
+    input  r31_s08_G_N;
+    input  r31_s08_P_N;
+    input  r31_s08_GPREV_N;
+    input  r31_s08_PPREV_N;
+    output r31_s09_GG_N;
+    output r31_s09_GP_N;
+    input  r31_s09_G_N;
+    input  r31_s09_P_N;
+    input  r31_s09_GPREV_N;
+    input  r31_s09_PPREV_N;
+    output r31_s10_Y;
+    input  r31_s10_A;
+    input  r31_s10_B;
+    output r31_s11_GG_N;
+    output r31_s11_GP_N;
+    input  r31_s11_G_N;
+    input  r31_s11_P_N;
+    input  r31_s11_GPREV_N;
+    input  r31_s11_PPREV_N;
+    input  r31_s12_A;
+    input  r31_s12_B;
+    output r31_s12_X;
+    output r31_s13_GG_N;
+    output r31_s13_GP_N;
+    input  r31_s13_G_N;
+    input  r31_s13_P_N;
+    input  r31_s13_GPREV_N;
+    input  r31_s13_PPREV_N;
+    output r31_s14_Y;
+    input  r31_s14_A;
+    output r31_s15_GG_N;
+    output r31_s15_GP_N;
+    input  r31_s15_G_N;
+    input  r31_s15_P_N;
+    input  r31_s15_GPREV_N;
+    input  r31_s15_PPREV_N;
+    output r31_s16_GG_N;
+    output r31_s16_GP_N;
+    input  r31_s16_G_N;
+    input  r31_s16_P_N;
+    input  r31_s16_GPREV_N;
+    input  r31_s16_PPREV_N;
+    output r31_s17_GG_N;
+    output r31_s17_GP_N;
+    input  r31_s17_G_N;
+    input  r31_s17_P_N;
+    input  r31_s17_GPREV_N;
+    input  r31_s17_PPREV_N;
+    output r34_s00_Y;
+    input  r34_s00_A;
+    output r34_s01_GG_N;
+    output r34_s01_GP_N;
+    input  r34_s01_G_N;
+    input  r34_s01_P_N;
+    input  r34_s01_GPREV_N;
+    input  r34_s01_PPREV_N;
+    output r34_s02_GG_N;
+    output r34_s02_GP_N;
+    input  r34_s02_G_N;
+    input  r34_s02_P_N;
+    input  r34_s02_GPREV_N;
+    input  r34_s02_PPREV_N;
+    output r34_s03_Y;
+    input  r34_s03_A;
+    input  r34_s03_B;
+    output r34_s04_GG_N;
+    output r34_s04_GP_N;
+    input  r34_s04_G_N;
+    input  r34_s04_P_N;
+    input  r34_s04_GPREV_N;
+    input  r34_s04_PPREV_N;
+    input  r34_s05_A;
+    input  r34_s05_B;
+    output r34_s05_X;
+    output r34_s06_GG_N;
+    output r34_s06_GP_N;
+    input  r34_s06_G_N;
+    input  r34_s06_P_N;
+    input  r34_s06_GPREV_N;
+    input  r34_s06_PPREV_N;
+    output r34_s07_Y;
+    input  r34_s07_A;
+    output r34_s08_GG_N;
+    output r34_s08_GP_N;
+    input  r34_s08_G_N;
+    input  r34_s08_P_N;
+    input  r34_s08_GPREV_N;
+    input  r34_s08_PPREV_N;
+    output r34_s09_GG_N;
+    output r34_s09_GP_N;
+    input  r34_s09_G_N;
+    input  r34_s09_P_N;
+    input  r34_s09_GPREV_N;
+    input  r34_s09_PPREV_N;
+    output r34_s10_Y;
+    input  r34_s10_A;
+    input  r34_s10_B;
+    output r34_s11_GG_N;
+    output r34_s11_GP_N;
+    input  r34_s11_G_N;
+    input  r34_s11_P_N;
+    input  r34_s11_GPREV_N;
+    input  r34_s11_PPREV_N;
+    input  r34_s12_A;
+    input  r34_s12_B;
+    output r34_s12_X;
+    output r34_s13_GG_N;
+    output r34_s13_GP_N;
+    input  r34_s13_G_N;
+    input  r34_s13_P_N;
+    input  r34_s13_GPREV_N;
+    input  r34_s13_PPREV_N;
+    output r34_s14_Y;
+    input  r34_s14_A;
+    output r34_s15_GG_N;
+    output r34_s15_GP_N;
+    input  r34_s15_G_N;
+    input  r34_s15_P_N;
+    input  r34_s15_GPREV_N;
+    input  r34_s15_PPREV_N;
+    output r34_s16_GG_N;
+    output r34_s16_GP_N;
+    input  r34_s16_G_N;
+    input  r34_s16_P_N;
+    input  r34_s16_GPREV_N;
+    input  r34_s16_PPREV_N;
+    output r34_s17_GG_N;
+    output r34_s17_GP_N;
+    input  r34_s17_G_N;
+    input  r34_s17_P_N;
+    input  r34_s17_GPREV_N;
+    input  r34_s17_PPREV_N;
+    output r35_s00_Y;
+    input  r35_s00_A;
+    output r35_s01_GG_N;
+    output r35_s01_GP_N;
+    input  r35_s01_G_N;
+    input  r35_s01_P_N;
+    input  r35_s01_GPREV_N;
+    input  r35_s01_PPREV_N;
+    output r35_s02_GG_N;
+    output r35_s02_GP_N;
+    input  r35_s02_G_N;
+    input  r35_s02_P_N;
+    input  r35_s02_GPREV_N;
+    input  r35_s02_PPREV_N;
+    output r35_s03_Y;
+    input  r35_s03_A;
+    input  r35_s03_B;
+    output r35_s04_GG_N;
+    output r35_s04_GP_N;
+    input  r35_s04_G_N;
+    input  r35_s04_P_N;
+    input  r35_s04_GPREV_N;
+    input  r35_s04_PPREV_N;
+    input  r35_s05_A;
+    input  r35_s05_B;
+    output r35_s05_X;
+    output r35_s06_GG_N;
+    output r35_s06_GP_N;
+    input  r35_s06_G_N;
+    input  r35_s06_P_N;
+    input  r35_s06_GPREV_N;
+    input  r35_s06_PPREV_N;
+    output r35_s07_Y;
+    input  r35_s07_A;
+    output r35_s08_GG_N;
+    output r35_s08_GP_N;
+    input  r35_s08_G_N;
+    input  r35_s08_P_N;
+    input  r35_s08_GPREV_N;
+    input  r35_s08_PPREV_N;
+    output r35_s09_GG_N;
+    output r35_s09_GP_N;
+    input  r35_s09_G_N;
+    input  r35_s09_P_N;
+    input  r35_s09_GPREV_N;
+    input  r35_s09_PPREV_N;
+    output r35_s10_Y;
+    input  r35_s10_A;
+    input  r35_s10_B;
+    output r35_s11_GG_N;
+    output r35_s11_GP_N;
+    input  r35_s11_G_N;
+    input  r35_s11_P_N;
+    input  r35_s11_GPREV_N;
+    input  r35_s11_PPREV_N;
+    input  r35_s12_A;
+    input  r35_s12_B;
+    output r35_s12_X;
+    output r35_s13_GG_N;
+    output r35_s13_GP_N;
+    input  r35_s13_G_N;
+    input  r35_s13_P_N;
+    input  r35_s13_GPREV_N;
+    input  r35_s13_PPREV_N;
+    output r35_s14_Y;
+    input  r35_s14_A;
+    output r35_s15_GG_N;
+    output r35_s15_GP_N;
+    input  r35_s15_G_N;
+    input  r35_s15_P_N;
+    input  r35_s15_GPREV_N;
+    input  r35_s15_PPREV_N;
+    output r35_s16_GG_N;
+    output r35_s16_GP_N;
+    input  r35_s16_G_N;
+    input  r35_s16_P_N;
+    input  r35_s16_GPREV_N;
+    input  r35_s16_PPREV_N;
+    output r35_s17_GG_N;
+    output r35_s17_GP_N;
+    input  r35_s17_G_N;
+    input  r35_s17_P_N;
+    input  r35_s17_GPREV_N;
+    input  r35_s17_PPREV_N;
+    output r38_s00_Y;
+    input  r38_s00_A;
+    output r38_s01_X;
+    input  r38_s01_A0;
+    input  r38_s01_A1;
+    input  r38_s01_S;
+    output r38_s02_X;
+    input  r38_s02_A0;
+    input  r38_s02_A1;
+    input  r38_s02_S;
+    output r38_s03_Y;
+    input  r38_s03_A;
+    input  r38_s03_B;
+    output r38_s04_X;
+    input  r38_s04_A0;
+    input  r38_s04_A1;
+    input  r38_s04_S;
+    input  r38_s05_A;
+    input  r38_s05_B;
+    output r38_s05_X;
+    output r38_s06_X;
+    input  r38_s06_A0;
+    input  r38_s06_A1;
+    input  r38_s06_S;
+    output r38_s07_Y;
+    input  r38_s07_A;
+    output r38_s08_X;
+    input  r38_s08_A0;
+    input  r38_s08_A1;
+    input  r38_s08_S;
+    output r38_s09_X;
+    input  r38_s09_A0;
+    input  r38_s09_A1;
+    input  r38_s09_S;
+    output r38_s10_Y;
+    input  r38_s10_A;
+    input  r38_s10_B;
+    output r38_s11_X;
+    input  r38_s11_A0;
+    input  r38_s11_A1;
+    input  r38_s11_S;
+    input  r38_s12_A;
+    input  r38_s12_B;
+    output r38_s12_X;
+    output r38_s13_X;
+    input  r38_s13_A0;
+    input  r38_s13_A1;
+    input  r38_s13_S;
+    output r38_s14_Y;
+    input  r38_s14_A;
+    output r38_s15_X;
+    input  r38_s15_A0;
+    input  r38_s15_A1;
+    input  r38_s15_S;
+    output r38_s16_X;
+    input  r38_s16_A0;
+    input  r38_s16_A1;
+    input  r38_s16_S;
+    output r38_s17_X;
+    input  r38_s17_A0;
+    input  r38_s17_A1;
+    input  r38_s17_S;
+    output r39_s00_Y;
+    input  r39_s00_A;
+    output r39_s01_X;
+    input  r39_s01_A0;
+    input  r39_s01_A1;
+    input  r39_s01_S;
+    output r39_s02_X;
+    input  r39_s02_A0;
+    input  r39_s02_A1;
+    input  r39_s02_S;
+    output r39_s03_Y;
+    input  r39_s03_A;
+    input  r39_s03_B;
+    output r39_s04_X;
+    input  r39_s04_A0;
+    input  r39_s04_A1;
+    input  r39_s04_S;
+    input  r39_s05_A;
+    input  r39_s05_B;
+    output r39_s05_X;
+    output r39_s06_X;
+    input  r39_s06_A0;
+    input  r39_s06_A1;
+    input  r39_s06_S;
+    output r39_s07_Y;
+    input  r39_s07_A;
+    output r39_s08_X;
+    input  r39_s08_A0;
+    input  r39_s08_A1;
+    input  r39_s08_S;
+    output r39_s09_X;
+    input  r39_s09_A0;
+    input  r39_s09_A1;
+    input  r39_s09_S;
+    output r39_s10_Y;
+    input  r39_s10_A;
+    input  r39_s10_B;
+    output r39_s11_X;
+    input  r39_s11_A0;
+    input  r39_s11_A1;
+    input  r39_s11_S;
+    input  r39_s12_A;
+    input  r39_s12_B;
+    output r39_s12_X;
+    output r39_s13_X;
+    input  r39_s13_A0;
+    input  r39_s13_A1;
+    input  r39_s13_S;
+    output r39_s14_Y;
+    input  r39_s14_A;
+    output r39_s15_X;
+    input  r39_s15_A0;
+    input  r39_s15_A1;
+    input  r39_s15_S;
+    output r39_s16_X;
+    input  r39_s16_A0;
+    input  r39_s16_A1;
+    input  r39_s16_S;
+    output r39_s17_X;
+    input  r39_s17_A0;
+    input  r39_s17_A1;
+    input  r39_s17_S;
 
-    sg13g2_inv_1 r14_s00 (.Y(r14_s00_Y), .A(r14_s00_A));
-    ogsp_pg_1 r14_s01 (.G_N(r14_s01_G_N), .P_N(r14_s01_P_N), .A_N(r14_s01_A_N), .B_N(r14_s01_B_N));
-    ogsp_pg_1 r14_s02 (.G_N(r14_s02_G_N), .P_N(r14_s02_P_N), .A_N(r14_s02_A_N), .B_N(r14_s02_B_N));
-    sg13g2_nand2_1 r14_s03 (.Y(r14_s03_Y), .A(r14_s03_A), .B(r14_s03_B));
-    ogsp_pg_1 r14_s04 (.G_N(r14_s04_G_N), .P_N(r14_s04_P_N), .A_N(r14_s04_A_N), .B_N(r14_s04_B_N));
-    sg13g2_and2_1 r14_s05 (.A(r14_s05_A), .B(r14_s05_B), .X(r14_s05_X));
-    ogsp_pg_1 r14_s06 (.G_N(r14_s06_G_N), .P_N(r14_s06_P_N), .A_N(r14_s06_A_N), .B_N(r14_s06_B_N));
-    sg13g2_inv_1 r14_s07 (.Y(r14_s07_Y), .A(r14_s07_A));
-    ogsp_pg_1 r14_s08 (.G_N(r14_s08_G_N), .P_N(r14_s08_P_N), .A_N(r14_s08_A_N), .B_N(r14_s08_B_N));
-    ogsp_pg_1 r14_s09 (.G_N(r14_s09_G_N), .P_N(r14_s09_P_N), .A_N(r14_s09_A_N), .B_N(r14_s09_B_N));
-    sg13g2_nand2_1 r14_s10 (.Y(r14_s10_Y), .A(r14_s10_A), .B(r14_s10_B));
-    ogsp_pg_1 r14_s11 (.G_N(r14_s11_G_N), .P_N(r14_s11_P_N), .A_N(r14_s11_A_N), .B_N(r14_s11_B_N));
-    sg13g2_and2_1 r14_s12 (.A(r14_s12_A), .B(r14_s12_B), .X(r14_s12_X));
-    ogsp_pg_1 r14_s13 (.G_N(r14_s13_G_N), .P_N(r14_s13_P_N), .A_N(r14_s13_A_N), .B_N(r14_s13_B_N));
-    sg13g2_inv_1 r14_s14 (.Y(r14_s14_Y), .A(r14_s14_A));
-    ogsp_pg_1 r14_s15 (.G_N(r14_s15_G_N), .P_N(r14_s15_P_N), .A_N(r14_s15_A_N), .B_N(r14_s15_B_N));
-    ogsp_pg_1 r14_s16 (.G_N(r14_s16_G_N), .P_N(r14_s16_P_N), .A_N(r14_s16_A_N), .B_N(r14_s16_B_N));
-    ogsp_pg_1 r14_s17 (.G_N(r14_s17_G_N), .P_N(r14_s17_P_N), .A_N(r14_s17_A_N), .B_N(r14_s17_B_N));
-    sg13g2_inv_1 r15_s00 (.Y(r15_s00_Y), .A(r15_s00_A));
-    ogsp_pg_1 r15_s01 (.G_N(r15_s01_G_N), .P_N(r15_s01_P_N), .A_N(r15_s01_A_N), .B_N(r15_s01_B_N));
-    ogsp_pg_1 r15_s02 (.G_N(r15_s02_G_N), .P_N(r15_s02_P_N), .A_N(r15_s02_A_N), .B_N(r15_s02_B_N));
-    sg13g2_nand2_1 r15_s03 (.Y(r15_s03_Y), .A(r15_s03_A), .B(r15_s03_B));
-    ogsp_pg_1 r15_s04 (.G_N(r15_s04_G_N), .P_N(r15_s04_P_N), .A_N(r15_s04_A_N), .B_N(r15_s04_B_N));
-    sg13g2_and2_1 r15_s05 (.A(r15_s05_A), .B(r15_s05_B), .X(r15_s05_X));
-    ogsp_pg_1 r15_s06 (.G_N(r15_s06_G_N), .P_N(r15_s06_P_N), .A_N(r15_s06_A_N), .B_N(r15_s06_B_N));
-    sg13g2_inv_1 r15_s07 (.Y(r15_s07_Y), .A(r15_s07_A));
-    ogsp_pg_1 r15_s08 (.G_N(r15_s08_G_N), .P_N(r15_s08_P_N), .A_N(r15_s08_A_N), .B_N(r15_s08_B_N));
-    ogsp_pg_1 r15_s09 (.G_N(r15_s09_G_N), .P_N(r15_s09_P_N), .A_N(r15_s09_A_N), .B_N(r15_s09_B_N));
-    sg13g2_nand2_1 r15_s10 (.Y(r15_s10_Y), .A(r15_s10_A), .B(r15_s10_B));
-    ogsp_pg_1 r15_s11 (.G_N(r15_s11_G_N), .P_N(r15_s11_P_N), .A_N(r15_s11_A_N), .B_N(r15_s11_B_N));
-    sg13g2_and2_1 r15_s12 (.A(r15_s12_A), .B(r15_s12_B), .X(r15_s12_X));
-    ogsp_pg_1 r15_s13 (.G_N(r15_s13_G_N), .P_N(r15_s13_P_N), .A_N(r15_s13_A_N), .B_N(r15_s13_B_N));
-    sg13g2_inv_1 r15_s14 (.Y(r15_s14_Y), .A(r15_s14_A));
-    ogsp_pg_1 r15_s15 (.G_N(r15_s15_G_N), .P_N(r15_s15_P_N), .A_N(r15_s15_A_N), .B_N(r15_s15_B_N));
-    ogsp_pg_1 r15_s16 (.G_N(r15_s16_G_N), .P_N(r15_s16_P_N), .A_N(r15_s16_A_N), .B_N(r15_s16_B_N));
-    ogsp_pg_1 r15_s17 (.G_N(r15_s17_G_N), .P_N(r15_s17_P_N), .A_N(r15_s17_A_N), .B_N(r15_s17_B_N));
-    sg13g2_inv_1 r18_s00 (.Y(r18_s00_Y), .A(r18_s00_A));
-    ogsp_cm2_1 r18_s01 (.GG_N(r18_s01_GG_N), .GP_N(r18_s01_GP_N), .G_N(r18_s01_G_N), .P_N(r18_s01_P_N), .GPREV_N(r18_s01_GPREV_N), .PPREV_N(r18_s01_PPREV_N));
-    ogsp_cm2_1 r18_s02 (.GG_N(r18_s02_GG_N), .GP_N(r18_s02_GP_N), .G_N(r18_s02_G_N), .P_N(r18_s02_P_N), .GPREV_N(r18_s02_GPREV_N), .PPREV_N(r18_s02_PPREV_N));
-    sg13g2_nand2_1 r18_s03 (.Y(r18_s03_Y), .A(r18_s03_A), .B(r18_s03_B));
-    ogsp_cm2_1 r18_s04 (.GG_N(r18_s04_GG_N), .GP_N(r18_s04_GP_N), .G_N(r18_s04_G_N), .P_N(r18_s04_P_N), .GPREV_N(r18_s04_GPREV_N), .PPREV_N(r18_s04_PPREV_N));
-    sg13g2_and2_1 r18_s05 (.A(r18_s05_A), .B(r18_s05_B), .X(r18_s05_X));
-    ogsp_cm2_1 r18_s06 (.GG_N(r18_s06_GG_N), .GP_N(r18_s06_GP_N), .G_N(r18_s06_G_N), .P_N(r18_s06_P_N), .GPREV_N(r18_s06_GPREV_N), .PPREV_N(r18_s06_PPREV_N));
-    sg13g2_inv_1 r18_s07 (.Y(r18_s07_Y), .A(r18_s07_A));
-    ogsp_cm2_1 r18_s08 (.GG_N(r18_s08_GG_N), .GP_N(r18_s08_GP_N), .G_N(r18_s08_G_N), .P_N(r18_s08_P_N), .GPREV_N(r18_s08_GPREV_N), .PPREV_N(r18_s08_PPREV_N));
-    ogsp_cm2_1 r18_s09 (.GG_N(r18_s09_GG_N), .GP_N(r18_s09_GP_N), .G_N(r18_s09_G_N), .P_N(r18_s09_P_N), .GPREV_N(r18_s09_GPREV_N), .PPREV_N(r18_s09_PPREV_N));
-    sg13g2_nand2_1 r18_s10 (.Y(r18_s10_Y), .A(r18_s10_A), .B(r18_s10_B));
-    ogsp_cm2_1 r18_s11 (.GG_N(r18_s11_GG_N), .GP_N(r18_s11_GP_N), .G_N(r18_s11_G_N), .P_N(r18_s11_P_N), .GPREV_N(r18_s11_GPREV_N), .PPREV_N(r18_s11_PPREV_N));
-    sg13g2_and2_1 r18_s12 (.A(r18_s12_A), .B(r18_s12_B), .X(r18_s12_X));
-    ogsp_cm2_1 r18_s13 (.GG_N(r18_s13_GG_N), .GP_N(r18_s13_GP_N), .G_N(r18_s13_G_N), .P_N(r18_s13_P_N), .GPREV_N(r18_s13_GPREV_N), .PPREV_N(r18_s13_PPREV_N));
-    sg13g2_inv_1 r18_s14 (.Y(r18_s14_Y), .A(r18_s14_A));
-    ogsp_cm2_1 r18_s15 (.GG_N(r18_s15_GG_N), .GP_N(r18_s15_GP_N), .G_N(r18_s15_G_N), .P_N(r18_s15_P_N), .GPREV_N(r18_s15_GPREV_N), .PPREV_N(r18_s15_PPREV_N));
-    ogsp_cm2_1 r18_s16 (.GG_N(r18_s16_GG_N), .GP_N(r18_s16_GP_N), .G_N(r18_s16_G_N), .P_N(r18_s16_P_N), .GPREV_N(r18_s16_GPREV_N), .PPREV_N(r18_s16_PPREV_N));
-    ogsp_cm2_1 r18_s17 (.GG_N(r18_s17_GG_N), .GP_N(r18_s17_GP_N), .G_N(r18_s17_G_N), .P_N(r18_s17_P_N), .GPREV_N(r18_s17_GPREV_N), .PPREV_N(r18_s17_PPREV_N));
-    sg13g2_inv_1 r19_s00 (.Y(r19_s00_Y), .A(r19_s00_A));
-    ogsp_cm2_1 r19_s01 (.GG_N(r19_s01_GG_N), .GP_N(r19_s01_GP_N), .G_N(r19_s01_G_N), .P_N(r19_s01_P_N), .GPREV_N(r19_s01_GPREV_N), .PPREV_N(r19_s01_PPREV_N));
-    ogsp_cm2_1 r19_s02 (.GG_N(r19_s02_GG_N), .GP_N(r19_s02_GP_N), .G_N(r19_s02_G_N), .P_N(r19_s02_P_N), .GPREV_N(r19_s02_GPREV_N), .PPREV_N(r19_s02_PPREV_N));
-    sg13g2_nand2_1 r19_s03 (.Y(r19_s03_Y), .A(r19_s03_A), .B(r19_s03_B));
-    ogsp_cm2_1 r19_s04 (.GG_N(r19_s04_GG_N), .GP_N(r19_s04_GP_N), .G_N(r19_s04_G_N), .P_N(r19_s04_P_N), .GPREV_N(r19_s04_GPREV_N), .PPREV_N(r19_s04_PPREV_N));
-    sg13g2_and2_1 r19_s05 (.A(r19_s05_A), .B(r19_s05_B), .X(r19_s05_X));
-    ogsp_cm2_1 r19_s06 (.GG_N(r19_s06_GG_N), .GP_N(r19_s06_GP_N), .G_N(r19_s06_G_N), .P_N(r19_s06_P_N), .GPREV_N(r19_s06_GPREV_N), .PPREV_N(r19_s06_PPREV_N));
-    sg13g2_inv_1 r19_s07 (.Y(r19_s07_Y), .A(r19_s07_A));
-    ogsp_cm2_1 r19_s08 (.GG_N(r19_s08_GG_N), .GP_N(r19_s08_GP_N), .G_N(r19_s08_G_N), .P_N(r19_s08_P_N), .GPREV_N(r19_s08_GPREV_N), .PPREV_N(r19_s08_PPREV_N));
-    ogsp_cm2_1 r19_s09 (.GG_N(r19_s09_GG_N), .GP_N(r19_s09_GP_N), .G_N(r19_s09_G_N), .P_N(r19_s09_P_N), .GPREV_N(r19_s09_GPREV_N), .PPREV_N(r19_s09_PPREV_N));
-    sg13g2_nand2_1 r19_s10 (.Y(r19_s10_Y), .A(r19_s10_A), .B(r19_s10_B));
-    ogsp_cm2_1 r19_s11 (.GG_N(r19_s11_GG_N), .GP_N(r19_s11_GP_N), .G_N(r19_s11_G_N), .P_N(r19_s11_P_N), .GPREV_N(r19_s11_GPREV_N), .PPREV_N(r19_s11_PPREV_N));
-    sg13g2_and2_1 r19_s12 (.A(r19_s12_A), .B(r19_s12_B), .X(r19_s12_X));
-    ogsp_cm2_1 r19_s13 (.GG_N(r19_s13_GG_N), .GP_N(r19_s13_GP_N), .G_N(r19_s13_G_N), .P_N(r19_s13_P_N), .GPREV_N(r19_s13_GPREV_N), .PPREV_N(r19_s13_PPREV_N));
-    sg13g2_inv_1 r19_s14 (.Y(r19_s14_Y), .A(r19_s14_A));
-    ogsp_cm2_1 r19_s15 (.GG_N(r19_s15_GG_N), .GP_N(r19_s15_GP_N), .G_N(r19_s15_G_N), .P_N(r19_s15_P_N), .GPREV_N(r19_s15_GPREV_N), .PPREV_N(r19_s15_PPREV_N));
-    ogsp_cm2_1 r19_s16 (.GG_N(r19_s16_GG_N), .GP_N(r19_s16_GP_N), .G_N(r19_s16_G_N), .P_N(r19_s16_P_N), .GPREV_N(r19_s16_GPREV_N), .PPREV_N(r19_s16_PPREV_N));
-    ogsp_cm2_1 r19_s17 (.GG_N(r19_s17_GG_N), .GP_N(r19_s17_GP_N), .G_N(r19_s17_G_N), .P_N(r19_s17_P_N), .GPREV_N(r19_s17_GPREV_N), .PPREV_N(r19_s17_PPREV_N));
-    sg13g2_inv_1 r22_s00 (.Y(r22_s00_Y), .A(r22_s00_A));
-    ogsp_cm2_2 r22_s01 (.GG_N(r22_s01_GG_N), .GP_N(r22_s01_GP_N), .G_N(r22_s01_G_N), .P_N(r22_s01_P_N), .GPREV_N(r22_s01_GPREV_N), .PPREV_N(r22_s01_PPREV_N));
-    ogsp_cm2_2 r22_s02 (.GG_N(r22_s02_GG_N), .GP_N(r22_s02_GP_N), .G_N(r22_s02_G_N), .P_N(r22_s02_P_N), .GPREV_N(r22_s02_GPREV_N), .PPREV_N(r22_s02_PPREV_N));
-    sg13g2_nand2_1 r22_s03 (.Y(r22_s03_Y), .A(r22_s03_A), .B(r22_s03_B));
-    ogsp_cm2_2 r22_s04 (.GG_N(r22_s04_GG_N), .GP_N(r22_s04_GP_N), .G_N(r22_s04_G_N), .P_N(r22_s04_P_N), .GPREV_N(r22_s04_GPREV_N), .PPREV_N(r22_s04_PPREV_N));
-    sg13g2_and2_1 r22_s05 (.A(r22_s05_A), .B(r22_s05_B), .X(r22_s05_X));
-    ogsp_cm2_2 r22_s06 (.GG_N(r22_s06_GG_N), .GP_N(r22_s06_GP_N), .G_N(r22_s06_G_N), .P_N(r22_s06_P_N), .GPREV_N(r22_s06_GPREV_N), .PPREV_N(r22_s06_PPREV_N));
-    sg13g2_inv_1 r22_s07 (.Y(r22_s07_Y), .A(r22_s07_A));
-    ogsp_cm2_2 r22_s08 (.GG_N(r22_s08_GG_N), .GP_N(r22_s08_GP_N), .G_N(r22_s08_G_N), .P_N(r22_s08_P_N), .GPREV_N(r22_s08_GPREV_N), .PPREV_N(r22_s08_PPREV_N));
-    ogsp_cm2_2 r22_s09 (.GG_N(r22_s09_GG_N), .GP_N(r22_s09_GP_N), .G_N(r22_s09_G_N), .P_N(r22_s09_P_N), .GPREV_N(r22_s09_GPREV_N), .PPREV_N(r22_s09_PPREV_N));
-    sg13g2_nand2_1 r22_s10 (.Y(r22_s10_Y), .A(r22_s10_A), .B(r22_s10_B));
-    ogsp_cm2_2 r22_s11 (.GG_N(r22_s11_GG_N), .GP_N(r22_s11_GP_N), .G_N(r22_s11_G_N), .P_N(r22_s11_P_N), .GPREV_N(r22_s11_GPREV_N), .PPREV_N(r22_s11_PPREV_N));
-    sg13g2_and2_1 r22_s12 (.A(r22_s12_A), .B(r22_s12_B), .X(r22_s12_X));
-    ogsp_cm2_2 r22_s13 (.GG_N(r22_s13_GG_N), .GP_N(r22_s13_GP_N), .G_N(r22_s13_G_N), .P_N(r22_s13_P_N), .GPREV_N(r22_s13_GPREV_N), .PPREV_N(r22_s13_PPREV_N));
-    sg13g2_inv_1 r22_s14 (.Y(r22_s14_Y), .A(r22_s14_A));
-    ogsp_cm2_2 r22_s15 (.GG_N(r22_s15_GG_N), .GP_N(r22_s15_GP_N), .G_N(r22_s15_G_N), .P_N(r22_s15_P_N), .GPREV_N(r22_s15_GPREV_N), .PPREV_N(r22_s15_PPREV_N));
-    ogsp_cm2_2 r22_s16 (.GG_N(r22_s16_GG_N), .GP_N(r22_s16_GP_N), .G_N(r22_s16_G_N), .P_N(r22_s16_P_N), .GPREV_N(r22_s16_GPREV_N), .PPREV_N(r22_s16_PPREV_N));
-    ogsp_cm2_2 r22_s17 (.GG_N(r22_s17_GG_N), .GP_N(r22_s17_GP_N), .G_N(r22_s17_G_N), .P_N(r22_s17_P_N), .GPREV_N(r22_s17_GPREV_N), .PPREV_N(r22_s17_PPREV_N));
-    sg13g2_inv_1 r23_s00 (.Y(r23_s00_Y), .A(r23_s00_A));
-    ogsp_cm2_2 r23_s01 (.GG_N(r23_s01_GG_N), .GP_N(r23_s01_GP_N), .G_N(r23_s01_G_N), .P_N(r23_s01_P_N), .GPREV_N(r23_s01_GPREV_N), .PPREV_N(r23_s01_PPREV_N));
-    ogsp_cm2_2 r23_s02 (.GG_N(r23_s02_GG_N), .GP_N(r23_s02_GP_N), .G_N(r23_s02_G_N), .P_N(r23_s02_P_N), .GPREV_N(r23_s02_GPREV_N), .PPREV_N(r23_s02_PPREV_N));
-    sg13g2_nand2_1 r23_s03 (.Y(r23_s03_Y), .A(r23_s03_A), .B(r23_s03_B));
-    ogsp_cm2_2 r23_s04 (.GG_N(r23_s04_GG_N), .GP_N(r23_s04_GP_N), .G_N(r23_s04_G_N), .P_N(r23_s04_P_N), .GPREV_N(r23_s04_GPREV_N), .PPREV_N(r23_s04_PPREV_N));
-    sg13g2_and2_1 r23_s05 (.A(r23_s05_A), .B(r23_s05_B), .X(r23_s05_X));
-    ogsp_cm2_2 r23_s06 (.GG_N(r23_s06_GG_N), .GP_N(r23_s06_GP_N), .G_N(r23_s06_G_N), .P_N(r23_s06_P_N), .GPREV_N(r23_s06_GPREV_N), .PPREV_N(r23_s06_PPREV_N));
-    sg13g2_inv_1 r23_s07 (.Y(r23_s07_Y), .A(r23_s07_A));
-    ogsp_cm2_2 r23_s08 (.GG_N(r23_s08_GG_N), .GP_N(r23_s08_GP_N), .G_N(r23_s08_G_N), .P_N(r23_s08_P_N), .GPREV_N(r23_s08_GPREV_N), .PPREV_N(r23_s08_PPREV_N));
-    ogsp_cm2_2 r23_s09 (.GG_N(r23_s09_GG_N), .GP_N(r23_s09_GP_N), .G_N(r23_s09_G_N), .P_N(r23_s09_P_N), .GPREV_N(r23_s09_GPREV_N), .PPREV_N(r23_s09_PPREV_N));
-    sg13g2_nand2_1 r23_s10 (.Y(r23_s10_Y), .A(r23_s10_A), .B(r23_s10_B));
-    ogsp_cm2_2 r23_s11 (.GG_N(r23_s11_GG_N), .GP_N(r23_s11_GP_N), .G_N(r23_s11_G_N), .P_N(r23_s11_P_N), .GPREV_N(r23_s11_GPREV_N), .PPREV_N(r23_s11_PPREV_N));
-    sg13g2_and2_1 r23_s12 (.A(r23_s12_A), .B(r23_s12_B), .X(r23_s12_X));
-    ogsp_cm2_2 r23_s13 (.GG_N(r23_s13_GG_N), .GP_N(r23_s13_GP_N), .G_N(r23_s13_G_N), .P_N(r23_s13_P_N), .GPREV_N(r23_s13_GPREV_N), .PPREV_N(r23_s13_PPREV_N));
-    sg13g2_inv_1 r23_s14 (.Y(r23_s14_Y), .A(r23_s14_A));
-    ogsp_cm2_2 r23_s15 (.GG_N(r23_s15_GG_N), .GP_N(r23_s15_GP_N), .G_N(r23_s15_G_N), .P_N(r23_s15_P_N), .GPREV_N(r23_s15_GPREV_N), .PPREV_N(r23_s15_PPREV_N));
-    ogsp_cm2_2 r23_s16 (.GG_N(r23_s16_GG_N), .GP_N(r23_s16_GP_N), .G_N(r23_s16_G_N), .P_N(r23_s16_P_N), .GPREV_N(r23_s16_GPREV_N), .PPREV_N(r23_s16_PPREV_N));
-    ogsp_cm2_2 r23_s17 (.GG_N(r23_s17_GG_N), .GP_N(r23_s17_GP_N), .G_N(r23_s17_G_N), .P_N(r23_s17_P_N), .GPREV_N(r23_s17_GPREV_N), .PPREV_N(r23_s17_PPREV_N));
+    sg13g2_inv_1 r26_s00 (.Y(r26_s00_Y), .A(r26_s00_A));
+    ogsp_pg_1 r26_s01 (.G_N(r26_s01_G_N), .P_N(r26_s01_P_N), .A_N(r26_s01_A_N), .B_N(r26_s01_B_N));
+    ogsp_pg_1 r26_s02 (.G_N(r26_s02_G_N), .P_N(r26_s02_P_N), .A_N(r26_s02_A_N), .B_N(r26_s02_B_N));
+    sg13g2_nand2_1 r26_s03 (.Y(r26_s03_Y), .A(r26_s03_A), .B(r26_s03_B));
+    ogsp_pg_1 r26_s04 (.G_N(r26_s04_G_N), .P_N(r26_s04_P_N), .A_N(r26_s04_A_N), .B_N(r26_s04_B_N));
+    sg13g2_and2_1 r26_s05 (.A(r26_s05_A), .B(r26_s05_B), .X(r26_s05_X));
+    ogsp_pg_1 r26_s06 (.G_N(r26_s06_G_N), .P_N(r26_s06_P_N), .A_N(r26_s06_A_N), .B_N(r26_s06_B_N));
+    sg13g2_inv_1 r26_s07 (.Y(r26_s07_Y), .A(r26_s07_A));
+    ogsp_pg_1 r26_s08 (.G_N(r26_s08_G_N), .P_N(r26_s08_P_N), .A_N(r26_s08_A_N), .B_N(r26_s08_B_N));
+    ogsp_pg_1 r26_s09 (.G_N(r26_s09_G_N), .P_N(r26_s09_P_N), .A_N(r26_s09_A_N), .B_N(r26_s09_B_N));
+    sg13g2_nand2_1 r26_s10 (.Y(r26_s10_Y), .A(r26_s10_A), .B(r26_s10_B));
+    ogsp_pg_1 r26_s11 (.G_N(r26_s11_G_N), .P_N(r26_s11_P_N), .A_N(r26_s11_A_N), .B_N(r26_s11_B_N));
+    sg13g2_and2_1 r26_s12 (.A(r26_s12_A), .B(r26_s12_B), .X(r26_s12_X));
+    ogsp_pg_1 r26_s13 (.G_N(r26_s13_G_N), .P_N(r26_s13_P_N), .A_N(r26_s13_A_N), .B_N(r26_s13_B_N));
+    sg13g2_inv_1 r26_s14 (.Y(r26_s14_Y), .A(r26_s14_A));
+    ogsp_pg_1 r26_s15 (.G_N(r26_s15_G_N), .P_N(r26_s15_P_N), .A_N(r26_s15_A_N), .B_N(r26_s15_B_N));
+    ogsp_pg_1 r26_s16 (.G_N(r26_s16_G_N), .P_N(r26_s16_P_N), .A_N(r26_s16_A_N), .B_N(r26_s16_B_N));
+    ogsp_pg_1 r26_s17 (.G_N(r26_s17_G_N), .P_N(r26_s17_P_N), .A_N(r26_s17_A_N), .B_N(r26_s17_B_N));
+    sg13g2_inv_1 r27_s00 (.Y(r27_s00_Y), .A(r27_s00_A));
+    ogsp_pg_1 r27_s01 (.G_N(r27_s01_G_N), .P_N(r27_s01_P_N), .A_N(r27_s01_A_N), .B_N(r27_s01_B_N));
+    ogsp_pg_1 r27_s02 (.G_N(r27_s02_G_N), .P_N(r27_s02_P_N), .A_N(r27_s02_A_N), .B_N(r27_s02_B_N));
+    sg13g2_nand2_1 r27_s03 (.Y(r27_s03_Y), .A(r27_s03_A), .B(r27_s03_B));
+    ogsp_pg_1 r27_s04 (.G_N(r27_s04_G_N), .P_N(r27_s04_P_N), .A_N(r27_s04_A_N), .B_N(r27_s04_B_N));
+    sg13g2_and2_1 r27_s05 (.A(r27_s05_A), .B(r27_s05_B), .X(r27_s05_X));
+    ogsp_pg_1 r27_s06 (.G_N(r27_s06_G_N), .P_N(r27_s06_P_N), .A_N(r27_s06_A_N), .B_N(r27_s06_B_N));
+    sg13g2_inv_1 r27_s07 (.Y(r27_s07_Y), .A(r27_s07_A));
+    ogsp_pg_1 r27_s08 (.G_N(r27_s08_G_N), .P_N(r27_s08_P_N), .A_N(r27_s08_A_N), .B_N(r27_s08_B_N));
+    ogsp_pg_1 r27_s09 (.G_N(r27_s09_G_N), .P_N(r27_s09_P_N), .A_N(r27_s09_A_N), .B_N(r27_s09_B_N));
+    sg13g2_nand2_1 r27_s10 (.Y(r27_s10_Y), .A(r27_s10_A), .B(r27_s10_B));
+    ogsp_pg_1 r27_s11 (.G_N(r27_s11_G_N), .P_N(r27_s11_P_N), .A_N(r27_s11_A_N), .B_N(r27_s11_B_N));
+    sg13g2_and2_1 r27_s12 (.A(r27_s12_A), .B(r27_s12_B), .X(r27_s12_X));
+    ogsp_pg_1 r27_s13 (.G_N(r27_s13_G_N), .P_N(r27_s13_P_N), .A_N(r27_s13_A_N), .B_N(r27_s13_B_N));
+    sg13g2_inv_1 r27_s14 (.Y(r27_s14_Y), .A(r27_s14_A));
+    ogsp_pg_1 r27_s15 (.G_N(r27_s15_G_N), .P_N(r27_s15_P_N), .A_N(r27_s15_A_N), .B_N(r27_s15_B_N));
+    ogsp_pg_1 r27_s16 (.G_N(r27_s16_G_N), .P_N(r27_s16_P_N), .A_N(r27_s16_A_N), .B_N(r27_s16_B_N));
+    ogsp_pg_1 r27_s17 (.G_N(r27_s17_G_N), .P_N(r27_s17_P_N), .A_N(r27_s17_A_N), .B_N(r27_s17_B_N));
+    sg13g2_inv_1 r30_s00 (.Y(r30_s00_Y), .A(r30_s00_A));
+    ogsp_cm2_1 r30_s01 (.GG_N(r30_s01_GG_N), .GP_N(r30_s01_GP_N), .G_N(r30_s01_G_N), .P_N(r30_s01_P_N), .GPREV_N(r30_s01_GPREV_N), .PPREV_N(r30_s01_PPREV_N));
+    ogsp_cm2_1 r30_s02 (.GG_N(r30_s02_GG_N), .GP_N(r30_s02_GP_N), .G_N(r30_s02_G_N), .P_N(r30_s02_P_N), .GPREV_N(r30_s02_GPREV_N), .PPREV_N(r30_s02_PPREV_N));
+    sg13g2_nand2_1 r30_s03 (.Y(r30_s03_Y), .A(r30_s03_A), .B(r30_s03_B));
+    ogsp_cm2_1 r30_s04 (.GG_N(r30_s04_GG_N), .GP_N(r30_s04_GP_N), .G_N(r30_s04_G_N), .P_N(r30_s04_P_N), .GPREV_N(r30_s04_GPREV_N), .PPREV_N(r30_s04_PPREV_N));
+    sg13g2_and2_1 r30_s05 (.A(r30_s05_A), .B(r30_s05_B), .X(r30_s05_X));
+    ogsp_cm2_1 r30_s06 (.GG_N(r30_s06_GG_N), .GP_N(r30_s06_GP_N), .G_N(r30_s06_G_N), .P_N(r30_s06_P_N), .GPREV_N(r30_s06_GPREV_N), .PPREV_N(r30_s06_PPREV_N));
+    sg13g2_inv_1 r30_s07 (.Y(r30_s07_Y), .A(r30_s07_A));
+    ogsp_cm2_1 r30_s08 (.GG_N(r30_s08_GG_N), .GP_N(r30_s08_GP_N), .G_N(r30_s08_G_N), .P_N(r30_s08_P_N), .GPREV_N(r30_s08_GPREV_N), .PPREV_N(r30_s08_PPREV_N));
+    ogsp_cm2_1 r30_s09 (.GG_N(r30_s09_GG_N), .GP_N(r30_s09_GP_N), .G_N(r30_s09_G_N), .P_N(r30_s09_P_N), .GPREV_N(r30_s09_GPREV_N), .PPREV_N(r30_s09_PPREV_N));
+    sg13g2_nand2_1 r30_s10 (.Y(r30_s10_Y), .A(r30_s10_A), .B(r30_s10_B));
+    ogsp_cm2_1 r30_s11 (.GG_N(r30_s11_GG_N), .GP_N(r30_s11_GP_N), .G_N(r30_s11_G_N), .P_N(r30_s11_P_N), .GPREV_N(r30_s11_GPREV_N), .PPREV_N(r30_s11_PPREV_N));
+    sg13g2_and2_1 r30_s12 (.A(r30_s12_A), .B(r30_s12_B), .X(r30_s12_X));
+    ogsp_cm2_1 r30_s13 (.GG_N(r30_s13_GG_N), .GP_N(r30_s13_GP_N), .G_N(r30_s13_G_N), .P_N(r30_s13_P_N), .GPREV_N(r30_s13_GPREV_N), .PPREV_N(r30_s13_PPREV_N));
+    sg13g2_inv_1 r30_s14 (.Y(r30_s14_Y), .A(r30_s14_A));
+    ogsp_cm2_1 r30_s15 (.GG_N(r30_s15_GG_N), .GP_N(r30_s15_GP_N), .G_N(r30_s15_G_N), .P_N(r30_s15_P_N), .GPREV_N(r30_s15_GPREV_N), .PPREV_N(r30_s15_PPREV_N));
+    ogsp_cm2_1 r30_s16 (.GG_N(r30_s16_GG_N), .GP_N(r30_s16_GP_N), .G_N(r30_s16_G_N), .P_N(r30_s16_P_N), .GPREV_N(r30_s16_GPREV_N), .PPREV_N(r30_s16_PPREV_N));
+    ogsp_cm2_1 r30_s17 (.GG_N(r30_s17_GG_N), .GP_N(r30_s17_GP_N), .G_N(r30_s17_G_N), .P_N(r30_s17_P_N), .GPREV_N(r30_s17_GPREV_N), .PPREV_N(r30_s17_PPREV_N));
+    sg13g2_inv_1 r31_s00 (.Y(r31_s00_Y), .A(r31_s00_A));
+    ogsp_cm2_1 r31_s01 (.GG_N(r31_s01_GG_N), .GP_N(r31_s01_GP_N), .G_N(r31_s01_G_N), .P_N(r31_s01_P_N), .GPREV_N(r31_s01_GPREV_N), .PPREV_N(r31_s01_PPREV_N));
+    ogsp_cm2_1 r31_s02 (.GG_N(r31_s02_GG_N), .GP_N(r31_s02_GP_N), .G_N(r31_s02_G_N), .P_N(r31_s02_P_N), .GPREV_N(r31_s02_GPREV_N), .PPREV_N(r31_s02_PPREV_N));
+    sg13g2_nand2_1 r31_s03 (.Y(r31_s03_Y), .A(r31_s03_A), .B(r31_s03_B));
+    ogsp_cm2_1 r31_s04 (.GG_N(r31_s04_GG_N), .GP_N(r31_s04_GP_N), .G_N(r31_s04_G_N), .P_N(r31_s04_P_N), .GPREV_N(r31_s04_GPREV_N), .PPREV_N(r31_s04_PPREV_N));
+    sg13g2_and2_1 r31_s05 (.A(r31_s05_A), .B(r31_s05_B), .X(r31_s05_X));
+    ogsp_cm2_1 r31_s06 (.GG_N(r31_s06_GG_N), .GP_N(r31_s06_GP_N), .G_N(r31_s06_G_N), .P_N(r31_s06_P_N), .GPREV_N(r31_s06_GPREV_N), .PPREV_N(r31_s06_PPREV_N));
+    sg13g2_inv_1 r31_s07 (.Y(r31_s07_Y), .A(r31_s07_A));
+    ogsp_cm2_1 r31_s08 (.GG_N(r31_s08_GG_N), .GP_N(r31_s08_GP_N), .G_N(r31_s08_G_N), .P_N(r31_s08_P_N), .GPREV_N(r31_s08_GPREV_N), .PPREV_N(r31_s08_PPREV_N));
+    ogsp_cm2_1 r31_s09 (.GG_N(r31_s09_GG_N), .GP_N(r31_s09_GP_N), .G_N(r31_s09_G_N), .P_N(r31_s09_P_N), .GPREV_N(r31_s09_GPREV_N), .PPREV_N(r31_s09_PPREV_N));
+    sg13g2_nand2_1 r31_s10 (.Y(r31_s10_Y), .A(r31_s10_A), .B(r31_s10_B));
+    ogsp_cm2_1 r31_s11 (.GG_N(r31_s11_GG_N), .GP_N(r31_s11_GP_N), .G_N(r31_s11_G_N), .P_N(r31_s11_P_N), .GPREV_N(r31_s11_GPREV_N), .PPREV_N(r31_s11_PPREV_N));
+    sg13g2_and2_1 r31_s12 (.A(r31_s12_A), .B(r31_s12_B), .X(r31_s12_X));
+    ogsp_cm2_1 r31_s13 (.GG_N(r31_s13_GG_N), .GP_N(r31_s13_GP_N), .G_N(r31_s13_G_N), .P_N(r31_s13_P_N), .GPREV_N(r31_s13_GPREV_N), .PPREV_N(r31_s13_PPREV_N));
+    sg13g2_inv_1 r31_s14 (.Y(r31_s14_Y), .A(r31_s14_A));
+    ogsp_cm2_1 r31_s15 (.GG_N(r31_s15_GG_N), .GP_N(r31_s15_GP_N), .G_N(r31_s15_G_N), .P_N(r31_s15_P_N), .GPREV_N(r31_s15_GPREV_N), .PPREV_N(r31_s15_PPREV_N));
+    ogsp_cm2_1 r31_s16 (.GG_N(r31_s16_GG_N), .GP_N(r31_s16_GP_N), .G_N(r31_s16_G_N), .P_N(r31_s16_P_N), .GPREV_N(r31_s16_GPREV_N), .PPREV_N(r31_s16_PPREV_N));
+    ogsp_cm2_1 r31_s17 (.GG_N(r31_s17_GG_N), .GP_N(r31_s17_GP_N), .G_N(r31_s17_G_N), .P_N(r31_s17_P_N), .GPREV_N(r31_s17_GPREV_N), .PPREV_N(r31_s17_PPREV_N));
+    sg13g2_inv_1 r34_s00 (.Y(r34_s00_Y), .A(r34_s00_A));
+    ogsp_cm2_2 r34_s01 (.GG_N(r34_s01_GG_N), .GP_N(r34_s01_GP_N), .G_N(r34_s01_G_N), .P_N(r34_s01_P_N), .GPREV_N(r34_s01_GPREV_N), .PPREV_N(r34_s01_PPREV_N));
+    ogsp_cm2_2 r34_s02 (.GG_N(r34_s02_GG_N), .GP_N(r34_s02_GP_N), .G_N(r34_s02_G_N), .P_N(r34_s02_P_N), .GPREV_N(r34_s02_GPREV_N), .PPREV_N(r34_s02_PPREV_N));
+    sg13g2_nand2_1 r34_s03 (.Y(r34_s03_Y), .A(r34_s03_A), .B(r34_s03_B));
+    ogsp_cm2_2 r34_s04 (.GG_N(r34_s04_GG_N), .GP_N(r34_s04_GP_N), .G_N(r34_s04_G_N), .P_N(r34_s04_P_N), .GPREV_N(r34_s04_GPREV_N), .PPREV_N(r34_s04_PPREV_N));
+    sg13g2_and2_1 r34_s05 (.A(r34_s05_A), .B(r34_s05_B), .X(r34_s05_X));
+    ogsp_cm2_2 r34_s06 (.GG_N(r34_s06_GG_N), .GP_N(r34_s06_GP_N), .G_N(r34_s06_G_N), .P_N(r34_s06_P_N), .GPREV_N(r34_s06_GPREV_N), .PPREV_N(r34_s06_PPREV_N));
+    sg13g2_inv_1 r34_s07 (.Y(r34_s07_Y), .A(r34_s07_A));
+    ogsp_cm2_2 r34_s08 (.GG_N(r34_s08_GG_N), .GP_N(r34_s08_GP_N), .G_N(r34_s08_G_N), .P_N(r34_s08_P_N), .GPREV_N(r34_s08_GPREV_N), .PPREV_N(r34_s08_PPREV_N));
+    ogsp_cm2_2 r34_s09 (.GG_N(r34_s09_GG_N), .GP_N(r34_s09_GP_N), .G_N(r34_s09_G_N), .P_N(r34_s09_P_N), .GPREV_N(r34_s09_GPREV_N), .PPREV_N(r34_s09_PPREV_N));
+    sg13g2_nand2_1 r34_s10 (.Y(r34_s10_Y), .A(r34_s10_A), .B(r34_s10_B));
+    ogsp_cm2_2 r34_s11 (.GG_N(r34_s11_GG_N), .GP_N(r34_s11_GP_N), .G_N(r34_s11_G_N), .P_N(r34_s11_P_N), .GPREV_N(r34_s11_GPREV_N), .PPREV_N(r34_s11_PPREV_N));
+    sg13g2_and2_1 r34_s12 (.A(r34_s12_A), .B(r34_s12_B), .X(r34_s12_X));
+    ogsp_cm2_2 r34_s13 (.GG_N(r34_s13_GG_N), .GP_N(r34_s13_GP_N), .G_N(r34_s13_G_N), .P_N(r34_s13_P_N), .GPREV_N(r34_s13_GPREV_N), .PPREV_N(r34_s13_PPREV_N));
+    sg13g2_inv_1 r34_s14 (.Y(r34_s14_Y), .A(r34_s14_A));
+    ogsp_cm2_2 r34_s15 (.GG_N(r34_s15_GG_N), .GP_N(r34_s15_GP_N), .G_N(r34_s15_G_N), .P_N(r34_s15_P_N), .GPREV_N(r34_s15_GPREV_N), .PPREV_N(r34_s15_PPREV_N));
+    ogsp_cm2_2 r34_s16 (.GG_N(r34_s16_GG_N), .GP_N(r34_s16_GP_N), .G_N(r34_s16_G_N), .P_N(r34_s16_P_N), .GPREV_N(r34_s16_GPREV_N), .PPREV_N(r34_s16_PPREV_N));
+    ogsp_cm2_2 r34_s17 (.GG_N(r34_s17_GG_N), .GP_N(r34_s17_GP_N), .G_N(r34_s17_G_N), .P_N(r34_s17_P_N), .GPREV_N(r34_s17_GPREV_N), .PPREV_N(r34_s17_PPREV_N));
+    sg13g2_inv_1 r35_s00 (.Y(r35_s00_Y), .A(r35_s00_A));
+    ogsp_cm2_2 r35_s01 (.GG_N(r35_s01_GG_N), .GP_N(r35_s01_GP_N), .G_N(r35_s01_G_N), .P_N(r35_s01_P_N), .GPREV_N(r35_s01_GPREV_N), .PPREV_N(r35_s01_PPREV_N));
+    ogsp_cm2_2 r35_s02 (.GG_N(r35_s02_GG_N), .GP_N(r35_s02_GP_N), .G_N(r35_s02_G_N), .P_N(r35_s02_P_N), .GPREV_N(r35_s02_GPREV_N), .PPREV_N(r35_s02_PPREV_N));
+    sg13g2_nand2_1 r35_s03 (.Y(r35_s03_Y), .A(r35_s03_A), .B(r35_s03_B));
+    ogsp_cm2_2 r35_s04 (.GG_N(r35_s04_GG_N), .GP_N(r35_s04_GP_N), .G_N(r35_s04_G_N), .P_N(r35_s04_P_N), .GPREV_N(r35_s04_GPREV_N), .PPREV_N(r35_s04_PPREV_N));
+    sg13g2_and2_1 r35_s05 (.A(r35_s05_A), .B(r35_s05_B), .X(r35_s05_X));
+    ogsp_cm2_2 r35_s06 (.GG_N(r35_s06_GG_N), .GP_N(r35_s06_GP_N), .G_N(r35_s06_G_N), .P_N(r35_s06_P_N), .GPREV_N(r35_s06_GPREV_N), .PPREV_N(r35_s06_PPREV_N));
+    sg13g2_inv_1 r35_s07 (.Y(r35_s07_Y), .A(r35_s07_A));
+    ogsp_cm2_2 r35_s08 (.GG_N(r35_s08_GG_N), .GP_N(r35_s08_GP_N), .G_N(r35_s08_G_N), .P_N(r35_s08_P_N), .GPREV_N(r35_s08_GPREV_N), .PPREV_N(r35_s08_PPREV_N));
+    ogsp_cm2_2 r35_s09 (.GG_N(r35_s09_GG_N), .GP_N(r35_s09_GP_N), .G_N(r35_s09_G_N), .P_N(r35_s09_P_N), .GPREV_N(r35_s09_GPREV_N), .PPREV_N(r35_s09_PPREV_N));
+    sg13g2_nand2_1 r35_s10 (.Y(r35_s10_Y), .A(r35_s10_A), .B(r35_s10_B));
+    ogsp_cm2_2 r35_s11 (.GG_N(r35_s11_GG_N), .GP_N(r35_s11_GP_N), .G_N(r35_s11_G_N), .P_N(r35_s11_P_N), .GPREV_N(r35_s11_GPREV_N), .PPREV_N(r35_s11_PPREV_N));
+    sg13g2_and2_1 r35_s12 (.A(r35_s12_A), .B(r35_s12_B), .X(r35_s12_X));
+    ogsp_cm2_2 r35_s13 (.GG_N(r35_s13_GG_N), .GP_N(r35_s13_GP_N), .G_N(r35_s13_G_N), .P_N(r35_s13_P_N), .GPREV_N(r35_s13_GPREV_N), .PPREV_N(r35_s13_PPREV_N));
+    sg13g2_inv_1 r35_s14 (.Y(r35_s14_Y), .A(r35_s14_A));
+    ogsp_cm2_2 r35_s15 (.GG_N(r35_s15_GG_N), .GP_N(r35_s15_GP_N), .G_N(r35_s15_G_N), .P_N(r35_s15_P_N), .GPREV_N(r35_s15_GPREV_N), .PPREV_N(r35_s15_PPREV_N));
+    ogsp_cm2_2 r35_s16 (.GG_N(r35_s16_GG_N), .GP_N(r35_s16_GP_N), .G_N(r35_s16_G_N), .P_N(r35_s16_P_N), .GPREV_N(r35_s16_GPREV_N), .PPREV_N(r35_s16_PPREV_N));
+    ogsp_cm2_2 r35_s17 (.GG_N(r35_s17_GG_N), .GP_N(r35_s17_GP_N), .G_N(r35_s17_G_N), .P_N(r35_s17_P_N), .GPREV_N(r35_s17_GPREV_N), .PPREV_N(r35_s17_PPREV_N));
+    sg13g2_inv_1 r38_s00 (.Y(r38_s00_Y), .A(r38_s00_A));
+    ogsp_tgmux2_1 r38_s01 (.X(r38_s01_X), .A0(r38_s01_A0), .A1(r38_s01_A1), .S(r38_s01_S));
+    ogsp_tgmux2_1 r38_s02 (.X(r38_s02_X), .A0(r38_s02_A0), .A1(r38_s02_A1), .S(r38_s02_S));
+    sg13g2_nand2_1 r38_s03 (.Y(r38_s03_Y), .A(r38_s03_A), .B(r38_s03_B));
+    ogsp_tgmux2_1 r38_s04 (.X(r38_s04_X), .A0(r38_s04_A0), .A1(r38_s04_A1), .S(r38_s04_S));
+    sg13g2_and2_1 r38_s05 (.A(r38_s05_A), .B(r38_s05_B), .X(r38_s05_X));
+    ogsp_tgmux2_1 r38_s06 (.X(r38_s06_X), .A0(r38_s06_A0), .A1(r38_s06_A1), .S(r38_s06_S));
+    sg13g2_inv_1 r38_s07 (.Y(r38_s07_Y), .A(r38_s07_A));
+    ogsp_tgmux2_1 r38_s08 (.X(r38_s08_X), .A0(r38_s08_A0), .A1(r38_s08_A1), .S(r38_s08_S));
+    ogsp_tgmux2_1 r38_s09 (.X(r38_s09_X), .A0(r38_s09_A0), .A1(r38_s09_A1), .S(r38_s09_S));
+    sg13g2_nand2_1 r38_s10 (.Y(r38_s10_Y), .A(r38_s10_A), .B(r38_s10_B));
+    ogsp_tgmux2_1 r38_s11 (.X(r38_s11_X), .A0(r38_s11_A0), .A1(r38_s11_A1), .S(r38_s11_S));
+    sg13g2_and2_1 r38_s12 (.A(r38_s12_A), .B(r38_s12_B), .X(r38_s12_X));
+    ogsp_tgmux2_1 r38_s13 (.X(r38_s13_X), .A0(r38_s13_A0), .A1(r38_s13_A1), .S(r38_s13_S));
+    sg13g2_inv_1 r38_s14 (.Y(r38_s14_Y), .A(r38_s14_A));
+    ogsp_tgmux2_1 r38_s15 (.X(r38_s15_X), .A0(r38_s15_A0), .A1(r38_s15_A1), .S(r38_s15_S));
+    ogsp_tgmux2_1 r38_s16 (.X(r38_s16_X), .A0(r38_s16_A0), .A1(r38_s16_A1), .S(r38_s16_S));
+    ogsp_tgmux2_1 r38_s17 (.X(r38_s17_X), .A0(r38_s17_A0), .A1(r38_s17_A1), .S(r38_s17_S));
+    sg13g2_inv_1 r39_s00 (.Y(r39_s00_Y), .A(r39_s00_A));
+    ogsp_tgmux2_1 r39_s01 (.X(r39_s01_X), .A0(r39_s01_A0), .A1(r39_s01_A1), .S(r39_s01_S));
+    ogsp_tgmux2_1 r39_s02 (.X(r39_s02_X), .A0(r39_s02_A0), .A1(r39_s02_A1), .S(r39_s02_S));
+    sg13g2_nand2_1 r39_s03 (.Y(r39_s03_Y), .A(r39_s03_A), .B(r39_s03_B));
+    ogsp_tgmux2_1 r39_s04 (.X(r39_s04_X), .A0(r39_s04_A0), .A1(r39_s04_A1), .S(r39_s04_S));
+    sg13g2_and2_1 r39_s05 (.A(r39_s05_A), .B(r39_s05_B), .X(r39_s05_X));
+    ogsp_tgmux2_1 r39_s06 (.X(r39_s06_X), .A0(r39_s06_A0), .A1(r39_s06_A1), .S(r39_s06_S));
+    sg13g2_inv_1 r39_s07 (.Y(r39_s07_Y), .A(r39_s07_A));
+    ogsp_tgmux2_1 r39_s08 (.X(r39_s08_X), .A0(r39_s08_A0), .A1(r39_s08_A1), .S(r39_s08_S));
+    ogsp_tgmux2_1 r39_s09 (.X(r39_s09_X), .A0(r39_s09_A0), .A1(r39_s09_A1), .S(r39_s09_S));
+    sg13g2_nand2_1 r39_s10 (.Y(r39_s10_Y), .A(r39_s10_A), .B(r39_s10_B));
+    ogsp_tgmux2_1 r39_s11 (.X(r39_s11_X), .A0(r39_s11_A0), .A1(r39_s11_A1), .S(r39_s11_S));
+    sg13g2_and2_1 r39_s12 (.A(r39_s12_A), .B(r39_s12_B), .X(r39_s12_X));
+    ogsp_tgmux2_1 r39_s13 (.X(r39_s13_X), .A0(r39_s13_A0), .A1(r39_s13_A1), .S(r39_s13_S));
+    sg13g2_inv_1 r39_s14 (.Y(r39_s14_Y), .A(r39_s14_A));
+    ogsp_tgmux2_1 r39_s15 (.X(r39_s15_X), .A0(r39_s15_A0), .A1(r39_s15_A1), .S(r39_s15_S));
+    ogsp_tgmux2_1 r39_s16 (.X(r39_s16_X), .A0(r39_s16_A0), .A1(r39_s16_A1), .S(r39_s16_S));
+    ogsp_tgmux2_1 r39_s17 (.X(r39_s17_X), .A0(r39_s17_A0), .A1(r39_s17_A1), .S(r39_s17_S));
 
 endmodule

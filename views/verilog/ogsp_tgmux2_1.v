@@ -1,0 +1,21 @@
+// ------------------------------------------------------------------------------
+// ogsp_tgmux2_1.v : model written by ogsparse views all
+// ------------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module ogsp_tgmux2_1 (X, A0, A1, S);
+    output X;
+    input  A0;
+    input  A1;
+    input  S;
+
+    assign X  = (A0 & ~S) | (A1 & S);
+
+    specify
+        (A0 => X) = (0.389325, 0.373395);
+        (A1 => X) = (0.387939, 0.373658);
+        (S *> X) = (0.369088, 0.351647);
+    endspecify
+
+endmodule
