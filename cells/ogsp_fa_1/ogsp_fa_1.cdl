@@ -5,41 +5,51 @@
 .SUBCKT ogsp_fa_1 CO_N S_N A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO_N:O S_N:O VDD:B VSS:B
 
-* input inverters, both senses of B and CI
-MN0 a_n A VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP0 a_n A VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN1 b_n B VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP1 b_n B VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN2 b_buf b_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP2 b_buf b_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN3 ci_n CI VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP3 ci_n CI VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN4 ci_buf ci_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP4 ci_buf ci_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+* input inverters
+MN0 b_n B VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP0 b_n B VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN1 ci_n CI VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP1 ci_n CI VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
 
-* half sum A ^ B: b_n while A is high, b_buf while A is low
-MN5 half A b_n VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP5 half a_n b_n VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN6 half a_n b_buf VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP6 half A b_buf VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+* half sum: half = A ^ B, half_n = A ? B : b_n
+MN2 b_n_data B VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP2 b_n_data B VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN3 a_n A VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP3 a_n A VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN4 b_data b_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP4 b_data b_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN5 half A b_n_data VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP5 half A b_data VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN6 half a_n b_data VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP6 half a_n b_n_data VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
 MN7 half_n half VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
 MP7 half_n half VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
 
-* sum: ci_n while half is high, ci_buf while half is low
-MN8 sum half ci_n VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP8 sum half_n ci_n VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN9 sum half_n ci_buf VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP9 sum half ci_buf VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-
-* carry: ci_buf while half is high, b_buf while half is low
-MN10 carry half ci_buf VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP10 carry half_n ci_buf VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-MN11 carry half_n b_buf VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
-MP11 carry half b_buf VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
-
-* output inverters
-MN12 S_N sum VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP12 S_N sum VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+* carry: maj = half_n ? B : CI
+MN8 carry_select half_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP8 carry_select half_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN9 carry_b b_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP9 carry_b b_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN10 carry_ci ci_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP10 carry_ci ci_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN11 carry half_n carry_b VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP11 carry half_n carry_ci VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN12 carry carry_select carry_ci VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP12 carry carry_select carry_b VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
 MN13 CO_N carry VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP13 CO_N carry VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+
+* sum: A ^ B ^ CI = half_n ? CI : ci_n
+MN14 sum_select half_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP14 sum_select half_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN15 sum_ci ci_n VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP15 sum_ci ci_n VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN16 sum_ci_n CI VSS VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP16 sum_ci_n CI VDD VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN17 sum half_n sum_ci VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP17 sum half_n sum_ci_n VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN18 sum sum_select sum_ci_n VSS sg13_lv_nmos m=1 w=520.00n l=130.00n ng=1
+MP18 sum sum_select sum_ci VDD sg13_lv_pmos m=1 w=780.00n l=130.00n ng=1
+MN19 S_N sum VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP19 S_N sum VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 .ENDS
