@@ -20,8 +20,13 @@ layout:
 install:
 	$(TCLSH) ogsparse.tcl views install
 
-# adder16 from the committed netlist, placed and routed on the library's views
+# adder16 from the committed netlist, placed and routed on the library's views.
+# ORFS keeps the KLayout technology file of its first run, which lists the
+# library's LEF files of that time. A cell added later then reaches the GDS
+# with its flipped instances one row height too low, so every run starts from
+# a clean work folder.
 adder16:
+	$(ORFS) DESIGN_CONFIG=$(CURDIR)/blocks/adder16/config.mk clean_all
 	$(ORFS) DESIGN_CONFIG=$(CURDIR)/blocks/adder16/config.mk
 
 # every ogsp cell in N, FN, FS and S beside kit cells, routed and checked

@@ -119,7 +119,9 @@ A node that reaches bit 0 gives a group carry, drives that group's three selects
 
 The platform's config.mk builds its Liberty list from its own corner lists and does not read ``ADDITIONAL_LIBS``, so the configuration sets ``LIB_FILES`` itself. OpenROAD's ``global_connect`` passes over dont_touch instances, so ``keep_cells.tcl`` joins the supply pins before it marks the cells. Without that, the cells' VDD and VSS stayed off the supply nets in the database and the sign-off's LVS of the routed block failed.
 
-The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it. The results of the route are listed in the following table (``make adder16`` at commit 72caf69, and the same again in the CI run of a clean clone of commit e73eba5).
+The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it.
+
+ORFS writes the KLayout technology file that merges the GDS on its first run, with the library's LEF files of that time, and keeps it. When ogsp_tgmux2_1 joined the library, its flipped instances reached the GDS one row height too low, and the sign-off's DRC and LVS of the block failed. ``make adder16`` therefore clears the block's work folder before each run. The results of the route with ogsp_fa_1 and ogsp_tgmux2_1 are listed in the following table (``make adder16`` on the sources of commit COMMIT_FA).
 
 .. list-table::
    :header-rows: 1
@@ -128,21 +130,21 @@ The first route stopped in pin access with no access point for P_N of ogsp_cm2_2
    * - Figure
      - Value
    * - Die
-     - 141.69 x 141.69 um
+     - 143.45 x 143.45 um
    * - Core area
-     - 10,826.5 um2
+     - 11,430.7 um2
    * - Cell area, fill left out
-     - 6,546.4 um2 (60% of the core)
+     - 6,731.4 um2 (59% of the core)
    * - Instances
-     - 429, and 573 fill and decap cells
+     - 370, and 578 fill and decap cells
    * - Detailed route violations
      - 0
    * - Wire length
-     - 6,661 um
+     - 6,203 um
    * - Worst setup slack at the slow corner
-     - 0.59 ns
+     - 0.58 ns
 
-The cell area by group is listed in the following table. It is summed from the routed DEF by ``blocks/adder16/area.tcl``, and its block total equals the design area that ORFS reports. The core holds the pg cells, half sums, tree, conditional sums, selects and low sums. Tie cells that the flow adds beside a latch are counted with that latch's row.
+The cell area by group is listed in the following table. It is summed from the routed DEF by ``blocks/adder16/area.tcl``, and its block total equals the design area that ORFS reports. The core holds the pg cells, half sums, tree, conditional sums, selects and low sums. Tie cells that the flow adds beside a latch are counted with that latch's row. The compressor row of sixteen ogsp_fa_1 takes 1,016.1 um2, where the 77 kit gates that stood in for it took 845.5 um2.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +163,8 @@ The cell area by group is listed in the following table. It is summed from the r
      - 96
      - 1,741.8
    * - compressors
-     - 77
-     - 845.5
+     - 16
+     - 1,016.1
    * - output latches
      - 32
      - 580.6
@@ -170,14 +172,14 @@ The cell area by group is listed in the following table. It is summed from the r
      - 1
      - 7.3
    * - clock tree
-     - 30
-     - 488.1
+     - 32
+     - 502.6
    * - port buffers
      - 64
      - 464.5
    * - block
-     - 429
-     - 6,546.4
+     - 370
+     - 6,731.4
 
 ``signoff run signoff/ogsparse.toml`` takes the routed database and GDS in its ``[routed]`` entry. Its routed check found that the block uses every row cell as now drawn, and that the GDS passes the kit's DRC deck and LVS.
 
@@ -189,7 +191,7 @@ The cell area by group is listed in the following table. It is summed from the r
 4 Core path
 ===========
 
-The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results are listed in the following table (``make core_path`` in the CI run of a clean clone of commit e73eba5, and the same on the route of commit 72caf69).
+The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results with ogsp_tgmux2_1 as the select are listed in the following table (``make core_path`` on the route of section 2, sources of commit COMMIT_FA). Before, with sg13g2_mux2_1 as the select, the path took 816.5 ps (12.99 FO4) at typ and 1,298.5 ps (13.31 FO4) at slow, in the CI run of a clean clone of commit e73eba5.
 
 .. list-table::
    :header-rows: 1
@@ -199,24 +201,24 @@ The core path runs from the positive latches' Q to the output latches' D, so no 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Core path delay
-     - 816.5 ps
-     - 1,298.5 ps
+     - 766.2 ps
+     - 1,224.9 ps
    * - FO4 delay of sg13g2_inv_1
      - 62.8 ps
      - 97.6 ps
    * - Core path in FO4
-     - 12.99
-     - 13.31
+     - 12.19
+     - 12.55
    * - Sum of OpenSTA's cell delays
-     - 807.3 ps
-     - 1,289.9 ps
+     - 758.7 ps
+     - 1,217.6 ps
    * - Sum of the Liberty delays
-     - 812.6 ps
-     - 1,294.1 ps
+     - 763.7 ps
+     - 1,222.4 ps
    * - Wire share
-     - 1.1%
-     - 0.7%
+     - 1.0%
+     - 0.6%
 
-The path runs from core_latch_co_2 through pg_3, merge_3_2, merge_3_0, merge_7_0 and merge_11_0 to the select of bit 14, the critical path of the plan. The sum of the Liberty delays is computed apart from OpenSTA, by looking up each cell's arc at the input slew and the total load that OpenSTA reports. It must agree with OpenSTA's cell delays within 5% in all and 10% for each cell, and it agrees within 0.7% and 1.4%. OpenSTA reduces the routed load to an effective capacitance, so its delays are slightly smaller.
+The path runs from core_latch_co_2 through pg_3, merge_3_2, merge_3_0, merge_7_0 and merge_11_0 to the select of bit 15 (ogsp_tgmux2_1, S to X), the critical path of the plan. The sum of the Liberty delays is computed apart from OpenSTA, by looking up each cell's arc at the input slew and the total load that OpenSTA reports. It must agree with OpenSTA's cell delays within 5% in all and 10% for each cell, and it agrees within 0.7% and 1.6%. OpenSTA reduces the routed load to an effective capacitance, so its delays are slightly smaller.
 
 The FO4 delay is read from the project's own characterisation of sg13g2_inv_1 in the kit reference, driving four times its own input capacitance at the slew it produces itself. ``tclsh benches/fo4_inv.tcl`` simulates a chain of the kit's extracted inverter, each stage loaded by four, and gives 60.4 ps at typ, 4.1% below the figure from the kit reference.

@@ -2,9 +2,9 @@
 Kit comparison
 ==============
 
-The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
+The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
-This document is written by the generator doc/kit_comparison.tcl from the run "views all at commit ae60316 on 8 cores".
+This document is written by the generator doc/kit_comparison.tcl from the run "views all at commit ee961e9 on 8 cores".
 
 1 Equivalents
 =============
@@ -23,6 +23,10 @@ The kit equivalent of each cell is listed in the following table.
      - sg13g2_a21o_1 and sg13g2_and2_1
    * - ogsp_cm2_2
      - sg13g2_a21o_2 and sg13g2_and2_2
+   * - ogsp_tgmux2_1
+     - sg13g2_mux2_1
+   * - ogsp_fa_1
+     - sg13g2_xor2_1, sg13g2_xnor2_1, sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_and2_1 (section 5)
 
 2 Figures
 =========
@@ -41,7 +45,7 @@ Every timing figure is read at an input slew of 0.3294 ns and a load of 0.0648 p
      - Cell area from the Liberty
    * - Worst delay
      - ns
-     - Largest cell_rise or cell_fall over every timing group of the cell
+     - Largest cell_rise or cell_fall over every timing group of the cell, with or without a when condition
    * - Mean leakage
      - pW
      - cell_leakage_power, the mean over the input states
@@ -149,6 +153,34 @@ The figures at typ_1p20V_25C are given in the following table.
      - 0.56
      - 39.38
      - 0.62
+   * - ogsp_tgmux2_1
+     - Area (um2)
+     - 18.14
+     - 18.14
+     - 1.00
+     - 18.14
+     - 1.00
+   * - ogsp_tgmux2_1
+     - Worst delay (ns)
+     - 0.3893
+     - 0.3844
+     - 1.01
+     - 0.3930
+     - 0.99
+   * - ogsp_tgmux2_1
+     - Mean leakage (pW)
+     - 191.9
+     - 246.3
+     - 0.78
+     - 186.0
+     - 1.03
+   * - ogsp_tgmux2_1
+     - Energy of the worst arc (fJ)
+     - 18.82
+     - 19.22
+     - 0.98
+     - 28.28
+     - 0.67
 
 4 Corner slow_1p08V_125C
 ========================
@@ -250,8 +282,185 @@ The figures at slow_1p08V_125C are given in the following table.
      - 0.56
      - 33.86
      - 0.62
+   * - ogsp_tgmux2_1
+     - Area (um2)
+     - 18.14
+     - 18.14
+     - 1.00
+     - 18.14
+     - 1.00
+   * - ogsp_tgmux2_1
+     - Worst delay (ns)
+     - 0.5693
+     - 0.5933
+     - 0.96
+     - 0.6032
+     - 0.94
+   * - ogsp_tgmux2_1
+     - Mean leakage (pW)
+     - 1249.4
+     - 1057.0
+     - 1.18
+     - 1037.3
+     - 1.20
+   * - ogsp_tgmux2_1
+     - Energy of the worst arc (fJ)
+     - 15.06
+     - 15.71
+     - 0.96
+     - 22.55
+     - 0.67
 
-5 Worst arcs
+5 ogsp_fa_1 and its stand-in
+============================
+
+In adder16, ogsp_fa_1 takes the place of the kit gates in the following table, which are joined by the nets named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Gate
+     - Inputs (pin = net)
+     - Output (pin = net)
+   * - sg13g2_xor2_1
+     - A = A, B = B
+     - X = half
+   * - sg13g2_xnor2_1
+     - A = half, B = CI
+     - Y = S_N
+   * - sg13g2_nand2_1
+     - A = A, B = B
+     - Y = both_n
+   * - sg13g2_o21ai_1
+     - A1 = A, A2 = B, B1 = CI
+     - Y = either_n
+   * - sg13g2_and2_1
+     - A = both_n, B = either_n
+     - X = CO_N
+
+Two gates lie in series on the way to each output of the stand-in, so taking the slower gate, as for the other equivalents, would understate its delay. The delay of the stand-in to an output is the worst over the paths in the following table instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Output
+     - Path
+   * - S_N
+     - sg13g2_xor2_1 (any input), then sg13g2_xnor2_1 pin A
+   * - S_N
+     - sg13g2_xnor2_1 pin B
+   * - CO_N
+     - sg13g2_nand2_1 (any input), then sg13g2_and2_1 pin A
+   * - CO_N
+     - sg13g2_o21ai_1 (any input), then sg13g2_and2_1 pin B
+
+A path delay is the sum of its stage delays. The first stage takes the input slew of 0.3294 ns on any of its inputs. Each later stage takes the output transition of the stage before it, and only its arcs from the pin that the path enters are read. Each stage is loaded by the capacitance of the pin that the path enters next, from the same Liberty, and the last stage by 0.0648 pF, with no wire load. At each stage the worse of cell_rise and cell_fall over its timing groups sets the delay, and the larger of rise_transition and fall_transition is passed on, even where they come from different arcs. Edges are not followed through the path, so a path delay can exceed the delay of any one edge through the gates. The area and mean leakage of the stand-in are the sums over its gates, and the ogsparse delay to an output is the worst arc of ogsp_fa_1 into that output.
+
+The figures of ogsp_fa_1 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 14 10 16 12
+
+   * - Corner
+     - Figure
+     - ogsparse
+     - Kit, shipped
+     - Ratio
+     - Kit, like for like
+     - Ratio
+   * - typ_1p20V_25C
+     - Area (um2)
+     - 63.50
+     - 54.43
+     - 1.17
+     - 54.43
+     - 1.17
+   * - typ_1p20V_25C
+     - Mean leakage (pW)
+     - 728.4
+     - 725.1
+     - 1.00
+     - 503.2
+     - 1.45
+   * - typ_1p20V_25C
+     - Worst delay to S_N (ns)
+     - 0.5917
+     - 0.6583
+     - 0.90
+     - 0.6388
+     - 0.93
+   * - typ_1p20V_25C
+     - Worst delay to CO_N (ns)
+     - 0.5705
+     - 0.4443
+     - 1.28
+     - 0.4351
+     - 1.31
+   * - slow_1p08V_125C
+     - Area (um2)
+     - 63.50
+     - 54.43
+     - 1.17
+     - 54.43
+     - 1.17
+   * - slow_1p08V_125C
+     - Mean leakage (pW)
+     - 4391.9
+     - 3163.8
+     - 1.39
+     - 3098.2
+     - 1.42
+   * - slow_1p08V_125C
+     - Worst delay to S_N (ns)
+     - 0.9057
+     - 0.9943
+     - 0.91
+     - 0.9622
+     - 0.94
+   * - slow_1p08V_125C
+     - Worst delay to CO_N (ns)
+     - 0.8666
+     - 0.6648
+     - 1.30
+     - 0.6365
+     - 1.36
+
+The arc of ogsp_fa_1, and the stages of the stand-in's path, that set each delay are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 20 29 29
+
+   * - Corner
+     - Output
+     - ogsparse
+     - Kit, shipped
+     - Kit, like for like
+   * - typ_1p20V_25C
+     - S_N
+     - B to S_N when !A&CI|A&!CI, rise
+     - sg13g2_xor2_1 A to X when !B, rise, then sg13g2_xnor2_1 A to Y, rise
+     - sg13g2_xor2_1 A to X when !B, rise, then sg13g2_xnor2_1 A to Y when !B, rise
+   * - typ_1p20V_25C
+     - CO_N
+     - B to CO_N, rise
+     - sg13g2_o21ai_1 A1 to Y, rise, then sg13g2_and2_1 B to X, rise
+     - sg13g2_o21ai_1 A2 to Y, rise, then sg13g2_and2_1 B to X, rise
+   * - slow_1p08V_125C
+     - S_N
+     - B to S_N when !A&CI|A&!CI, rise
+     - sg13g2_xor2_1 A to X when !B, rise, then sg13g2_xnor2_1 A to Y, rise
+     - sg13g2_xor2_1 A to X when !B, rise, then sg13g2_xnor2_1 A to Y when !B, rise
+   * - slow_1p08V_125C
+     - CO_N
+     - B to CO_N, rise
+     - sg13g2_o21ai_1 A1 to Y, rise, then sg13g2_and2_1 B to X, rise
+     - sg13g2_o21ai_1 A1 to Y, rise, then sg13g2_and2_1 B to X, rise
+
+6 Worst arcs
 ============
 
 The arc that sets each worst delay, and whose energy is given, is listed in the following table.
@@ -280,6 +489,11 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - P_N to GG_N, fall
      - sg13g2_a21o_2 B1 to X when (A1 * !A2), fall
      - sg13g2_a21o_2 B1 to X, fall
+   * - typ_1p20V_25C
+     - ogsp_tgmux2_1
+     - A0 to X, rise
+     - sg13g2_mux2_1 S to X when (A0 * !A1), fall
+     - sg13g2_mux2_1 S to X when A0&!A1, rise
    * - slow_1p08V_125C
      - ogsp_pg_1
      - B_N to P_N, rise
@@ -295,8 +509,13 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - GPREV_N to GG_N, fall
      - sg13g2_a21o_2 A2 to X when !B1, fall
      - sg13g2_a21o_2 A2 to X, fall
+   * - slow_1p08V_125C
+     - ogsp_tgmux2_1
+     - A0 to X, rise
+     - sg13g2_mux2_1 S to X when (A0 * !A1), fall
+     - sg13g2_mux2_1 S to X when A0&!A1, fall
 
-6 Sources
+7 Sources
 =========
 
 The figures were read from the Liberty files in the following table.

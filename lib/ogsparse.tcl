@@ -4,7 +4,7 @@
 
 namespace eval ::ogsp {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable library {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2 ogsp_tgmux2_1}
+    variable library {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2 ogsp_fa_1 ogsp_tgmux2_1}
 }
 
 # ---- errors ------------------------------------------------------------------

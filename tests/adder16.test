@@ -26,7 +26,7 @@ proc role_counts {path} {
         }
         foreach {role pattern} {
             input_latch  {^input_latch_[xyz]_\d+$}
-            compressor   {^compressor_\d+_xor$}
+            compressor   {^compressor_\d+$}
             core_latch   {^core_latch_(s|co)_\d+$}
             tie_high     {^tie_high$}
             pg           {^pg_\d+$}
@@ -82,7 +82,7 @@ test adder16-cells-16 "cells of the 16-bit adder" -body {
     set counts [cell_counts $out]
     file delete $out
     set counts
-} -result {ogsp_cm2_1 8 ogsp_cm2_2 3 ogsp_pg_1 15 ogsp_tgmux2_1 9 sg13g2_a21oi_1 7 sg13g2_and2_1 15 sg13g2_dlhq_1 31 sg13g2_dllrq_1 64 sg13g2_inv_1 8 sg13g2_nand2_1 15 sg13g2_o21ai_1 22 sg13g2_tiehi 1 sg13g2_xnor2_1 33 sg13g2_xor2_1 39}
+} -result {ogsp_cm2_1 8 ogsp_cm2_2 3 ogsp_fa_1 16 ogsp_pg_1 15 ogsp_tgmux2_1 9 sg13g2_a21oi_1 7 sg13g2_dlhq_1 31 sg13g2_dllrq_1 64 sg13g2_inv_1 8 sg13g2_o21ai_1 7 sg13g2_tiehi 1 sg13g2_xnor2_1 17 sg13g2_xor2_1 23}
 
 test adder16-roles-16 "roles of the 16-bit adder" -body {
     set out [file join [tcltest::temporaryDirectory] adder16.v]
@@ -92,15 +92,17 @@ test adder16-roles-16 "roles of the 16-bit adder" -body {
     set counts
 } -result {compressor 16 core_latch 31 csum 4 half_sum 16 input_latch 48 low_sum 3 merge 11 output_latch 16 pg 15 select 9 tie_high 1}
 
-test adder16-roles-library-16 "the select role takes the transmission-gate mux" -body {
+test adder16-roles-library-16 "the compressor and select roles take the transmission-gate cells" -body {
     set out [file join [tcltest::temporaryDirectory] adder16.v]
     run_command tclsh $generator -width 16 -out $out
     set text [tcltest::viewFile $out]
     file delete $out
-    list [regexp -line {^//   select         ogsp_tgmux2_1\s+9$} $text] \
-        [regexp -all {ogsp_tgmux2_1 select_\d+ \(} $text] \
-        [regexp {ogsp_tgmux2_1 select_15 \(\.A0\(sum1\[15\]\), \.A1\(sum0\[15\]\), \.S\(g_n_11_0\), \.X\(sum\[15\]\)\);} $text]
-} -result {1 9 1}
+    list [regexp -line {^//   compressor     ogsp_fa_1\s+16$} $text] \
+        [regexp -line {^//   select         ogsp_tgmux2_1\s+9$} $text] \
+        [regexp -all {ogsp_fa_1 compressor_\d+ \(} $text] \
+        [regexp -all {\.CO_N\(\)} $text] \
+        [regexp {ogsp_fa_1 compressor_15 \(\.A\(x_q\[15\]\), \.B\(y_q\[15\]\), \.CI\(z_q\[15\]\), \.S_N\(s_n\[15\]\), \.CO_N\(\)\);} $text]
+} -result {1 1 16 1 1}
 
 test adder16-carry-nodes-16 {the nodes of C_N[3], C_N[7] and C_N[11] are ogsp_cm2_2} -body {
     set out [file join [tcltest::temporaryDirectory] adder16.v]
@@ -117,7 +119,7 @@ test adder16-cells-32 "cells of the 32-bit adder" -body {
     set module [lindex [regexp -inline -line {^module \w+} [tcltest::viewFile $out]] 0]
     file delete $out
     list $module $counts
-} -result {{module adder32} {ogsp_cm2_1 23 ogsp_cm2_2 7 ogsp_pg_1 31 ogsp_tgmux2_1 21 sg13g2_a21oi_1 15 sg13g2_and2_1 31 sg13g2_dlhq_1 63 sg13g2_dllrq_1 128 sg13g2_inv_1 16 sg13g2_nand2_1 31 sg13g2_o21ai_1 46 sg13g2_tiehi 1 sg13g2_xnor2_1 69 sg13g2_xor2_1 79}}
+} -result {{module adder32} {ogsp_cm2_1 23 ogsp_cm2_2 7 ogsp_fa_1 32 ogsp_pg_1 31 ogsp_tgmux2_1 21 sg13g2_a21oi_1 15 sg13g2_dlhq_1 63 sg13g2_dllrq_1 128 sg13g2_inv_1 16 sg13g2_o21ai_1 15 sg13g2_tiehi 1 sg13g2_xnor2_1 37 sg13g2_xor2_1 47}}
 
 test adder16-roles-32 "roles of the 32-bit adder" -body {
     set out [file join [tcltest::temporaryDirectory] adder32.v]

@@ -111,7 +111,7 @@ test pinaccess-cells "the cells come from the sign-off configuration, in its ord
         }
     }
     set masters
-} -result {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2}
+} -result {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2 ogsp_fa_1 ogsp_tgmux2_1}
 
 test pinaccess-orientations "each cell in every orientation, beside itself and each kit cell" -body {
     lassign [generate orientations -lef $committedLefs] out code text
@@ -160,7 +160,7 @@ test pinaccess-ports "every signal pin of every instance has a port of its own" 
         }
     }
     list $inputs $outputs [llength $ports] [llength [lsort -unique $ports]] $misnamed
-} -result {286 174 460 460 0}
+} -result {462 268 730 730 0}
 
 test pinaccess-double "a double-height cell stands on an unflipped row pair between stacked kit cells" -body {
     set lefs [file join $cases "pinaccess_{cell}.lef"]
@@ -179,9 +179,9 @@ test pinaccess-double "a double-height cell stands on an unflipped row pair betw
 } -result {0 {6 {ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:FN sg13g2_inv_1:N sg13g2_nand2_1:N} {- ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:N sg13g2_nand2_1:N}} 0 7 1}
 
 test pinaccess-unknown-cell "a cell without a LEF is refused and nothing is written" -body {
-    lassign [generate unknown -cells {ogsp_pg_1 ogsp_fa_1} -lef $committedLefs] out code text
+    lassign [generate unknown -cells {ogsp_pg_1 ogsp_xor2_1} -lef $committedLefs] out code text
     list $code $text [file exists $out]
-} -result [list 1 "pinaccess: ogsp_fa_1 has no LEF ([file join $testRoot views lef ogsp_fa_1.lef])" 0]
+} -result [list 1 "pinaccess: ogsp_xor2_1 has no LEF ([file join $testRoot views lef ogsp_xor2_1.lef])" 0]
 
 test pinaccess-kit-cell "a kit cell in the cell list is refused" -body {
     lassign [generate kit -cells {sg13g2_inv_1} -lef $committedLefs] out code text

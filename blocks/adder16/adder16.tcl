@@ -17,7 +17,7 @@ proc fail {message} {
 # cell here replaces the stand-in in every place it is used.
 set roles {
     input_latch    dlln_stand_in
-    compressor     fa_stand_in
+    compressor     ogsp_fa_1
     core_latch     sg13g2_dlhq_1
     tie_high       sg13g2_tiehi
     pg             ogsp_pg_1
@@ -46,7 +46,7 @@ set rolePins {
     output_latch   {D GATE_N Q}
 }
 
-set standIns {dlln_stand_in fa_stand_in csum4_stand_in}
+set standIns {dlln_stand_in csum4_stand_in}
 
 # The tree inserts no buffers. At 32 bits a merge node drives at most three
 # merges and one group's selects, which ogsp_cm2_2 carries.
@@ -146,7 +146,6 @@ proc place {role name connections} {
     set cell [dict get $roles $role]
     switch -- $cell {
         dlln_stand_in  { dlln_stand_in $name $connections }
-        fa_stand_in    { fa_stand_in $name $connections }
         csum4_stand_in { csum4_stand_in $name $connections }
         default {
             if {$role eq "csum"} {
@@ -167,23 +166,6 @@ proc place {role name connections} {
 proc dlln_stand_in {name connections} {
     instance sg13g2_dllrq_1 $name [list D [dict get $connections D] \
         GATE_N [dict get $connections GATE_N] RESET_B one Q [dict get $connections Q]]
-}
-
-# Full adder with active-low outputs: S_N = !(A ^ B ^ CI), CO_N = !maj(A, B, CI).
-# A compressor whose carry is not used gets no carry gates.
-proc fa_stand_in {name connections} {
-    dict with connections {}
-    set half [wire ${name}_half]
-    instance sg13g2_xor2_1  ${name}_xor  [list A $A B $B X $half]
-    instance sg13g2_xnor2_1 ${name}_xnor [list A $half B $CI Y $S_N]
-    if {$CO_N eq ""} {
-        return
-    }
-    set both [wire ${name}_both_n]
-    set either [wire ${name}_either_n]
-    instance sg13g2_nand2_1 ${name}_nand  [list A $A B $B Y $both]
-    instance sg13g2_o21ai_1 ${name}_o21ai [list A1 $A A2 $B B1 $CI Y $either]
-    instance sg13g2_and2_1  ${name}_and   [list A $both B $either X $CO_N]
 }
 
 # Conditional sums of a 4-bit group, from G_N and P_N of its bits 0 to 2 and

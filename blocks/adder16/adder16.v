@@ -4,7 +4,7 @@
 //
 // roles:
 //   input_latch    dlln_stand_in      48
-//   compressor     fa_stand_in        16
+//   compressor     ogsp_fa_1          16
 //   core_latch     sg13g2_dlhq_1      31
 //   tie_high       sg13g2_tiehi        1
 //   pg             ogsp_pg_1          15
@@ -18,18 +18,17 @@
 // instances:
 //   ogsp_cm2_1          8
 //   ogsp_cm2_2          3
+//   ogsp_fa_1          16
 //   ogsp_pg_1          15
 //   ogsp_tgmux2_1       9
 //   sg13g2_a21oi_1      7
-//   sg13g2_and2_1      15
 //   sg13g2_dlhq_1      31
 //   sg13g2_dllrq_1     64
 //   sg13g2_inv_1        8
-//   sg13g2_nand2_1     15
-//   sg13g2_o21ai_1     22
+//   sg13g2_o21ai_1      7
 //   sg13g2_tiehi        1
-//   sg13g2_xnor2_1     33
-//   sg13g2_xor2_1      39
+//   sg13g2_xnor2_1     17
+//   sg13g2_xor2_1      23
 
 module adder16 (CLK, X, Y, Z, S);
     input         CLK;
@@ -50,52 +49,6 @@ module adder16 (CLK, X, Y, Z, S);
     wire [15:0]  sum1;
     wire [15:0]  sum;
     wire         one;
-    wire         compressor_0_half;
-    wire         compressor_0_both_n;
-    wire         compressor_0_either_n;
-    wire         compressor_1_half;
-    wire         compressor_1_both_n;
-    wire         compressor_1_either_n;
-    wire         compressor_2_half;
-    wire         compressor_2_both_n;
-    wire         compressor_2_either_n;
-    wire         compressor_3_half;
-    wire         compressor_3_both_n;
-    wire         compressor_3_either_n;
-    wire         compressor_4_half;
-    wire         compressor_4_both_n;
-    wire         compressor_4_either_n;
-    wire         compressor_5_half;
-    wire         compressor_5_both_n;
-    wire         compressor_5_either_n;
-    wire         compressor_6_half;
-    wire         compressor_6_both_n;
-    wire         compressor_6_either_n;
-    wire         compressor_7_half;
-    wire         compressor_7_both_n;
-    wire         compressor_7_either_n;
-    wire         compressor_8_half;
-    wire         compressor_8_both_n;
-    wire         compressor_8_either_n;
-    wire         compressor_9_half;
-    wire         compressor_9_both_n;
-    wire         compressor_9_either_n;
-    wire         compressor_10_half;
-    wire         compressor_10_both_n;
-    wire         compressor_10_either_n;
-    wire         compressor_11_half;
-    wire         compressor_11_both_n;
-    wire         compressor_11_either_n;
-    wire         compressor_12_half;
-    wire         compressor_12_both_n;
-    wire         compressor_12_either_n;
-    wire         compressor_13_half;
-    wire         compressor_13_both_n;
-    wire         compressor_13_either_n;
-    wire         compressor_14_half;
-    wire         compressor_14_both_n;
-    wire         compressor_14_either_n;
-    wire         compressor_15_half;
     wire         g_n_1_0;
     wire         p_n_1_0;
     wire         g_n_3_2;
@@ -190,83 +143,22 @@ module adder16 (CLK, X, Y, Z, S);
     sg13g2_dllrq_1 input_latch_x_15 (.D(X[15]), .GATE_N(CLK), .RESET_B(one), .Q(x_q[15]));
     sg13g2_dllrq_1 input_latch_y_15 (.D(Y[15]), .GATE_N(CLK), .RESET_B(one), .Q(y_q[15]));
     sg13g2_dllrq_1 input_latch_z_15 (.D(Z[15]), .GATE_N(CLK), .RESET_B(one), .Q(z_q[15]));
-    sg13g2_xor2_1 compressor_0_xor (.A(x_q[0]), .B(y_q[0]), .X(compressor_0_half));
-    sg13g2_xnor2_1 compressor_0_xnor (.A(compressor_0_half), .B(z_q[0]), .Y(s_n[0]));
-    sg13g2_nand2_1 compressor_0_nand (.A(x_q[0]), .B(y_q[0]), .Y(compressor_0_both_n));
-    sg13g2_o21ai_1 compressor_0_o21ai (.A1(x_q[0]), .A2(y_q[0]), .B1(z_q[0]), .Y(compressor_0_either_n));
-    sg13g2_and2_1 compressor_0_and (.A(compressor_0_both_n), .B(compressor_0_either_n), .X(co_n[0]));
-    sg13g2_xor2_1 compressor_1_xor (.A(x_q[1]), .B(y_q[1]), .X(compressor_1_half));
-    sg13g2_xnor2_1 compressor_1_xnor (.A(compressor_1_half), .B(z_q[1]), .Y(s_n[1]));
-    sg13g2_nand2_1 compressor_1_nand (.A(x_q[1]), .B(y_q[1]), .Y(compressor_1_both_n));
-    sg13g2_o21ai_1 compressor_1_o21ai (.A1(x_q[1]), .A2(y_q[1]), .B1(z_q[1]), .Y(compressor_1_either_n));
-    sg13g2_and2_1 compressor_1_and (.A(compressor_1_both_n), .B(compressor_1_either_n), .X(co_n[1]));
-    sg13g2_xor2_1 compressor_2_xor (.A(x_q[2]), .B(y_q[2]), .X(compressor_2_half));
-    sg13g2_xnor2_1 compressor_2_xnor (.A(compressor_2_half), .B(z_q[2]), .Y(s_n[2]));
-    sg13g2_nand2_1 compressor_2_nand (.A(x_q[2]), .B(y_q[2]), .Y(compressor_2_both_n));
-    sg13g2_o21ai_1 compressor_2_o21ai (.A1(x_q[2]), .A2(y_q[2]), .B1(z_q[2]), .Y(compressor_2_either_n));
-    sg13g2_and2_1 compressor_2_and (.A(compressor_2_both_n), .B(compressor_2_either_n), .X(co_n[2]));
-    sg13g2_xor2_1 compressor_3_xor (.A(x_q[3]), .B(y_q[3]), .X(compressor_3_half));
-    sg13g2_xnor2_1 compressor_3_xnor (.A(compressor_3_half), .B(z_q[3]), .Y(s_n[3]));
-    sg13g2_nand2_1 compressor_3_nand (.A(x_q[3]), .B(y_q[3]), .Y(compressor_3_both_n));
-    sg13g2_o21ai_1 compressor_3_o21ai (.A1(x_q[3]), .A2(y_q[3]), .B1(z_q[3]), .Y(compressor_3_either_n));
-    sg13g2_and2_1 compressor_3_and (.A(compressor_3_both_n), .B(compressor_3_either_n), .X(co_n[3]));
-    sg13g2_xor2_1 compressor_4_xor (.A(x_q[4]), .B(y_q[4]), .X(compressor_4_half));
-    sg13g2_xnor2_1 compressor_4_xnor (.A(compressor_4_half), .B(z_q[4]), .Y(s_n[4]));
-    sg13g2_nand2_1 compressor_4_nand (.A(x_q[4]), .B(y_q[4]), .Y(compressor_4_both_n));
-    sg13g2_o21ai_1 compressor_4_o21ai (.A1(x_q[4]), .A2(y_q[4]), .B1(z_q[4]), .Y(compressor_4_either_n));
-    sg13g2_and2_1 compressor_4_and (.A(compressor_4_both_n), .B(compressor_4_either_n), .X(co_n[4]));
-    sg13g2_xor2_1 compressor_5_xor (.A(x_q[5]), .B(y_q[5]), .X(compressor_5_half));
-    sg13g2_xnor2_1 compressor_5_xnor (.A(compressor_5_half), .B(z_q[5]), .Y(s_n[5]));
-    sg13g2_nand2_1 compressor_5_nand (.A(x_q[5]), .B(y_q[5]), .Y(compressor_5_both_n));
-    sg13g2_o21ai_1 compressor_5_o21ai (.A1(x_q[5]), .A2(y_q[5]), .B1(z_q[5]), .Y(compressor_5_either_n));
-    sg13g2_and2_1 compressor_5_and (.A(compressor_5_both_n), .B(compressor_5_either_n), .X(co_n[5]));
-    sg13g2_xor2_1 compressor_6_xor (.A(x_q[6]), .B(y_q[6]), .X(compressor_6_half));
-    sg13g2_xnor2_1 compressor_6_xnor (.A(compressor_6_half), .B(z_q[6]), .Y(s_n[6]));
-    sg13g2_nand2_1 compressor_6_nand (.A(x_q[6]), .B(y_q[6]), .Y(compressor_6_both_n));
-    sg13g2_o21ai_1 compressor_6_o21ai (.A1(x_q[6]), .A2(y_q[6]), .B1(z_q[6]), .Y(compressor_6_either_n));
-    sg13g2_and2_1 compressor_6_and (.A(compressor_6_both_n), .B(compressor_6_either_n), .X(co_n[6]));
-    sg13g2_xor2_1 compressor_7_xor (.A(x_q[7]), .B(y_q[7]), .X(compressor_7_half));
-    sg13g2_xnor2_1 compressor_7_xnor (.A(compressor_7_half), .B(z_q[7]), .Y(s_n[7]));
-    sg13g2_nand2_1 compressor_7_nand (.A(x_q[7]), .B(y_q[7]), .Y(compressor_7_both_n));
-    sg13g2_o21ai_1 compressor_7_o21ai (.A1(x_q[7]), .A2(y_q[7]), .B1(z_q[7]), .Y(compressor_7_either_n));
-    sg13g2_and2_1 compressor_7_and (.A(compressor_7_both_n), .B(compressor_7_either_n), .X(co_n[7]));
-    sg13g2_xor2_1 compressor_8_xor (.A(x_q[8]), .B(y_q[8]), .X(compressor_8_half));
-    sg13g2_xnor2_1 compressor_8_xnor (.A(compressor_8_half), .B(z_q[8]), .Y(s_n[8]));
-    sg13g2_nand2_1 compressor_8_nand (.A(x_q[8]), .B(y_q[8]), .Y(compressor_8_both_n));
-    sg13g2_o21ai_1 compressor_8_o21ai (.A1(x_q[8]), .A2(y_q[8]), .B1(z_q[8]), .Y(compressor_8_either_n));
-    sg13g2_and2_1 compressor_8_and (.A(compressor_8_both_n), .B(compressor_8_either_n), .X(co_n[8]));
-    sg13g2_xor2_1 compressor_9_xor (.A(x_q[9]), .B(y_q[9]), .X(compressor_9_half));
-    sg13g2_xnor2_1 compressor_9_xnor (.A(compressor_9_half), .B(z_q[9]), .Y(s_n[9]));
-    sg13g2_nand2_1 compressor_9_nand (.A(x_q[9]), .B(y_q[9]), .Y(compressor_9_both_n));
-    sg13g2_o21ai_1 compressor_9_o21ai (.A1(x_q[9]), .A2(y_q[9]), .B1(z_q[9]), .Y(compressor_9_either_n));
-    sg13g2_and2_1 compressor_9_and (.A(compressor_9_both_n), .B(compressor_9_either_n), .X(co_n[9]));
-    sg13g2_xor2_1 compressor_10_xor (.A(x_q[10]), .B(y_q[10]), .X(compressor_10_half));
-    sg13g2_xnor2_1 compressor_10_xnor (.A(compressor_10_half), .B(z_q[10]), .Y(s_n[10]));
-    sg13g2_nand2_1 compressor_10_nand (.A(x_q[10]), .B(y_q[10]), .Y(compressor_10_both_n));
-    sg13g2_o21ai_1 compressor_10_o21ai (.A1(x_q[10]), .A2(y_q[10]), .B1(z_q[10]), .Y(compressor_10_either_n));
-    sg13g2_and2_1 compressor_10_and (.A(compressor_10_both_n), .B(compressor_10_either_n), .X(co_n[10]));
-    sg13g2_xor2_1 compressor_11_xor (.A(x_q[11]), .B(y_q[11]), .X(compressor_11_half));
-    sg13g2_xnor2_1 compressor_11_xnor (.A(compressor_11_half), .B(z_q[11]), .Y(s_n[11]));
-    sg13g2_nand2_1 compressor_11_nand (.A(x_q[11]), .B(y_q[11]), .Y(compressor_11_both_n));
-    sg13g2_o21ai_1 compressor_11_o21ai (.A1(x_q[11]), .A2(y_q[11]), .B1(z_q[11]), .Y(compressor_11_either_n));
-    sg13g2_and2_1 compressor_11_and (.A(compressor_11_both_n), .B(compressor_11_either_n), .X(co_n[11]));
-    sg13g2_xor2_1 compressor_12_xor (.A(x_q[12]), .B(y_q[12]), .X(compressor_12_half));
-    sg13g2_xnor2_1 compressor_12_xnor (.A(compressor_12_half), .B(z_q[12]), .Y(s_n[12]));
-    sg13g2_nand2_1 compressor_12_nand (.A(x_q[12]), .B(y_q[12]), .Y(compressor_12_both_n));
-    sg13g2_o21ai_1 compressor_12_o21ai (.A1(x_q[12]), .A2(y_q[12]), .B1(z_q[12]), .Y(compressor_12_either_n));
-    sg13g2_and2_1 compressor_12_and (.A(compressor_12_both_n), .B(compressor_12_either_n), .X(co_n[12]));
-    sg13g2_xor2_1 compressor_13_xor (.A(x_q[13]), .B(y_q[13]), .X(compressor_13_half));
-    sg13g2_xnor2_1 compressor_13_xnor (.A(compressor_13_half), .B(z_q[13]), .Y(s_n[13]));
-    sg13g2_nand2_1 compressor_13_nand (.A(x_q[13]), .B(y_q[13]), .Y(compressor_13_both_n));
-    sg13g2_o21ai_1 compressor_13_o21ai (.A1(x_q[13]), .A2(y_q[13]), .B1(z_q[13]), .Y(compressor_13_either_n));
-    sg13g2_and2_1 compressor_13_and (.A(compressor_13_both_n), .B(compressor_13_either_n), .X(co_n[13]));
-    sg13g2_xor2_1 compressor_14_xor (.A(x_q[14]), .B(y_q[14]), .X(compressor_14_half));
-    sg13g2_xnor2_1 compressor_14_xnor (.A(compressor_14_half), .B(z_q[14]), .Y(s_n[14]));
-    sg13g2_nand2_1 compressor_14_nand (.A(x_q[14]), .B(y_q[14]), .Y(compressor_14_both_n));
-    sg13g2_o21ai_1 compressor_14_o21ai (.A1(x_q[14]), .A2(y_q[14]), .B1(z_q[14]), .Y(compressor_14_either_n));
-    sg13g2_and2_1 compressor_14_and (.A(compressor_14_both_n), .B(compressor_14_either_n), .X(co_n[14]));
-    sg13g2_xor2_1 compressor_15_xor (.A(x_q[15]), .B(y_q[15]), .X(compressor_15_half));
-    sg13g2_xnor2_1 compressor_15_xnor (.A(compressor_15_half), .B(z_q[15]), .Y(s_n[15]));
+    ogsp_fa_1 compressor_0 (.A(x_q[0]), .B(y_q[0]), .CI(z_q[0]), .S_N(s_n[0]), .CO_N(co_n[0]));
+    ogsp_fa_1 compressor_1 (.A(x_q[1]), .B(y_q[1]), .CI(z_q[1]), .S_N(s_n[1]), .CO_N(co_n[1]));
+    ogsp_fa_1 compressor_2 (.A(x_q[2]), .B(y_q[2]), .CI(z_q[2]), .S_N(s_n[2]), .CO_N(co_n[2]));
+    ogsp_fa_1 compressor_3 (.A(x_q[3]), .B(y_q[3]), .CI(z_q[3]), .S_N(s_n[3]), .CO_N(co_n[3]));
+    ogsp_fa_1 compressor_4 (.A(x_q[4]), .B(y_q[4]), .CI(z_q[4]), .S_N(s_n[4]), .CO_N(co_n[4]));
+    ogsp_fa_1 compressor_5 (.A(x_q[5]), .B(y_q[5]), .CI(z_q[5]), .S_N(s_n[5]), .CO_N(co_n[5]));
+    ogsp_fa_1 compressor_6 (.A(x_q[6]), .B(y_q[6]), .CI(z_q[6]), .S_N(s_n[6]), .CO_N(co_n[6]));
+    ogsp_fa_1 compressor_7 (.A(x_q[7]), .B(y_q[7]), .CI(z_q[7]), .S_N(s_n[7]), .CO_N(co_n[7]));
+    ogsp_fa_1 compressor_8 (.A(x_q[8]), .B(y_q[8]), .CI(z_q[8]), .S_N(s_n[8]), .CO_N(co_n[8]));
+    ogsp_fa_1 compressor_9 (.A(x_q[9]), .B(y_q[9]), .CI(z_q[9]), .S_N(s_n[9]), .CO_N(co_n[9]));
+    ogsp_fa_1 compressor_10 (.A(x_q[10]), .B(y_q[10]), .CI(z_q[10]), .S_N(s_n[10]), .CO_N(co_n[10]));
+    ogsp_fa_1 compressor_11 (.A(x_q[11]), .B(y_q[11]), .CI(z_q[11]), .S_N(s_n[11]), .CO_N(co_n[11]));
+    ogsp_fa_1 compressor_12 (.A(x_q[12]), .B(y_q[12]), .CI(z_q[12]), .S_N(s_n[12]), .CO_N(co_n[12]));
+    ogsp_fa_1 compressor_13 (.A(x_q[13]), .B(y_q[13]), .CI(z_q[13]), .S_N(s_n[13]), .CO_N(co_n[13]));
+    ogsp_fa_1 compressor_14 (.A(x_q[14]), .B(y_q[14]), .CI(z_q[14]), .S_N(s_n[14]), .CO_N(co_n[14]));
+    ogsp_fa_1 compressor_15 (.A(x_q[15]), .B(y_q[15]), .CI(z_q[15]), .S_N(s_n[15]), .CO_N());
     sg13g2_dlhq_1 core_latch_s_0 (.D(s_n[0]), .GATE(CLK), .Q(s_l_n[0]));
     sg13g2_dlhq_1 core_latch_co_0 (.D(co_n[0]), .GATE(CLK), .Q(co_l_n[0]));
     sg13g2_dlhq_1 core_latch_s_1 (.D(s_n[1]), .GATE(CLK), .Q(s_l_n[1]));

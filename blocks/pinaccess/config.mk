@@ -35,3 +35,9 @@ export PINACCESS_PLACE    = $(BLOCK_DIR)/pinaccess.place
 export DONT_BUFFER_PORTS       = 1
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Antenna repair would add diodes on held nets, which OpenROAD refuses
+# (ODB-0373), once the die is wide enough for long port wires. The array
+# judges pin access, and no antenna result of it is claimed.
+export SKIP_ANTENNA_REPAIR          = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1

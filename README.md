@@ -11,8 +11,10 @@ The library holds the cells in the following table. Carries travel active low, s
 | ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | 4.80 x 3.78 |
 | ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | 5.28 x 3.78 |
 | ogsp_cm2_2 | as ogsp_cm2_1, twice the output drive | 9.60 x 3.78 |
+| ogsp_fa_1 | S_N = !(A ^ B ^ CI), CO_N = !maj(A, B, CI), transmission-gate XORs | 16.80 x 3.78 |
+| ogsp_tgmux2_1 | X = S ? A1 : A0, transmission-gate select | 4.80 x 3.78 |
 
-The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
+The transmission-gate cells are described in `doc/transmission_gate_cells.rst`. The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
 
 A device wider than one finger's room in the row (0.96 um n, 1.24 um p) is drawn as two equal fingers that share their diffusion, and a cell with such a device draws every device as two fingers. A finger narrower than a contact's 0.30 um is widened to it at its source and drain, so fingers down to 0.15 um are drawn, and every width from 0.30 um up to 1.92 um n and 2.48 um p can be built. The CDL keeps one line per device with its total width and `ng=2`. The two-finger plans join the halves of a folded stack with short Metal2 straps inside the cell, which the LEF lists as obstructions, so every pin is still reached on Metal1. ogsp_cm2_2 has drive 2, so its tables take the kit's doubled load index, as the kit's drive-2 cells do.
 
