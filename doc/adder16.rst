@@ -121,7 +121,7 @@ The platform's config.mk builds its Liberty list from its own corner lists and d
 
 The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it.
 
-ORFS writes the KLayout technology file that merges the GDS on its first run, with the library's LEF files of that time, and keeps it. When ogsp_tgmux2_1 joined the library, its flipped instances reached the GDS one row height too low, and the sign-off's DRC and LVS of the block failed. ``make adder16`` therefore clears the block's work folder before each run. The results of the route with ogsp_fa_1 and ogsp_tgmux2_1 are listed in the following table (``make adder16`` on the sources of commit COMMIT_FA).
+ORFS writes the KLayout technology file that merges the GDS on its first run, with the library's LEF files of that time, and keeps it. When ogsp_tgmux2_1 joined the library, its flipped instances reached the GDS one row height too low, and the sign-off's DRC and LVS of the block failed. ``make adder16`` therefore clears the block's work folder before each run. The results of the route with ogsp_fa_1 and ogsp_tgmux2_1 are listed in the following table (``make adder16`` on the sources of commit 1ada407).
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The cell area by group is listed in the following table. It is summed from the r
 4 Core path
 ===========
 
-The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results with ogsp_tgmux2_1 as the select are listed in the following table (``make core_path`` on the route of section 2, sources of commit COMMIT_FA). Before, with sg13g2_mux2_1 as the select, the path took 816.5 ps (12.99 FO4) at typ and 1,298.5 ps (13.31 FO4) at slow, in the CI run of a clean clone of commit e73eba5.
+The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results with ogsp_tgmux2_1 as the select are listed in the following table (``make core_path`` on the route of section 2, sources of commit 1ada407). Before, with sg13g2_mux2_1 as the select, the path took 816.5 ps (12.99 FO4) at typ and 1,298.5 ps (13.31 FO4) at slow, in the CI run of a clean clone of commit e73eba5.
 
 .. list-table::
    :header-rows: 1

@@ -159,7 +159,7 @@ The router stores the access points of each pin once for each class of instances
 4 Results
 =========
 
-The figures in this section come from ``tclsh blocks/pinaccess/run.tcl`` on the sources of commit COMMIT_FA, on the 8-core machine with ``NUM_CORES=4``, the first run with ogsp_fa_1 and ogsp_tgmux2_1 in the array. The route ended with no violation (533 after the first iteration, then 340, 223, 52, 9 and 0), an empty route DRC report and no pin without an access point. The router found 32 classes of instances, which is the eight masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 170 s of wall time, 102 s of it in the detailed route, and the whole run with the check took 172 s. The earlier array of the three older cells (commit 3e88346, and the CI run of a clean clone of commit e73eba5) gave the same access points for those cells.
+The figures in this section come from ``tclsh blocks/pinaccess/run.tcl`` on the sources of commit 1ada407, on the 8-core machine with ``NUM_CORES=4``, the first run with ogsp_fa_1 and ogsp_tgmux2_1 in the array. The route ended with no violation (533 after the first iteration, then 340, 223, 52, 9 and 0), an empty route DRC report and no pin without an access point. The router found 32 classes of instances, which is the eight masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 170 s of wall time, 102 s of it in the detailed route, and the whole run with the check took 172 s. The earlier array of the three older cells (commit 3e88346, and the CI run of a clean clone of commit e73eba5) gave the same access points for those cells.
 
 The access points of each pin of each ogsp cell, as the router stored them in that run, are listed in the following table. Each orientation gives the same count. Every cell width is a whole number of 0.48 um sites and the row height is nine 0.42 um tracks, so a mirrored cell meets the tracks at the same offset as an unmirrored one.
 

@@ -71,7 +71,7 @@ The XOR and select paths are non-unate. For each such arc the characteriser find
 
 A cell may name internal nodes with their functions of the inputs (``nodes`` in its ``cell.tcl``). ogsp_tgmux2_1 names mix, and ogsp_fa_1 names half, sum and carry. Each named node must sit within 2% of VDD of the rail that its function gives in every leakage state, and at the start and end of every transient, so a node that floats, loses a threshold drop through a single pass device, or has not settled when the energy window closes stops the characterisation or lengthens the window. A named node that is not a net of the extracted netlist stops the run before any deck is written.
 
-The energy of one transmission-gate arc was checked against C x VDD^2. ``benches/tgmux2_1_energy.sp`` ramps A1 with S high over the slowest slew into 0.3 pF on X, on the netlist that ``signoff extract`` writes, and the test ``bench-4`` of ``tests/compare.test`` compares it with the typical Liberty. In ``make test`` on the sources of commit 6e3837f the supply gave 442.98 fJ against C x VDD^2 of 432.00 fJ, and the remaining internal energy of 10.97 fJ agreed with the Liberty's rise_power of 10.98 fJ.
+The energy of one transmission-gate arc was checked against C x VDD^2. ``benches/tgmux2_1_energy.sp`` ramps A1 with S high over the slowest slew into 0.3 pF on X, on the netlist that ``signoff extract`` writes, and the test ``bench-4`` of ``tests/compare.test`` compares it with the typical Liberty. In ``make test`` on the sources of commit 6e3837f (and again on 1ada407) the supply gave 442.98 fJ against C x VDD^2 of 432.00 fJ, and the remaining internal energy of 10.97 fJ agreed with the Liberty's rise_power of 10.98 fJ.
 
 4 Figures
 =========
