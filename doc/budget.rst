@@ -7,7 +7,7 @@ The budgets below are wall times for the 8-core machine and for a 2-core one. Ch
 1 Steps
 =======
 
-The steps and their budgets are listed in the following table. The library holds ogsp_pg_1, ogsp_cm2_1 and ogsp_cm2_2, the kit reference eight kit cells, and adder16 and the pin-access array go through ORFS. Both are extracted with rc and share the pool of ``views all``, which prints the ngspice time of each part.
+The steps and their budgets are listed in the following table. The library holds ogsp_pg_1, ogsp_cm2_1, ogsp_cm2_2, ogsp_fa_1 and ogsp_tgmux2_1, the kit reference twelve kit cells, and adder16 and the pin-access array go through ORFS. Both are extracted with rc and share the pool of ``views all``, which prints the ngspice time of each part.
 
 .. list-table::
    :header-rows: 1
@@ -24,15 +24,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - Characterise the library at both corners
      - 8 min (60 core-min)
      - 30 min
-     - 17.3 to 17.7 core-minutes for the three cells (``views all``, commits c091e0c, 4a1f3e6 and b77c338)
+     - 65.4 core-minutes for the five cells, over the budget of 60, of which ogsp_fa_1's non-unate arcs take the most (``.ci/run``, 8 cores, clean clone of commit d397bbe). The three older cells took 17.3 to 17.7 core-minutes (commits c091e0c, 4a1f3e6 and b77c338).
    * - Characterise the kit reference at both corners
      - 4 min (30 core-min)
      - 15 min
-     - 10.4 to 11.1 core-minutes for the eight kit cells, in the same pool (same runs)
+     - 26.2 core-minutes for the twelve kit cells, in the same pool (same run). The eight cells before took 10.4 to 11.1 core-minutes.
    * - ``views all``, library and kit reference together
      - 12 min
      - 45 min
-     - 222 to 248 s on 8 cores and 878 s on 2 cores (section 2 and commit 4a1f3e6)
+     - 999 s on 8 cores and 2,576 s on 2 cores (clean clones of commit d397bbe), over the budgets of 12 and 45 min. The last jobs to finish are single non-unate arcs of ogsp_fa_1, each one session of 196 transients, so the pool runs on one core at its end.
    * - ``signoff run signoff/kitref.toml``
      - 5 min
      - 15 min
@@ -40,15 +40,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - adder16, twin and pin-access array through ORFS
      - 8 min
      - 15 min
-     - adder16 81 s and the pin-access array 74 s on 8 cores, 101 s and 86 s on 2 cores (``.ci/run``, clean clones of commit e73eba5). The twin is not built yet.
+     - adder16 93 s and the pin-access array 149 s on 8 cores, 111 s and 184 s on 2 cores (``.ci/run``, clean clones of commit d397bbe). The twin is not built yet.
    * - Project tests
      - 6 min
      - 12 min
-     - 76 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit e73eba5)
+     - 94 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit d397bbe)
    * - ``signoff run signoff/ogsparse.toml``, whole
      - 15 min
      - 30 min
-     - about 40 s with the routed block and five faults (``.ci/run``, 8 cores, clean clone of commit e73eba5, its wall time less the timed steps and the kit reference's run)
+     - about 80 s for both configurations with the routed block and five faults (``.ci/run``, 8 cores, clean clone of commit d397bbe, its wall time less the timed steps)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 110 min
@@ -90,3 +90,9 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit e73eba5, held to two cores, empty HOME
      - 2
      - 1,197 s: ``views all`` 781 s (25.3 core-minutes of ngspice), adder16 101 s, pin-access array 86 s, core path 9 s, tests 94 s
+   * - clean clone of commit d397bbe (ogsp_fa_1, ogsp_tgmux2_1 and four more kit cells), empty HOME
+     - 8
+     - 1,431 s: ``views all`` 999 s (91.6 core-minutes of ngspice: library 65.4, kit reference 26.2), adder16 93 s, pin-access array 149 s, core path 8 s, tests 94 s
+   * - clean clone of commit d397bbe, held to two cores, empty HOME
+     - 2
+     - 3,160 s: ``views all`` 2,576 s (82.8 core-minutes of ngspice: library 58.5, kit reference 24.3), adder16 111 s, pin-access array 184 s, core path 8 s, tests 113 s

@@ -62,7 +62,7 @@ The full adder gives S_N = !(A ^ B ^ CI) and CO_N = !maj(A, B, CI), the active-l
      - CI while half_n is high, !CI while it is low
      - sum = A ^ B ^ CI, output S_N
 
-The regions sit side by side in one row, each drawn as ogsp_tgmux2_1 with its own Metal2 straps. The nets between regions (b_n, ci_n and half_n) run on Metal2 at the heights of tracks 4 and 5, which no region strap uses. The cell has 40 devices and is 16.80 x 3.78 um, wider than the five kit gates that it replaces in adder16 (54.4 um2 in all). A layout of the 28-device form, with the three transmission-gate pairs sharing their inverters, was tried first and could not be wired, because every pair leaves its two data nets crossing and the compact row had no room for the Metal2 that three pairs need.
+The regions sit side by side in one row, each drawn as ogsp_tgmux2_1 with its own Metal2 straps. The nets between regions (b_n, ci_n and half_n) run on Metal2 at the heights of tracks 4 and 5, which no region strap uses. The cell has 40 devices and is 16.80 x 3.78 um, wider than the five kit gates that it replaces in adder16 (54.4 um2 in all). The layout draws one finger per device and builds only near its library sizing (a row in ``signoff/pending``). A layout of the 28-device form, with the three transmission-gate pairs sharing their inverters, was tried first and could not be wired, because every pair leaves its two data nets crossing and the compact row had no room for the Metal2 that three pairs need.
 
 3 Characterisation
 ==================
