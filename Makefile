@@ -8,6 +8,16 @@ NUM_CORES ?= $(shell nproc)
 ORFS       = $(MAKE) -C $(FLOW_HOME) WORK_HOME=$(CURDIR)/build/orfs NUM_CORES=$(NUM_CORES)
 
 .PHONY: all views layout install adder16 core_path pinaccess test template signoff comparison clean
+.DELETE_ON_ERROR:
+
+# ---- built files that the tests read --------------------------------------------
+
+VIEW_SOURCES = ogsparse.tcl $(wildcard lib/*.tcl lib/*/* cells/*/* tech/*) \
+               $(wildcard signoff/*.toml)
+BUILT_VIEWS  = build/views/lib/ogsparse_typ_1p20V_25C.lib build/kitref/lib/kitref_typ_1p20V_25C.lib
+ROUTED       = build/orfs/results/ihp-sg13g2/adder16/base/6_final.v
+ROUTE_INPUTS = $(addprefix blocks/adder16/,adder16.v adder16.sdc config.mk keep_cells.tcl) \
+               tech/make_tracks.tcl
 
 all: views adder16
 
@@ -37,8 +47,17 @@ pinaccess:
 core_path:
 	$(TCLSH) blocks/adder16/core_path.tcl
 
-test:
+# The benches of the tests read the built views, the kit reference and the
+# routed adder16, so a fresh clone builds them first and a changed source
+# builds them again.
+test: $(BUILT_VIEWS) $(ROUTED)
 	$(TCLSH) tests/all.tcl
+
+$(BUILT_VIEWS) &: $(VIEW_SOURCES)
+	$(TCLSH) ogsparse.tcl views all
+
+$(ROUTED): $(BUILT_VIEWS) $(ROUTE_INPUTS)
+	$(MAKE) adder16
 
 template:
 	$(TCLSH) tech/template.tcl
