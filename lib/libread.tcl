@@ -15,9 +15,6 @@ proc ::ogsp::libread::parse {text {source Liberty}} {
     set position 0
     set top [dict create type "" args {} attributes {} groups {}]
     set groups [body $tokens position $source 0]
-    if {$position < [llength $tokens]} {
-        error "$source: unexpected '[lindex $tokens $position]'"
-    }
     if {[llength $groups] != 1} {
         error "$source: holds [llength $groups] top groups, not one library"
     }
@@ -101,7 +98,7 @@ proc ::ogsp::libread::body {tokens positionName source depth {groupName ""}} {
 # ---- reading -------------------------------------------------------------------
 
 proc ::ogsp::libread::read {path} {
-    if {![file readable $path]} {
+    if {![file isfile $path] || ![file readable $path]} {
         error "cannot read Liberty $path"
     }
     set channel [open $path r]
@@ -192,6 +189,13 @@ proc ::ogsp::libread::table {library group} {
             }
             if {!$found} {
                 error "$owner has no $key and its template $template gives none"
+            }
+        }
+    }
+    dict for {key index} $indices {
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            if {$high <= $low} {
+                error "$owner: $key does not rise from $low to $high"
             }
         }
     }

@@ -8,6 +8,11 @@ tcltest::configure -verbose {pass error}
 set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 tcltest::configure -tmpdir [file join $scratch ogsparse-tests-[pid]]
 
+# tcltest makes the -tmpdir folder but never removes it
+proc ::tcltest::cleanupTestsHook {} {
+    file delete -force [::tcltest::temporaryDirectory]
+}
+
 set testRoot [file dirname [file dirname [file normalize [info script]]]]
 
 # Runs a command with its exit code, output and error text as one list

@@ -10,6 +10,8 @@ set check [file join $block access.tcl]
 set cases [file join $testRoot tests cases]
 set committedLefs [file join $testRoot views lef "{cell}.lef"]
 set kitLef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+set caseLefs [file join $cases "pinaccess_{cell}.lef"]
+set absent [file join [tcltest::temporaryDirectory] absent]
 
 # ---- helpers -----------------------------------------------------------------
 
@@ -20,6 +22,12 @@ proc generate {name args} {
     lappend generated $out
     file delete -force $out
     return [list $out {*}[run_command tclsh $generator -out $out {*}$args]]
+}
+
+# Exit code and output of a generation, and whether its folder was made
+proc refusal {name args} {
+    lassign [generate $name {*}$args] out code text
+    list $code $text [file exists $out]
 }
 
 # Width in sites, from the first SIZE after the macro's name
@@ -202,6 +210,130 @@ test pinaccess-no-cells "a configuration without a cells array is refused" -body
     lassign [generate nocells -config [file join $cases pinaccess_nocells.toml]] out code text
     list $code $text [file exists $out]
 } -result [list 1 "pinaccess: [file join $cases pinaccess_nocells.toml] has no cells array in its \[library\] table" 0]
+
+# ---- refused inputs ------------------------------------------------------------
+
+# Options
+test pinaccess-odd-options "an option without its value is refused" -body {
+    refusal pairs -cells
+} -result [list 1 "pinaccess: options come in pairs: -out [file join [tcltest::temporaryDirectory] pairs] -cells" 0]
+
+test pinaccess-unknown-option "a misspelt option is refused with the known ones" -body {
+    refusal option -cell ogsp_pg_1
+} -result {1 {pinaccess: unknown option -cell (known: -config, -cells, -lef, -kitlef, -template, -out)} 0}
+
+# Row template
+test pinaccess-template-missing "a missing row template is refused" -body {
+    refusal template -template $absent.tcl.out
+} -result [list 1 "pinaccess: cannot read the row template $absent.tcl.out" 0]
+
+test pinaccess-template-key "a row template without the double row height is refused" -body {
+    refusal key -template [file join $cases pinaccess_template.tcl]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_template.tcl] has no double_row_height" 0]
+
+test pinaccess-template-none "a row template that sets no template is refused" -body {
+    refusal none -template [file join $cases pinaccess_template_none.tcl]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_template_none.tcl] sets no template dictionary" 0]
+
+test pinaccess-template-broken "a row template that Tcl cannot read is refused on one line" -body {
+    refusal broken -template [file join $cases pinaccess_template_broken.tcl]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_template_broken.tcl]: missing close-brace" 0]
+
+test pinaccess-template-zero "a row template with a site width of zero is refused" -body {
+    refusal zero -template [file join $cases pinaccess_template_zero.tcl]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_template_zero.tcl]: site_width '0' is not a length above zero" 0]
+
+# Sign-off configuration and cell list
+test pinaccess-config-missing "a missing sign-off configuration is refused" -body {
+    refusal config -config $absent.toml
+} -result [list 1 "pinaccess: cannot read $absent.toml" 0]
+
+test pinaccess-config-folder "a folder given as the sign-off configuration is refused" -body {
+    refusal folder -config $cases
+} -result [list 1 "pinaccess: cannot read $cases" 0]
+
+test pinaccess-unquoted-cell "a bare name in the cells array is refused" -body {
+    refusal unquoted -config [file join $cases pinaccess_unquoted.toml]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_unquoted.toml]: 'ogsp_cm2_1' in the cells array is not a string" 0]
+
+test pinaccess-empty-cells "an empty cells array is refused" -body {
+    refusal empty -config [file join $cases pinaccess_empty.toml]
+} -result {1 {pinaccess: no cells to place} 0}
+
+test pinaccess-lef-pattern "a LEF pattern without {cell} is refused" -body {
+    refusal pattern -lef [file join $cases pinaccess_ogsp_tall_1.lef]
+} -result [list 1 "pinaccess: the LEF pattern [file join $cases pinaccess_ogsp_tall_1.lef] has no {cell}" 0]
+
+# Kit LEF
+test pinaccess-no-pdk "without PDK_ROOT or -kitlef the kit LEF is refused" -setup {
+    set savedRoot $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    refusal nopdk
+} -cleanup {
+    set env(PDK_ROOT) $savedRoot
+} -result {1 {pinaccess: PDK_ROOT is not set} 0}
+
+test pinaccess-kit-missing "a missing kit LEF is refused" -body {
+    refusal kitlef -kitlef $absent.lef
+} -result [list 1 "pinaccess: cannot read $absent.lef" 0]
+
+test pinaccess-kit-macro "a kit LEF without the neighbour cells is refused" -body {
+    refusal kitmacro -kitlef [file join $cases pinaccess_ogsp_tall_1.lef]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_tall_1.lef] has no MACRO sg13g2_inv_1" 0]
+
+test pinaccess-kit-tall "a neighbour cell two rows high is refused" -body {
+    refusal kittall -kitlef [file join $cases pinaccess_kit_tall.lef]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_kit_tall.lef]: sg13g2_and2_1 is not one row high" 0]
+
+test pinaccess-kit-site "a neighbour cell on another site is refused" -body {
+    refusal kitsite -kitlef [file join $cases pinaccess_kit_site.lef]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_kit_site.lef]: sg13g2_and2_1 is on site 'DoubleCoreSite', not CoreSite" 0]
+
+# Cell LEFs
+test pinaccess-size-height "a SIZE height that is not a number is refused" -body {
+    refusal sizeheight -cells ogsp_sizeheight_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizeheight_1.lef]: MACRO ogsp_sizeheight_1 has a malformed SIZE" 0]
+
+test pinaccess-size-width "a SIZE width that is not a number is refused" -body {
+    refusal sizewidth -cells ogsp_sizewidth_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizewidth_1.lef]: MACRO ogsp_sizewidth_1 has a malformed SIZE" 0]
+
+test pinaccess-size-by "a SIZE without BY is refused" -body {
+    refusal sizeby -cells ogsp_sizeby_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizeby_1.lef]: MACRO ogsp_sizeby_1 has a malformed SIZE" 0]
+
+test pinaccess-size-words "a SIZE with a third length is refused" -body {
+    refusal sizewords -cells ogsp_sizewords_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizewords_1.lef]: MACRO ogsp_sizewords_1 has a malformed SIZE" 0]
+
+test pinaccess-size-zero "a SIZE of no width is refused" -body {
+    refusal sizezero -cells ogsp_sizezero_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizezero_1.lef]: MACRO ogsp_sizezero_1 has a malformed SIZE" 0]
+
+test pinaccess-size-nan "a SIZE height of NaN is refused" -body {
+    refusal sizenan -cells ogsp_sizenan_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizenan_1.lef]: MACRO ogsp_sizenan_1 has a malformed SIZE" 0]
+
+test pinaccess-unsized "a macro without SIZE is refused" -body {
+    refusal unsized -cells ogsp_unsized_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_unsized_1.lef]: MACRO ogsp_unsized_1 has no SIZE" 0]
+
+test pinaccess-inout "an INOUT signal pin is refused" -body {
+    refusal inout -cells ogsp_inout_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_inout_1.lef]: pin A of ogsp_inout_1 is 'INOUT', neither INPUT nor OUTPUT" 0]
+
+test pinaccess-no-signal "a macro with supply pins only is refused" -body {
+    refusal power -cells ogsp_power_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_power_1.lef]: MACRO ogsp_power_1 has no signal pin" 0]
+
+test pinaccess-height "a cell between one and two rows high is refused" -body {
+    refusal short -cells ogsp_short_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_short_1.lef]: ogsp_short_1 is 5.04 um high, neither one nor two rows" 0]
+
+test pinaccess-site "a double-height cell on the single-height site is refused" -body {
+    refusal site -cells ogsp_site_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_site_1.lef]: ogsp_site_1 is 7.56 um high on site 'CoreSite', not DoubleCoreSite" 0]
 
 # ---- check ---------------------------------------------------------------------
 

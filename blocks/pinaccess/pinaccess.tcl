@@ -12,6 +12,17 @@ proc fail {message} {
     exit 1
 }
 
+# A folder passes 'file readable', and reading it would end in a stack trace
+proc readable {path} {
+    return [expr {[file isfile $path] && [file readable $path]}]
+}
+
+# LEF and template lengths are plain decimals above zero. 'string is double'
+# alone would let NaN, Inf and 1e400 through to the arithmetic.
+proc length {text} {
+    return [expr {[regexp {^((0|[1-9]\d*)(\.\d*)?|\.\d+)$} $text] && $text > 0 && $text < 1e6}]
+}
+
 proc read_text {path} {
     set channel [open $path r]
     set text [read $channel]
@@ -34,14 +45,26 @@ foreach {name value} $argv {
 }
 
 set templatePath [dict get $options -template]
-if {![file readable $templatePath]} {
+if {![readable $templatePath]} {
     fail "cannot read the row template $templatePath"
 }
-source $templatePath
-foreach key {site_name site_width row_height track_x_pitch track_y_pitch double_site_name
-        double_row_height} {
+if {[catch {source $templatePath} message]} {
+    fail "$templatePath: $message"
+}
+if {![info exists template] || [catch {dict size $template}]} {
+    fail "$templatePath sets no template dictionary"
+}
+foreach key {site_name double_site_name} {
+    if {![dict exists $template $key] || [dict get $template $key] eq ""} {
+        fail "$templatePath has no $key"
+    }
+}
+foreach key {site_width row_height track_x_pitch track_y_pitch double_row_height} {
     if {![dict exists $template $key]} {
         fail "$templatePath has no $key"
+    }
+    if {![length [dict get $template $key]]} {
+        fail "$templatePath: $key '[dict get $template $key]' is not a length above zero"
     }
 }
 
@@ -64,7 +87,7 @@ set trackY [nanometres [dict get $template track_y_pitch]]
 
 # The [library] table of the sign-off configuration, as its lines
 proc library_table {path} {
-    if {![file readable $path]} {
+    if {![readable $path]} {
         fail "cannot read $path"
     }
     set inside 0
@@ -134,7 +157,7 @@ if {$kitLef eq ""} {
     }
     set kitLef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
 }
-if {![file readable $kitLef]} {
+if {![readable $kitLef]} {
     fail "cannot read $kitLef"
 }
 
@@ -160,8 +183,7 @@ proc lef_macro {text name path} {
             switch -- $keyword {
                 SIZE {
                     if {[llength $words] != 4 || [lindex $words 2] ne "BY"
-                            || ![string is double -strict [lindex $words 1]]
-                            || ![string is double -strict [lindex $words 3]]} {
+                            || ![length [lindex $words 1]] || ![length [lindex $words 3]]} {
                         fail "$path: MACRO $name has a malformed SIZE"
                     }
                     set width [nanometres [lindex $words 1]]
@@ -219,12 +241,15 @@ foreach name $neighbours {
     if {[dict get $macro height] != $rowHeight} {
         fail "$kitLef: $name is not one row high"
     }
+    if {[dict get $macro site] ne [dict get $template site_name]} {
+        fail "$kitLef: $name is on site '[dict get $macro site]', not [dict get $template site_name]"
+    }
     dict set masters $name $macro
 }
 
 foreach cell $cells {
     set path [string map [list "{cell}" $cell] $lefPattern]
-    if {![file readable $path]} {
+    if {![readable $path]} {
         fail "$cell has no LEF ($path)"
     }
     set macro [lef_macro [read_text $path] $cell $path]

@@ -1,3 +1,4 @@
+# pinaccess_nocells.toml : sign-off configuration without a cells array
 [library]
 layout = "build/gds/{cell}.gds"
 lef    = ["views/lef/{cell}.lef"]

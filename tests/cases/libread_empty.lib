@@ -1,0 +1,1 @@
+/* libread_empty.lib : comments and no group */

@@ -1,0 +1,25 @@
+# pinaccess_kit_tall.lef : kit abstracts of the array's neighbours, sg13g2_and2_1 two rows high
+MACRO sg13g2_inv_1
+  SIZE 1.44 BY 3.78 ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+END sg13g2_inv_1
+MACRO sg13g2_nand2_1
+  SIZE 1.92 BY 3.78 ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+END sg13g2_nand2_1
+MACRO sg13g2_and2_1
+  SIZE 2.4 BY 7.56 ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+  END A
+END sg13g2_and2_1
