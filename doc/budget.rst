@@ -2,7 +2,7 @@
 Budgets
 =======
 
-The budgets below are wall times for the 8-core machine and for a 2-core one. Characterisation is also given in core-minutes, because its jobs spread over every core. A measured figure replaces an estimate as each step is built, and names the run that made it.
+The budgets below are wall times for the 8-core machine and for a 2-core one. Characterisation is also given in core-minutes, because its jobs spread over every core. A measured figure replaces an estimate as each step is built, and names the run that made it. Every budget that a measured run misses is a row in ``signoff/pending`` until a later run brings it back.
 
 1 Steps
 =======
@@ -22,20 +22,20 @@ The steps and their budgets are listed in the following table. The library holds
      - 10 s
      - 0.9 to 1.5 s for each of the three cells with rc extraction (``cell build``, 8 cores, commit 4a1f3e6)
    * - Characterise the library at both corners
-     - 8 min (60 core-min)
-     - 30 min
-     - 65.4 core-minutes for the five cells, over the budget of 60, of which ogsp_fa_1's non-unate arcs take the most (``.ci/run``, 8 cores, clean clone of commit d397bbe). The three older cells took 17.3 to 17.7 core-minutes (commits c091e0c, 4a1f3e6 and b77c338).
+     - 15 min (110 core-min for the nine cells, of which 60 for ogsp_csum4_1)
+     - 55 min
+     - 63.1 core-minutes for the five cells (``make test`` in a clean clone of commit 3a8f90b, 8 cores) and 65.4 (``.ci/run``, 8 cores, clean clone of commit d397bbe), over the 50 core-minutes left for the eight cells other than ogsp_csum4_1. ogsp_fa_1's non-unate arcs take the most. The three older cells took 17.3 to 17.7 core-minutes (commits c091e0c, 4a1f3e6 and b77c338).
    * - Characterise the kit reference at both corners
-     - 4 min (30 core-min)
-     - 15 min
-     - 26.2 core-minutes for the twelve kit cells, in the same pool (same run). The eight cells before took 10.4 to 11.1 core-minutes.
+     - 4 min (25 core-min with the twin's cells)
+     - 13 min
+     - 26.0 and 26.2 core-minutes for the twelve kit cells, in the same pool (same two runs), over the budget before the twin's cells are added. The eight cells before took 10.4 to 11.1 core-minutes.
    * - ``views all``, library and kit reference together
      - 12 min
      - 45 min
-     - 999 s on 8 cores and 2,576 s on 2 cores (clean clones of commit d397bbe), over the budgets of 12 and 45 min. The last jobs to finish are single non-unate arcs of ogsp_fa_1, each one session of 196 transients, so the pool runs on one core at its end.
+     - 931.8 s on 8 cores (``make test`` in a clean clone of commit 3a8f90b) and 999 s (``.ci/run``, clean clone of commit d397bbe), over the budget of 12 min. 2,749.3 s held to two cores (``make test`` in a clean clone of commit d7c79ed), over the budget of 45 min, and 2,576 s (clean clone of commit d397bbe). The last jobs to finish are single non-unate arcs of ogsp_fa_1, each one session of 196 transients, so the pool runs on one core at its end.
    * - ``signoff run signoff/kitref.toml``
-     - 5 min
-     - 15 min
+     - 1 min
+     - 2 min
      - 7 s (8 cores, commit 4a1f3e6)
    * - adder16, twin and pin-access array through ORFS
      - 8 min
@@ -46,8 +46,8 @@ The steps and their budgets are listed in the following table. The library holds
      - 12 min
      - 94 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit d397bbe)
    * - ``signoff run signoff/ogsparse.toml``, whole
-     - 15 min
-     - 30 min
+     - 5 min
+     - 10 min
      - about 80 s for both configurations with the routed block and five faults (``.ci/run``, 8 cores, clean clone of commit d397bbe, its wall time less the timed steps)
    * - ``.ci/run`` from a clean clone
      - 45 min
@@ -57,7 +57,7 @@ The steps and their budgets are listed in the following table. The library holds
 2 CI
 ====
 
-``.ci/run`` prints its wall time and the core count as its last line. The runs in the following table were made on a clean clone with an empty ``HOME``. The 2-core runs were held to two cores of the 8-core machine with ``taskset -c 0,1``.
+``.ci/run`` prints its wall time and the core count as its last line. The runs in the following table were made on a clean clone with an empty ``HOME``. The 2-core runs were held to two cores of the 8-core machine with ``taskset -c 0,1``. CI on two cores must stay under the hard limit of 120 minutes. No such run has been made with the nine cells of the first release yet, so ``signoff/pending`` carries a row until one is measured under it.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +96,22 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit d397bbe, held to two cores, empty HOME
      - 2
      - 3,160 s: ``views all`` 2,576 s (82.8 core-minutes of ngspice: library 58.5, kit reference 24.3), adder16 111 s, pin-access array 184 s, core path 8 s, tests 113 s
+
+3 First test run
+================
+
+In a fresh clone ``make test`` first runs ``views all`` and routes adder16, because some of its benches read the built views, the kit reference and the routed netlist. The runs in the following table were made on a clean clone with an empty ``HOME`` and nothing built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 40
+
+   * - Run
+     - Cores
+     - Wall time
+   * - ``make test`` in a clean clone of commit 3a8f90b
+     - 8
+     - 1,124 s: ``views all`` 931.8 s (89.1 core-minutes of ngspice: library 63.1, kit reference 26.0), 346 tests passed
+   * - ``make test`` in a clean clone of commit d7c79ed, held to two cores
+     - 2
+     - 2,946 s: ``views all`` 2,749.3 s (88.7 core-minutes of ngspice: library 63.3, kit reference 25.4), 404 tests passed

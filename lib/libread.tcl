@@ -13,7 +13,6 @@ proc ::ogsp::libread::parse {text {source Liberty}} {
     regsub -all {\\\r?\n} $text " " text
     set tokens [regexp -all -inline {"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
     set position 0
-    set top [dict create type "" args {} attributes {} groups {}]
     set groups [body $tokens position $source 0]
     if {[llength $groups] != 1} {
         error "$source: holds [llength $groups] top groups, not one library"

@@ -235,6 +235,10 @@ test pinaccess-template-none "a row template that sets no template is refused" -
     refusal none -template [file join $cases pinaccess_template_none.tcl]
 } -result [list 1 "pinaccess: [file join $cases pinaccess_template_none.tcl] sets no template dictionary" 0]
 
+test pinaccess-template-odd "a row template whose dictionary lacks a value is refused" -body {
+    refusal odd -template [file join $cases pinaccess_template_odd.tcl]
+} -result [list 1 "pinaccess: [file join $cases pinaccess_template_odd.tcl] sets no template dictionary" 0]
+
 test pinaccess-template-broken "a row template that Tcl cannot read is refused on one line" -body {
     refusal broken -template [file join $cases pinaccess_template_broken.tcl]
 } -result [list 1 "pinaccess: [file join $cases pinaccess_template_broken.tcl]: missing close-brace" 0]
@@ -314,6 +318,10 @@ test pinaccess-size-zero "a SIZE of no width is refused" -body {
 test pinaccess-size-nan "a SIZE height of NaN is refused" -body {
     refusal sizenan -cells ogsp_sizenan_1 -lef $caseLefs
 } -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizenan_1.lef]: MACRO ogsp_sizenan_1 has a malformed SIZE" 0]
+
+test pinaccess-size-huge "a SIZE width of one metre is refused" -body {
+    refusal sizehuge -cells ogsp_sizehuge_1 -lef $caseLefs
+} -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_sizehuge_1.lef]: MACRO ogsp_sizehuge_1 has a malformed SIZE" 0]
 
 test pinaccess-unsized "a macro without SIZE is refused" -body {
     refusal unsized -cells ogsp_unsized_1 -lef $caseLefs

@@ -54,15 +54,13 @@ if {[catch {source $templatePath} message]} {
 if {![info exists template] || [catch {dict size $template}]} {
     fail "$templatePath sets no template dictionary"
 }
-foreach key {site_name double_site_name} {
-    if {![dict exists $template $key] || [dict get $template $key] eq ""} {
+foreach key {site_name site_width row_height track_x_pitch track_y_pitch double_site_name
+        double_row_height} {
+    if {![dict exists $template $key]} {
         fail "$templatePath has no $key"
     }
 }
 foreach key {site_width row_height track_x_pitch track_y_pitch double_row_height} {
-    if {![dict exists $template $key]} {
-        fail "$templatePath has no $key"
-    }
     if {![length [dict get $template $key]]} {
         fail "$templatePath: $key '[dict get $template $key]' is not a length above zero"
     }
