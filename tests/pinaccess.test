@@ -171,11 +171,10 @@ test pinaccess-ports "every signal pin of every instance has a port of its own" 
 } -result {462 268 730 730 0}
 
 test pinaccess-double "a double-height cell stands on an unflipped row pair between stacked kit cells" -body {
-    set lefs [file join $cases "pinaccess_{cell}.lef"]
-    lassign [generate double -cells ogsp_tall_1 -lef $lefs] out code text
-    set found [neighbours [placed_rows $out $lefs]]
+    lassign [generate double -cells ogsp_tall_1 -lef $caseLefs] out code text
+    set found [neighbours [placed_rows $out $caseLefs]]
     set stacked 0
-    dict for {row entries} [placed_rows $out $lefs] {
+    dict for {row entries} [placed_rows $out $caseLefs] {
         foreach entry $entries {
             if {[string match sg13g2_* [lindex $entry 2]] && $row % 2} {
                 incr stacked
@@ -187,28 +186,23 @@ test pinaccess-double "a double-height cell stands on an unflipped row pair betw
 } -result {0 {6 {ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:FN sg13g2_inv_1:N sg13g2_nand2_1:N} {- ogsp_tall_1:FN ogsp_tall_1:N sg13g2_and2_1:N sg13g2_inv_1:N sg13g2_nand2_1:N}} 0 7 1}
 
 test pinaccess-unknown-cell "a cell without a LEF is refused and nothing is written" -body {
-    lassign [generate unknown -cells {ogsp_pg_1 ogsp_xor2_1} -lef $committedLefs] out code text
-    list $code $text [file exists $out]
+    refusal unknown -cells {ogsp_pg_1 ogsp_xor2_1} -lef $committedLefs
 } -result [list 1 "pinaccess: ogsp_xor2_1 has no LEF ([file join $testRoot views lef ogsp_xor2_1.lef])" 0]
 
 test pinaccess-kit-cell "a kit cell in the cell list is refused" -body {
-    lassign [generate kit -cells {sg13g2_inv_1} -lef $committedLefs] out code text
-    list $code $text [file exists $out]
+    refusal kit -cells {sg13g2_inv_1} -lef $committedLefs
 } -result {1 {pinaccess: 'sg13g2_inv_1' is not an ogsp cell name} 0}
 
 test pinaccess-twice "a cell listed twice is refused" -body {
-    lassign [generate twice -cells {ogsp_pg_1 ogsp_pg_1} -lef $committedLefs] out code text
-    list $code $text [file exists $out]
+    refusal twice -cells {ogsp_pg_1 ogsp_pg_1} -lef $committedLefs
 } -result {1 {pinaccess: ogsp_pg_1 is listed twice} 0}
 
 test pinaccess-width "a cell 0.01 um past whole sites is refused" -body {
-    lassign [generate wide -cells ogsp_wide_1 -lef [file join $cases "pinaccess_{cell}.lef"]] out code text
-    list $code $text [file exists $out]
+    refusal wide -cells ogsp_wide_1 -lef $caseLefs
 } -result [list 1 "pinaccess: [file join $cases pinaccess_ogsp_wide_1.lef]: MACRO ogsp_wide_1 is 2.89 um wide, not a whole number of sites" 0]
 
 test pinaccess-no-cells "a configuration without a cells array is refused" -body {
-    lassign [generate nocells -config [file join $cases pinaccess_nocells.toml]] out code text
-    list $code $text [file exists $out]
+    refusal nocells -config [file join $cases pinaccess_nocells.toml]
 } -result [list 1 "pinaccess: [file join $cases pinaccess_nocells.toml] has no cells array in its \[library\] table" 0]
 
 # ---- refused inputs ------------------------------------------------------------

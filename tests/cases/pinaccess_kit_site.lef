@@ -1,4 +1,4 @@
-# pinaccess_kit_tall.lef : kit abstracts of the array's neighbours, sg13g2_and2_1 on another site
+# pinaccess_kit_site.lef : kit abstracts of the array's neighbours, sg13g2_and2_1 on another site
 MACRO sg13g2_inv_1
   SIZE 1.44 BY 3.78 ;
   SITE CoreSite ;
