@@ -23,7 +23,11 @@ if {[dict get $options -run] eq ""} {
 set firstStage {MN0 MN1 MN2 MN4 MN5 MP0 MP1 MP2 MP4 MP5}
 set base       {n 0.74 p 1.12}
 set work       [::ogsp::build_path sizing]
-set corners    [dict values $::ogsp::corners]
+
+# The study drives its inputs with the straight ramp of its recorded run
+set corners [lmap corner [dict values $::ogsp::corners] {
+    dict replace $corner edges [::ogsp::driver::ramp]
+}]
 
 # ---- netlists ------------------------------------------------------------------
 

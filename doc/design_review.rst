@@ -108,3 +108,43 @@ A second round read the kit reference, device folding, the track grid and the ro
      - high
      - The kit cells share the pool of ``views all``, and the budget has rows for their characterisation and sign-off run.
      - ``.ci/run`` held to two cores, timed and recorded in ``doc/budget.rst``.
+
+3 Third round
+=============
+
+A third round read the driver edge, the time step, the measurement of leakage and the budgets against the requirements and the sign-off's rules. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R17
+     - ogsp_csum4_1 needs 60 sweeps a corner with a ``when`` group per sense on its half-sum pairs, and a side-state search over every state of all eight other inputs would take 6,720 middle-point transients a corner. The library would pass 168 core-minutes with a search over each output's support and 421 with a search over all inputs.
+     - high
+     - The search covers only each output's support and legal states, and one transient serves every output that the same edge and side state sensitise. The budget has rows for the nine-cell library.
+     - To come with ogsp_csum4_1: the characteriser's count of transients for csum4 against a hand count, and ``.ci/run`` held to two cores (pending rows ``cells:ogsp_csum4_1`` and ``budget:ci_two_cores_nine_cells``).
+   * - R18
+     - A smaller grid cannot be judged by the arcs check, which samples a cell library at grid points only. A 5 x 5 grid misreads ogsp_pg_1's cell_fall by 5.9% and a 4 x 4 grid by 8.6%, always fast.
+     - medium
+     - Every cell, ogsp_csum4_1 included, keeps the kit's 7 x 7 grid.
+     - To come with ogsp_csum4_1, which is the cell that the reduced grid was meant for (pending row ``cells:ogsp_csum4_1``). Every cell built so far uses the 7 x 7 grid.
+   * - R19
+     - A timing group without ``when`` used the middle point's slowest side state everywhere, but the slower state can change across the grid. In the kit's xor2_1, cell_fall with !B is 43.7 ps slower than with B at 174 ps and 1 fF and 124.6 ps faster at the middle point.
+     - medium
+     - Each group's pick is checked at the grid's four corner points over every state that the group allows. A state that is greater there in delay or in transition, by more than 0.5% and 0.5 ps, is run over the whole grid, and each table takes the greatest value at each point.
+     - ``tests/char_logic.test``: corners-2 to corners-7 with two states whose order flips between the middle and a corner, in both orders and by delay or by transition alone, and greatest-1 on two tables in both orders.
+   * - R20
+     - One mirrored rising edge stood for falling inputs too, but sg13g2_buf_1's falling edge has a shorter tail, and driving inv_1 with the mirrored edge read cell_rise 2.7% and rise_transition 3.7% off at the middle point.
+     - medium
+     - Each input is driven by sg13g2_buf_1's own rising or falling edge, recorded from its extracted netlist, and each Liberty file carries both edges as ``normalized_driver_waveform`` groups named on every input pin. ``[models] waveform`` stays unset.
+     - ``tests/driver.test``: record-5 (each edge runs from share 0 to 1 and rises strictly), scale-1 and scale-2 (the scaled edge keeps each index's 20 to 80% time) and liberty-1 (OpenSTA reads the file with no warning). The kit reference's median errors with both edges are given in Characterisation, section 1.
+   * - R21
+     - ngspice's ``reset`` returns a session to the deck's ``.temp``, so a measurement that sets 110 C once and resets between points reads leakage at 25 C.
+     - medium
+     - The temperature is set after every reset, or the leakage at ``-temp`` runs in a deck of its own.
+     - To come with ``cell measure``, which is the command that measures at ``-temp``: the comparison of its leakage at 110 C with an operating-point deck written apart (pending row ``commands:cell_measure``). The characteriser of ``views all`` measures each corner at the deck's own ``.temp`` and sets no other temperature.

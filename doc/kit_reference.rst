@@ -2,7 +2,7 @@
 Kit reference
 =============
 
-The project's characteriser is held to the kit's own cells. Eight cells of sg13g2_stdcell (inv_1, inv_2, nand2_1, or2_1, and2_1, and2_2, a21o_1 and a21o_2) are extracted from the kit's layouts by ``signoff extract signoff/kitref.toml``, characterised by ``views all`` with the decks and the pool of workers of the library, and written to ``build/kitref/lib`` at both corners. ``signoff run signoff/kitref.toml`` then simulates their tables again and compares the median error of the delays and slews with the kit's shipped tables, which must be at most 10%. The kit cells never enter ``views/``.
+The project's characteriser is held to the kit's own cells. Twelve cells of sg13g2_stdcell (inv_1, inv_2, nand2_1, or2_1, and2_1, and2_2, a21o_1, a21o_2, o21ai_1, xor2_1, xnor2_1 and mux2_1) are extracted from the kit's layouts by ``signoff extract signoff/kitref.toml``, characterised by ``views all`` with the decks and the pool of workers of the library, and written to ``build/kitref/lib`` at both corners. ``signoff run signoff/kitref.toml`` then simulates their tables again and compares the median error of the delays and slews with the kit's shipped tables, which must be at most 10%. The kit cells never enter ``views/``.
 
 The grid of a kit cell is the kit's own, with the first load interval split in four at equal ratios (0.001, 0.0022, 0.00484, 0.01064 and 0.0234 pF for a drive-1 cell). On the kit's 7 x 7 grid alone the sign-off's sample between grid points missed by 10 to 14% in that interval, where a slow input into a light load bends the delay too sharply for a straight line.
 
@@ -78,11 +78,9 @@ The unsigned medians are the signoff reference check's own figures. The signed a
 2 Input edge
 ============
 
-The characteriser drives each input with a straight ramp whose 20 to 80% time is the slew index. The kit's tables were made another way. Its release notes (sg13g2_stdcell release notes, Rev0.1.0) state that the cells were characterised with an sg13g2_buf_1 active driver on every input. A buffer's edge is steep at first and has a long tail after 80%, which slows the grid points where the input and output edges overlap. This explains the listed miss ``tests:characterise.test:kit-1``: at the middle point of sg13g2_inv_1 the straight ramp reads cell_rise, cell_fall, rise_transition and fall_transition 9, 11, 11 and 17% faster than the kit's typical Liberty.
-
-A probe run in a scratch clone of commit accaecc, which is not part of the project, replaced the ramp by the output edge of sg13g2_buf_1 scaled to the same 20 to 80% time. The four figures of sg13g2_inv_1 at the middle point then agreed with the kit within 0.3%, and the median error of sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21o_1 over the 7 x 7 grid fell from 2.8% to 0.8% on the c netlists. A finer time step, a temperature of 27 C and the thresholds were tried in the same probe and do not explain the difference. The library keeps the straight ramp that its plan specifies, so the ogsparse cells and the kit reference are compared like for like, and the shipped comparison carries this difference of method.
+The kit's tables were made with an sg13g2_buf_1 driving each input (sg13g2_stdcell release notes, Rev0.1.0). A buffer's edge is steep at first and has a long tail after 80%, which slows the grid points where the input and output edges overlap. A straight ramp with the same 20 to 80% time read sg13g2_inv_1 9 to 17% faster than the kit's typical Liberty at the middle point, and the medians of section 1 were taken with that ramp. The characteriser now drives every input, of the library and of the kit reference alike, with the buffer's own rising and falling edges, recorded from its extracted netlist at each corner and written into each Liberty file. How the edges are taken, and the kit reference's median errors under each edge that was tried, are given in Characterisation, section 1.
 
 3 Leakage
 =========
 
-The characteriser's leakage is VDD times the supply current in each input state. The kit's figures also count the power that an input held high delivers through the gate. In the same probe, sg13g2_inv_1 with A high read 54 pW from the supply alone and 78.5 pW with the input's share, against 82.5 pW in the kit's typical Liberty. The shipped leakage comparison therefore reads the ogsparse cells low by about this share.
+The characteriser's leakage is VDD times the supply current in each input state. The kit's figures also count the power that an input held high delivers through the gate. In a probe run in a scratch clone of commit accaecc, sg13g2_inv_1 with A high read 54 pW from the supply alone and 78.5 pW with the input's share, against 82.5 pW in the kit's typical Liberty. The shipped leakage comparison therefore reads the ogsparse cells low by about this share.

@@ -228,6 +228,7 @@ proc ::ogsp::liberty::header {corner title} {
         "    voltage : $vdd;" \
         "  \}" \
         "  default_operating_conditions : $name;"]
+    lappend lines {*}[driver_lines $corner [lindex [dict keys $templates] 0 0]]
     dict for {grid names} $templates {
         lassign $grid slews loads
         lassign $names delayTemplate powerTemplate
@@ -248,6 +249,34 @@ proc ::ogsp::liberty::header {corner title} {
     return $lines
 }
 
+# The driver edges that every input was characterised with, each time in ns
+# from the edge's start for each slew index
+proc ::ogsp::liberty::driver_lines {corner slews} {
+    set edges [::ogsp::char::edges $corner]
+    set name [dict get $edges cell]
+    set shares [dict get $edges shares]
+    set lines [list \
+        "  lu_table_template (driver_waveform_template) \{" \
+        "    variable_1 : input_net_transition;" \
+        "    variable_2 : normalized_voltage;" \
+        "    [index_line index_1 $slews]" \
+        "    [index_line index_2 $shares]" \
+        "  \}"]
+    foreach which {rise fall} {
+        lappend lines "  normalized_driver_waveform (driver_waveform_template) \{" \
+            "    driver_waveform_name : \"${name}_$which\";" \
+            "    [index_line index_1 $slews]" \
+            "    [index_line index_2 $shares]" \
+            "    values ( \\"
+        set rows {}
+        foreach slew $slews {
+            lappend rows "      \"[join [lmap time [dict get $edges $which] {number [expr {$time * $slew}]}] {, }]\""
+        }
+        lappend lines "[join $rows ", \\\n"] \\" "    );" "  \}"
+    }
+    return $lines
+}
+
 # Timing groups of one arc: each condition of a non-unate arc with its when,
 # then the arc over every side state
 proc ::ogsp::liberty::arc_parts {arc} {
@@ -259,7 +288,7 @@ proc ::ogsp::liberty::arc_parts {arc} {
     return $parts
 }
 
-proc ::ogsp::liberty::cell_lines {info} {
+proc ::ogsp::liberty::cell_lines {info {driver ""}} {
     variable templates
     set slews [dict get $info slews]
     set loads [dict get $info loads]
@@ -332,6 +361,10 @@ proc ::ogsp::liberty::cell_lines {info} {
         lappend lines "      capacitance : [number [dict get $pin capacitance]];"
         lappend lines "      rise_capacitance : [number [dict get $pin rise_capacitance]];"
         lappend lines "      fall_capacitance : [number [dict get $pin fall_capacitance]];"
+        if {$driver ne ""} {
+            lappend lines "      driver_waveform_rise : \"${driver}_rise\";"
+            lappend lines "      driver_waveform_fall : \"${driver}_fall\";"
+        }
         lappend lines "    \}"
     }
     lappend lines "  \}"
@@ -341,8 +374,9 @@ proc ::ogsp::liberty::cell_lines {info} {
 proc ::ogsp::liberty::write {path corner results {title ogsparse}} {
     variable templates [templates $results]
     set lines [header $corner $title]
+    set driver [dict get [::ogsp::char::edges $corner] cell]
     foreach name [dict get $results order] {
-        lappend lines {*}[cell_lines [dict get $results cells $name]]
+        lappend lines {*}[cell_lines [dict get $results cells $name] $driver]
     }
     lappend lines "\}"
 

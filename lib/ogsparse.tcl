@@ -137,6 +137,6 @@ proc ::ogsp::main {argv} {
     return 0
 }
 
-foreach part {cells build views kitref libread datasheet spice characterise liberty verilog} {
+foreach part {cells build views kitref libread datasheet spice driver characterise arcs decks jobs tables liberty verilog} {
     source [file join $::ogsp::root lib $part.tcl]
 }

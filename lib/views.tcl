@@ -97,9 +97,22 @@ proc ::ogsp::views_all {words} {
     set built [views_layout {}]
     set netlists [signoff_extract signoff/ogsparse.toml $library]
     set kitCells [kitref_cells]
-    set kitNetlists [signoff_extract signoff/kitref.toml $kitCells]
+    set kitNetlists [signoff_extract signoff/kitref.toml [concat $kitCells $::ogsp::driver::cell]]
     set workers [cores]
     ::ogsp::spice::preflight [build_path char preflight]
+
+    # driver edges of each corner, from the kit buffer's extracted netlist
+    set driven {}
+    foreach {name corner} $corners {
+        set edges [::ogsp::driver::record [dict get $kitNetlists $::ogsp::driver::cell] $corner \
+            [build_path char driver $name]]
+        dict set corner edges $edges
+        dict set driven $name $corner
+        lassign [dict get $edges slews] riseSlew fallSlew
+        say [format "driver       %s edges of %s into %g fF: rising %.1f ps and falling %.1f ps from 20 to 80%%, %.3f and %.3f times that long" \
+            $name $::ogsp::driver::cell [expr {$::ogsp::driver::load * 1000}] [expr {$riseSlew * 1000}] \
+            [expr {$fallSlew * 1000}] [lindex [dict get $edges rise] end] [lindex [dict get $edges fall] end]]
+    }
 
     set cells {}
     foreach cell $library {
@@ -122,12 +135,34 @@ proc ::ogsp::views_all {words} {
 
     # Library and kit cells share one pool over both corners
     set work [build_path char]
-    foreach {name corner} $corners {
+    foreach {name corner} $driven {
         file delete -force [file join $work $name]
     }
-    set results [::ogsp::char::libraries $cells [dict values $corners] $work $workers]
+    set results [::ogsp::char::libraries $cells [dict values $driven] $work $workers ::ogsp::say]
+    # timing groups whose tables take the greatest of several side states
+    foreach {name corner} $driven {
+        foreach info $cells {
+            set cell [dict get $info name]
+            set groups 0
+            set merged 0
+            foreach arc [dict get $results $name cells $cell arcs] {
+                set roles [expr {[dict exists $arc conditions] ? 3 : 1}]
+                incr groups [expr {2 * $roles}]
+                if {[dict exists $arc swept]} {
+                    dict for {edge byRole} [dict get $arc swept] {
+                        incr merged [dict size $byRole]
+                    }
+                }
+            }
+            if {$merged} {
+                say [format "side states  %-16s %-16s %d of %d timing tables take the greatest of several states" \
+                    $cell $name $merged $groups]
+            }
+        }
+    }
+
     set kitResults {}
-    foreach {name corner} $corners {
+    foreach {name corner} $driven {
         set all [dict get $results $name]
         dict set results $name [dict replace $all order $library]
         dict set kitResults $name [dict replace $all order $kitCells]
@@ -146,15 +181,16 @@ proc ::ogsp::views_all {words} {
 
     # ngspice time of the library and of the kit reference
     set busy {library 0.0 kitref 0.0}
-    foreach {name corner} $corners {
+    foreach {name corner} $driven {
         foreach job [dict get $results $name jobs] {
-            set part [expr {[lindex [split [lindex $job 0] /] 0] in $kitCells ? "kitref" : "library"}]
+            set part [expr {[lindex $job 0 0] in $kitCells ? "kitref" : "library"}]
             dict set busy $part [expr {[dict get $busy $part] + [lindex $job 1]}]
         }
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    say [format "views all    %.1f s wall on %d cores, %.1f core-minutes of ngspice (library %.1f, kit reference %.1f)" \
-        $seconds $workers [expr {([dict get $busy library] + [dict get $busy kitref]) / 60.0}] \
+    say [format "views all    %.1f s wall on %d cores, characterisation %.1f s, %.1f core-minutes of ngspice (library %.1f, kit reference %.1f)" \
+        $seconds $workers [dict get $results $typical seconds] \
+        [expr {([dict get $busy library] + [dict get $busy kitref]) / 60.0}] \
         [expr {[dict get $busy library] / 60.0}] [expr {[dict get $busy kitref] / 60.0}]]
     return $results
 }

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach part {spice characterise liberty verilog} {
+foreach part {spice driver characterise arcs decks jobs tables liberty verilog} {
     source [file join $testRoot lib $part.tcl]
 }
 set cases [file join $testRoot tests cases]
@@ -18,7 +18,8 @@ set cm2 {
     function {GG_N {G_N & (P_N | GPREV_N)} GP_N {P_N | PPREV_N}}
     ports {GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} area 12.0
 }
-set typical {name typ_1p20V_25C process tt section mos_tt vdd 1.20 temp 25}
+set typical [dict create name typ_1p20V_25C process tt section mos_tt vdd 1.20 temp 25 \
+    edges [::ogsp::driver::ramp]]
 
 proc find_arc {arcs input output} {
     foreach arc $arcs {
@@ -197,26 +198,108 @@ test picks-6 {a state picked for two roles runs once} -body {
     }
 } -result {{{B 1 CI 0} {default positive_unate}} {{B 1 CI 1} negative_unate}}
 
+# ---- corner check of the picks -------------------------------------------------
+
+set xor {name x footprint xor inputs {A B} outputs X function {X {A ^ B}} ports {X A B VDD VSS}}
+
+# Measures of the side-state task of A to X: for each output edge and side
+# state, the middle point and then the four corner points. figures gives,
+# per side state in candidate order, five delays and five transitions.
+proc select_measures {figures} {
+    set measures {}
+    foreach outEdge {rise fall} {
+        lassign [expr {$outEdge eq "rise" ? {0.0 1.2} : {1.2 0.0}}] first last
+        foreach {delays transitions} $figures {
+            foreach delay $delays transition $transitions {
+                lappend measures [dict create level_start $first level_end $last delay [expr {$delay * 1e-9}] \
+                    transition [expr {$transition * 1e-9}] charge -1e-13 current_start -1e-10]
+            }
+        }
+    }
+    return $measures
+}
+
+# Side states swept over the grid for a rising X, with the roles each serves
+proc swept {figures} {
+    global xor typical
+    set arc [lindex [::ogsp::char::arcs $xor] 0]
+    set task [::ogsp::char::select_job $xor $typical work $arc]
+    set next [lindex [::ogsp::char::select_done $xor $typical work $arc 1 $task [select_measures $figures]] 0]
+    set result {}
+    foreach group [dict get $next groups] {
+        if {[dict get $group outEdge] eq "rise"} {
+            lappend result [dict get $group candidate side] [dict get $group roles]
+        }
+    }
+    return $result
+}
+
+test corners-1 {the side-state task runs the middle and the four corner points} -body {
+    set arc [lindex [::ogsp::char::arcs $xor] 0]
+    set task [::ogsp::char::select_job $xor $typical work $arc]
+    list [llength [dict get $task groups]] [dict get $task runs] \
+        [lmap run [dict get [lindex [dict get $task groups] 0] runs] {
+            list [dict get $run slew] [dict get $run loads X]
+        }]
+} -result {4 20 {{0.3294 0.0648} {0.0186 0.001} {0.0186 0.3} {2.5074 0.001} {2.5074 0.3}}}
+
+test corners-2 {a state slower at the middle keeps the grid alone when no corner flips} -body {
+    swept {{0.30 0.1 0.5 0.2 0.6} {0.05 0.1 0.2 0.3 0.4}
+           {0.25 0.09 0.4 0.1 0.5} {0.05 0.1 0.2 0.3 0.4}}
+} -result {{B 0} {default positive_unate} {B 1} negative_unate}
+
+test corners-3 {the later state, faster at the middle, is swept where it is slower at a corner} -body {
+    swept {{0.30 0.1 0.5 0.2 0.6} {0.05 0.1 0.2 0.3 0.4}
+           {0.25 0.09 0.4 0.3 0.5} {0.05 0.1 0.2 0.3 0.4}}
+} -result {{B 0} {default positive_unate} {B 1} {negative_unate default}}
+
+test corners-4 {the earlier state, faster at the middle, is swept where it is slower at a corner} -body {
+    swept {{0.25 0.09 0.4 0.3 0.5} {0.05 0.1 0.2 0.3 0.4}
+           {0.30 0.1 0.5 0.2 0.6} {0.05 0.1 0.2 0.3 0.4}}
+} -result {{B 1} {default negative_unate} {B 0} {positive_unate default}}
+
+test corners-5 {a transition greater at a corner sweeps the state too} -body {
+    swept {{0.30 0.1 0.5 0.2 0.6} {0.05 0.1 0.2 0.3 0.4}
+           {0.25 0.09 0.4 0.1 0.5} {0.05 0.1 0.2 0.3 0.45}}
+} -result {{B 0} {default positive_unate} {B 1} {negative_unate default}}
+
+test corners-6 {a corner difference within the characteriser's accuracy sweeps nothing} -body {
+    set inside [expr {0.2 * (1 + 0.99 * $::ogsp::char::flipShare)}]
+    set past [expr {0.2 * (1 + 1.01 * $::ogsp::char::flipShare)}]
+    list [::ogsp::char::flips {delay {0.2} transition {0.1}} [list [list delay $inside transition 0.1]]] \
+        [::ogsp::char::flips {delay {0.2} transition {0.1}} [list [list delay $past transition 0.1]]] \
+        [::ogsp::char::flips {delay {0.05} transition {0.1}} [list [list delay [expr {0.05 + 0.99 * $::ogsp::char::flipTime}] transition 0.1]]] \
+        [::ogsp::char::flips {delay {0.05} transition {0.1}} [list [list delay [expr {0.05 + 1.01 * $::ogsp::char::flipTime}] transition 0.1]]]
+} -result {{} 0 {} 0}
+
+test corners-7 {corner figures of unequal length are refused} -body {
+    ::ogsp::char::flips {delay {0.2 0.3} transition {0.1 0.1}} {{delay {0.2} transition {0.1}}}
+} -returnCodes error -result {corner check: 1 delay values against the pick's 2}
+
+# Delay greatest in one state and transition in the other, at different points
+test greatest-1 {each table takes its greatest value at each point, in either order} -body {
+    set one {side_rise {B 0} cell_rise {{0.3 0.1}} rise_transition {{0.2 0.2}} rise_power {{0.01 0.03}}}
+    set two {side_rise {B 1} cell_rise {{0.2 0.4}} rise_transition {{0.25 0.1}} rise_power {{0.02 0.01}}}
+    list [::ogsp::char::greatest [list $one $two]] [::ogsp::char::greatest [list $two $one]]
+} -result {{side_rise {B 0} cell_rise {{0.3 0.4}} rise_transition {{0.25 0.2}} rise_power {{0.02 0.03}}} {side_rise {B 1} cell_rise {{0.3 0.4}} rise_transition {{0.25 0.2}} rise_power {{0.02 0.03}}}}
+
 # ---- windows -----------------------------------------------------------------
 
-test window-1 {the step follows the output edge estimate} -body {
-    lassign [::ogsp::char::window 0.3294 0.0648] stop step
+test window-1 {a fixed step follows the output edge estimate} -body {
+    lassign [::ogsp::char::window 0.3294 0.0648 1 1.6666667 $::ogsp::char::fixedStep] stop step
     set edge [expr {$::ogsp::char::outputBase + $::ogsp::char::outputPerPf * 0.0648 \
         + $::ogsp::char::outputRamp * 0.3294 / 0.6}]
-    expr {abs($step - $edge / $::ogsp::char::stepParts) < 1e-12}
+    expr {abs($step - $edge / [dict get $::ogsp::char::fixedStep parts]) < 1e-12}
 } -result 1
 
-test window-2 {the step stops at its smallest value} -body {
-    set saved $::ogsp::char::stepMin
-    set ::ogsp::char::stepMin 0.001
-    lassign [::ogsp::char::window 0.0186 0.001] stop step
-    set ::ogsp::char::stepMin $saved
+test window-2 {a fixed step stops at its smallest value} -body {
+    lassign [::ogsp::char::window 0.0186 0.001 1 1.6666667 [dict replace $::ogsp::char::fixedStep min 0.001]] stop step
     set step
 } -result 0.001
 
-test window-3 {the step stops at its largest value} -body {
-    lassign [::ogsp::char::window 2.5074 0.3] stop step
-    expr {$step == $::ogsp::char::stepMax}
+test window-3 {a fixed step stops at its largest value} -body {
+    lassign [::ogsp::char::window 2.5074 0.3 1 1.6666667 $::ogsp::char::fixedStep] stop step
+    expr {$step == [dict get $::ogsp::char::fixedStep max]}
 } -result 1
 
 test window-4 {the window covers the ramp and grows with the load and stretch} -body {
@@ -224,6 +307,16 @@ test window-4 {the window covers the ramp and grows with the load and stretch} -
     lassign [::ogsp::char::window 2.5074 0.3 2] stop2
     list [expr {$stop1 > 2.5074 / 0.6 + 10}] [expr {$stop2 - $stop1 == $::ogsp::char::settleBase + $::ogsp::char::settlePerPf * 0.3}]
 } -result {1 1}
+
+test window-5 {under truncation control the largest step is a share of the window} -body {
+    lassign [::ogsp::char::window 0.3294 0.0648] stop step
+    expr {abs($step - $stop / [dict get $::ogsp::char::stepping parts]) < 1e-15}
+} -result 1
+
+test window-6 {the window covers the whole driver edge} -body {
+    lassign [::ogsp::char::window 2.5074 0.3 1 4.5] stop
+    expr {$stop - (0.01 + 2.5074 * 4.5 + $::ogsp::char::settleBase + $::ogsp::char::settlePerPf * 0.3)}
+} -result 0.0
 
 # ---- settling ------------------------------------------------------------------
 
@@ -572,7 +665,7 @@ test drain-2 {a drain current off the limits names the kit root} -body {
 } -returnCodes error -result {ngspice could not load the IHP models from PDK_ROOT=/x/nokit: an on nmos draws 2e-6 A}
 
 test workers-1 {one worker is the least a pool takes} -body {
-    list [::ogsp::spice::batch {} 1] [catch {::ogsp::spice::batch {} 0}]
+    list [::ogsp::char::pool {} 1] [catch {::ogsp::char::pool {} 0}]
 } -result {{} 1}
 
 test leakage-5 {a small positive supply current is accepted} -body {

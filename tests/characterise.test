@@ -3,20 +3,39 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-foreach part {spice characterise liberty verilog} {
+foreach part {spice driver characterise arcs decks jobs tables liberty verilog} {
     source [file join $testRoot lib $part.tcl]
 }
 set cases [file join $testRoot tests cases]
 set typical {name typ_1p20V_25C process tt section mos_tt vdd 1.20 temp 25}
 set workers 4
 
-testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]}]
+testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]
+    && [auto_execok signoff] ne ""}]
 
 proc work {name} {
     set folder [file join [tcltest::temporaryDirectory] $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
+}
+
+# The kit buffer's typical edges, from the netlist that signoff extract
+# writes, as views all takes them
+proc driver_edges {corner} {
+    global testRoot
+    set folder [work driver]
+    set here [pwd]
+    cd $testRoot
+    set status [catch {exec signoff extract signoff/kitref.toml sg13g2_buf_1 --to $folder 2>@1} message]
+    cd $here
+    if {$status} {
+        error "signoff extract: $message"
+    }
+    return [::ogsp::driver::record [file join $folder sg13g2_buf_1.spice] $corner [file join $folder record]]
+}
+if {[testConstraint kit]} {
+    dict set typical edges [driver_edges $typical]
 }
 
 # Runs a script on a reduced grid, so a test costs a few transients.
@@ -104,15 +123,15 @@ test session-1 {a non-zero exit is an error} -constraints kit -body {
 } -returnCodes error -match glob -result {ngspice failed in *session1: *}
 
 test session-2 {a failed job stops the pool and keeps its folder} -constraints kit -body {
-    set folder [file join [work session2] broken]
-    set job [dict create folder $folder deck "* broken\n.include nofile.spice\n.end\n" files {} \
-        runs 1 names value groups {} done list]
-    set status [catch {::ogsp::spice::batch [list $job] 2} message]
+    set info [dict merge [test_inverter] {prepared "* broken\n.include nofile.spice\n" netlistPorts {Y A VDD VSS}}]
+    set task [::ogsp::char::leakage_job $info $typical [work session2]]
+    set status [catch {::ogsp::char::pool [list $task] 2} message]
+    set folder [dict get $task folder]
     list $status [lindex [split $message \n] 0] [file isdirectory $folder.tmp] [file exists $folder]
 } -result {1 {1 characterisation job(s) failed} 1 0}
 
 test session-4 {workers must be a whole number of at least one} -body {
-    ::ogsp::spice::batch {} 0
+    ::ogsp::char::pool {} 0
 } -returnCodes error -result {workers must be a whole number of at least 1, not '0'}
 
 # ---- hand calculation ----------------------------------------------------------
@@ -245,6 +264,33 @@ test repeat-1 {two runs on one netlist write byte-identical Liberty} -constraint
     string equal {*}$files
 } -result 1
 
+# ---- jobs ------------------------------------------------------------------------
+
+# Twelve transients an arc, once in one job and once cut into jobs of five
+test split-1 {an arc cut into several jobs gives the tables of one job, number for number} -constraints kit -body {
+    set cell [dict create name ogsp_pg_1 footprint ogsp_pg inputs {A_N B_N} outputs {G_N P_N} \
+        function {G_N {A_N | B_N} P_N {A_N & B_N}} ports {G_N P_N A_N B_N VDD VSS} area 10.0 \
+        netlist [file join $cases ogsp_pg_1.spice]]
+    set tables {}
+    set parts {}
+    foreach size {49 5} {
+        set saved $::ogsp::char::jobRuns
+        set ::ogsp::char::jobRuns $size
+        set status [catch {
+            on_grid {0.0186 2.5074} {0.001 0.0648 0.3} 0 {
+                ::ogsp::char::library [list $cell] $typical [work split$size] $workers
+            }
+        } results]
+        set ::ogsp::char::jobRuns $saved
+        if {$status} {
+            error $results
+        }
+        lappend tables [dict get $results cells ogsp_pg_1 arcs]
+        lappend parts [llength [lsearch -all -glob [lmap job [dict get $results jobs] {lindex $job 0}] "* arc A_N_to_G_N"]]
+    }
+    list {*}$parts [string equal {*}$tables]
+} -result {1 3 1}
+
 # ---- window stretch --------------------------------------------------------------
 
 test stretch-1 {a window too short for the output is doubled until it settles} -constraints kit -body {
@@ -263,7 +309,8 @@ test stretch-1 {a window too short for the output is doubled until it settles} -
         }
     } stretched]
     lassign $saved ::ogsp::char::settleBase ::ogsp::char::settlePerPf
-    set tries [llength [lsearch -all -index 0 [dict get $stretched jobs] ogsp_pg_1/arc_A_N_to_G_N]]
+    set tries [llength [lsearch -all -exact [lmap job [dict get $stretched jobs] {lindex $job 0}] \
+        "ogsp_pg_1 typ_1p20V_25C arc A_N_to_G_N"]]
     set before [table_value $usual ogsp_pg_1 A_N G_N cell_rise]
     set after [table_value $stretched ogsp_pg_1 A_N G_N cell_rise]
     list $status [expr {$tries > 1}] [expr {abs($after - $before) < 0.0005}]

@@ -16,11 +16,11 @@ module ogsp_cm2_1 (GG_N, GP_N, G_N, P_N, GPREV_N, PPREV_N);
     assign GP_N    = P_N | PPREV_N;
 
     specify
-        (G_N => GG_N) = (0.349431, 0.294333);
-        (P_N => GG_N) = (0.344221, 0.34349);
-        (GPREV_N => GG_N) = (0.355789, 0.337474);
-        (P_N => GP_N) = (0.320758, 0.314599);
-        (PPREV_N => GP_N) = (0.309031, 0.316622);
+        (G_N => GG_N) = (0.352563, 0.295574);
+        (P_N => GG_N) = (0.347372, 0.346423);
+        (GPREV_N => GG_N) = (0.359853, 0.340016);
+        (P_N => GP_N) = (0.32237, 0.315855);
+        (PPREV_N => GP_N) = (0.310025, 0.317781);
     endspecify
 
 endmodule

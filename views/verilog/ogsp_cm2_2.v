@@ -16,11 +16,11 @@ module ogsp_cm2_2 (GG_N, GP_N, G_N, P_N, GPREV_N, PPREV_N);
     assign GP_N    = P_N | PPREV_N;
 
     specify
-        (G_N => GG_N) = (0.371603, 0.310501);
-        (P_N => GG_N) = (0.363418, 0.363737);
-        (GPREV_N => GG_N) = (0.375966, 0.35891);
-        (P_N => GP_N) = (0.336618, 0.3385);
-        (PPREV_N => GP_N) = (0.327535, 0.344473);
+        (G_N => GG_N) = (0.37708, 0.312812);
+        (P_N => GG_N) = (0.368396, 0.368576);
+        (GPREV_N => GG_N) = (0.381875, 0.362796);
+        (P_N => GP_N) = (0.339944, 0.341261);
+        (PPREV_N => GP_N) = (0.329927, 0.347266);
     endspecify
 
 endmodule

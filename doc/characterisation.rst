@@ -1,0 +1,161 @@
+================
+Characterisation
+================
+
+``views all`` characterises every library cell and every kit reference cell at both corners with ngspice, on the netlists that ``signoff extract`` writes. Each input is driven by an edge of the kit's sg13g2_buf_1, each transient is stepped under ngspice's truncation control, each timing group takes the slowest side state that it allows and is checked at the grid's corner points, and the work is cut into jobs of at most one grid sweep that a pool of single-threaded ngspice sessions runs, the longest first. The code is split accordingly into ``lib/driver.tcl``, ``lib/decks.tcl``, ``lib/arcs.tcl``, ``lib/jobs.tcl`` and ``lib/tables.tcl``, with ``lib/characterise.tcl`` holding the settings and the plan of a run.
+
+1 Driver edges
+==============
+
+The kit's tables were made with an sg13g2_buf_1 driving each input (sg13g2_stdcell release notes, Rev0.1.0), so the library drives its inputs with that buffer's own edges. ``views all`` extracts the buffer with ``signoff extract signoff/kitref.toml sg13g2_buf_1`` and records its edges at each corner in a deck of two buffers in a chain. A ramp of 50 ps from rail to rail drives the first buffer, the first drives the second, and the second drives 30 fF. The first buffer gives the second the input edge of a real driver. The kit's release notes name the driver but not its load, so the load was chosen among those tried below as the one that brought the kit reference closest to the kit's shipped tables at both corners. Into 30 fF the buffer's own 20 to 80% time is 130 ps rising and 99 ps falling at the typical corner, between the kit's second and third slew indices, so the edge is that of a buffer in use rather than at its lightest load.
+
+An edge is taken from the second buffer's output. It starts where the output last leaves its first rail, after the dip of about 5% of the swing that the buffer's own switching couples onto it, and it ends where the output comes within 0.01% of the other rail, which point is written as share 1. The time is written at 17 shares of the swing, in units of the edge's own 20 to 80% time and counted from share 0, and is scaled to each slew index. The rising edge is used for every rising input and the falling edge for every falling one. The two differ in their tail, as the following table shows for the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Rising, 50 to 98%
+     - Falling, 50 to 98%
+     - Rising, length
+     - Falling, length
+   * - typ_1p20V_25C
+     - 1.62
+     - 1.37
+     - 4.59
+     - 3.84
+   * - slow_1p08V_125C
+     - 1.57
+     - 1.32
+     - 4.43
+     - 3.69
+
+All figures of the table are in units of the edge's 20 to 80% time. Each Liberty file carries both edges as ``normalized_driver_waveform`` groups on the ``lu_table_template`` ``driver_waveform_template`` (input transition by normalised voltage), named ``sg13g2_buf_1_rise`` and ``sg13g2_buf_1_fall`` by ``driver_waveform_rise`` and ``driver_waveform_fall`` on every input pin. The sign-off's arcs check reads these groups and drives its own decks with the same edges, so ``[models] waveform`` is left unset.
+
+The kit reference was characterised under five input edges, and ``signoff run signoff/kitref.toml`` compared each with the kit's shipped tables. Its median errors are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Input edge
+     - typ_1p20V_25C (%)
+     - slow_1p08V_125C (%)
+   * - Straight ramp with the same 20 to 80% time, as before
+     - 2.48
+     - 2.19
+   * - The buffer's rising edge into 3 fF, mirrored for falling inputs
+     - 1.36
+     - 1.26
+   * - The buffer's rising and falling edges into 3 fF
+     - 1.51
+     - 1.25
+   * - The buffer's rising and falling edges into 12 fF
+     - 1.22
+     - 1.01
+   * - The buffer's rising and falling edges into 30 fF (chosen)
+     - 1.14
+     - 1.02
+
+Each try is one run of ``tclsh benches/driver_edges.tcl`` with the try's ``-edge`` and ``-load``, which characterises the kit reference alone as ``views all`` does, followed by ``signoff run signoff/kitref.toml``, on 8 cores with the characteriser and time step of this page. The straight ramp is the only try whose sign-off failed: its arcs check found sg13g2_inv_1's fall_transition at the slow corner 5.0% above ngspice between grid points (50.68 ps against 48.26 ps at 57.6 ps and 7.74 fF). The same ramp passed before the time step changed (median 2.68% at the typical corner and 2.29% at the slow corner in the CI run of commit 185ac83). With either buffer edge every try passed, and the medians fall as the buffer's load grows.
+
+The FO4 bench of ``benches/fo4_inv.tcl`` tells the other side. A chain of sg13g2_inv_1 in ngspice gives an FO4 delay of 60.4 ps at the typical corner, and the FO4 read from the kit reference's Liberty was 62.9 ps under the straight ramp, 69.0 ps under the buffer edges into 3 fF and 70.7 ps into 30 fF, against 61.4 ps from the kit's shipped Liberty. The chain's own edges are an inverter's, with a shorter tail than the buffer's, so a table made with the buffer's edge reads a chain about 17% slow at that point. The kit's shipped table sits closer to the chain there only because its FO4 load falls between its first two load indices, where it is read by interpolation. The test ``fo4-bench`` of ``tests/core_path.test``, which holds the kit reference's FO4 to within 10% of the chain, is a listed miss in ``signoff/pending`` for this reason.
+
+2 Time step
+===========
+
+Each transient runs under ngspice's truncation control with ``.option trtol=0.1 chgtol=1e-16``. Against ngspice's default ``trtol`` of 7 this allows a local truncation error 70 times smaller, while the Newton iterations keep the default ``reltol`` of 1e-3. The largest step is the window over 100 or 60 ps, whichever is smaller. The window covers the whole input edge and a settling time of 0.5 ns plus 40 ns/pF of load, so the 60 ps cap holds from about 0.14 pF up, where the internal energy is a small difference of two large charges.
+
+The setting was chosen with ``benches/step_control.tcl``, which runs a fixed sample twice in one pool: the middle point and the four corner points of the first arc of every library cell and every kit reference cell, both output edges, at both corners, 340 transients each time. The reference is a fixed largest step of one eightieth of an estimate of the output edge, kept between 0.1 and 12.5 ps, which is half the step that the characteriser used before. The bench prints the worst error of delay, slew and internal energy against the limits of 0.5% or 0.5 ps, 1% or 1 ps and 2% or 0.2 fJ, and the ratio of the core time of the two settings. The settings tried are listed in the following table, each from one run of the bench on 8 cores, with the worst error given as a share of its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Setting
+     - Delay
+     - Slew
+     - Energy
+     - Core time
+     - Verdict
+   * - ``trtol=0.1 chgtol=1e-16``, window over 100, at most 60 ps (chosen)
+     - 0.51
+     - 0.65
+     - 0.56
+     - 0.163
+     - pass
+   * - ``trtol=1 reltol=2e-4 chgtol=1e-16``, window over 200
+     - 0.65
+     - 1.00
+     - 1.73
+     - 0.154
+     - fail
+   * - ``trtol=1 reltol=1e-4 chgtol=1e-16``, window over 100
+     - 0.68
+     - 0.61
+     - 4.96
+     - 0.141
+     - fail
+   * - ``trtol=1 reltol=1e-4 chgtol=1e-16``, window over 400
+     - 0.37
+     - 0.63
+     - 0.45
+     - 0.248
+     - pass
+
+The core time is the chosen setting's share of the reference's, summed over the jobs of each (53.7 s against 330.3 s for the chosen setting). Every setting kept its delays and slews within the limits, and the energy decided. A setting fails where a load of 0.6 pF (the largest of a drive-2 cell) is reached with a largest step above about 100 ps, where the internal energy read up to 11.5% low, so the chosen setting caps the step at 60 ps. Its worst delay error was -0.26% (sg13g2_nand2_1, slow corner, rising output, 2.507 ns and 1 fF), its worst slew error +0.65% (ogsp_tgmux2_1, slow corner, falling output, 2.507 ns and 1 fF) and its worst energy error -1.89% (-0.11 fJ, sg13g2_and2_2, slow corner, rising output, 0.329 ns and 129.6 fF). The bench ran on 4 workers beside another characterisation, which loads both settings alike.
+
+3 Side states
+=============
+
+The side states of an arc are the states of the other inputs under which the output follows the input. Every state is run at the grid's middle point, and each timing group takes the slowest of the states it allows: the group without ``when`` allows all of them, and each ``when`` group of a non-unate arc the states of its sense. Ties within 0.1 ps go to the first state in order, which puts first the states that leave the other outputs still.
+
+Each group's pick is then checked at the grid's four corner points against every other state that the group allows. A state whose delay or transition is greater than the pick's at any corner, by more than 0.5% and 0.5 ps (the step bench's own limit on delay), is run over the whole grid as well, and each table of the group takes the greatest value at each point, delay, transition and internal energy apart. The side state named for the group stays the pick. The tables of the following cells take the greatest of several states in the run of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - ogsp_cm2_1
+     - 1 of 10
+     - 1 of 10
+   * - ogsp_cm2_2
+     - 1 of 10
+     - 1 of 10
+   * - ogsp_fa_1
+     - 17 of 24
+     - 16 of 24
+   * - ogsp_tgmux2_1
+     - 2 of 10
+     - 2 of 10
+   * - sg13g2_a21o_1
+     - 1 of 6
+     - 1 of 6
+   * - sg13g2_a21o_2
+     - 1 of 6
+     - 1 of 6
+   * - sg13g2_xor2_1
+     - 4 of 12
+     - 4 of 12
+   * - sg13g2_xnor2_1
+     - 4 of 12
+     - 4 of 12
+   * - sg13g2_mux2_1
+     - 6 of 10
+     - 6 of 10
+
+A table here is one output edge of one timing group, so an arc with ``when`` groups counts six and any other arc two. ogsp_pg_1 and the other kit cells have one side state to each group, or none that the corner check found greater. In ogsp_fa_1 nearly every group of the sum arcs and every group of the carry arcs takes two states, so its grid sweeps doubled, from 950 transients a corner to about 1,700.
+
+4 Jobs
+======
+
+A task holds the transients whose results are read together, such as one arc's grid sweeps, and the pool cuts it into jobs of at most 49 transients, one 7 x 7 sweep, in run order, so that the joined results are the same whatever the cut. The jobs that lead to further tasks, which are the side-state searches, run first, and the rest run longest first by their count of transients times the size of the cell's netlist. Each job is one ngspice session that loads the models once and sets every run's sources and loads with ``alter``, because a ``reset`` between runs cost 0.19 s a run on ogsp_fa_1's netlist, a quarter of its transient. ``views all`` prints a line as each job finishes with the jobs done out of those known, the core-minutes so far, and the cell, corner and arc.
+
+5 Runs
+======
+
+RUNS

@@ -1,6 +1,6 @@
 # ogsparse
 
-ogsparse is a cell library and a Tcl tool for the arithmetic cells of a sparse-tree adder in IHP SG13G2. The circuits follow "A 4-GHz 130-nm Address Generation Unit With 32-bit Sparse-Tree Adder Core" (sections III to V), re-sized for 1.2 V sg13_lv devices. The tool sizes each cell, draws it with a Magic Tcl script in `magic -dnull`, extracts it with parasitic capacitance, and characterises it with its own ngspice 45 runs. The cells abut sg13g2_stdcell in 3.78 um rows on the 0.48 um CoreSite, with rails and pins on Metal1, and tie their wells and substrate under the rails as the kit's cells do.
+ogsparse is a cell library and a Tcl tool for the arithmetic cells of a sparse-tree adder in IHP SG13G2. The circuits follow "A 4-GHz 130-nm Address Generation Unit With 32-bit Sparse-Tree Adder Core" (sections III to V), re-sized for 1.2 V sg13_lv devices. The tool sizes each cell, draws it with a Magic Tcl script in `magic -dnull`, extracts it with parasitic resistance and capacitance, and characterises it with its own ngspice 45 runs, driving every input with the edges of the kit's sg13g2_buf_1 as the kit's own tables were made (`doc/characterisation.rst`). The cells abut sg13g2_stdcell in 3.78 um rows on the 0.48 um CoreSite, with rails and pins on Metal1, and tie their wells and substrate under the rails as the kit's cells do.
 
 ## 1 Cells
 
@@ -42,7 +42,7 @@ which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<
 
 The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in `doc/kit_reference.rst`.
 
-`views all` also characterises twelve kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalent, and ogsp_fa_1 beside the five kit gates that stand in for it in adder16, once against the kit's shipped Liberty and once like for like.
+`views all` prints a line as each characterisation job finishes. It also characterises twelve kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalent, and ogsp_fa_1 beside the five kit gates that stand in for it in adder16, once against the kit's shipped Liberty and once like for like.
 
 ## 3 adder16
 
@@ -67,6 +67,6 @@ adder16 adds three 16-bit operands modulo 2^16 in two clock phases. Operands pas
 | `views/` | committed LEF, Liberty, Verilog and datasheets |
 | `blocks/adder16/` | netlist generator and netlist, ORFS configuration, SDC, testbench, path and area reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `benches/` | ngspice decks and the sizing study of ogsp_cm2_2 |
+| `benches/` | ngspice decks, the sizing study of ogsp_cm2_2, and the studies of the time step and the driver edge |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
 | `doc/` | design notes, the design review, the kit reference and the kit comparison |

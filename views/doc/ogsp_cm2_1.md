@@ -34,7 +34,7 @@ The figures in the following table come from the Liberty files that `views all` 
 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | 355.8 | 343.5 | 234.3 |
-| slow_1p08V_125C | 526.4 | 510.5 | 1396.7 |
+| typ_1p20V_25C | 359.9 | 346.4 | 234.3 |
+| slow_1p08V_125C | 537.6 | 520.2 | 1396.7 |
 
 This page is written by `tclsh ogsparse.tcl views all`.

@@ -22,7 +22,7 @@ The pins and their capacitance at the typical corner are listed in the following
 | GG_N | output | |
 | GP_N | output | |
 | G_N | input | 4.82 |
-| P_N | input | 8.09 |
+| P_N | input | 8.10 |
 | GPREV_N | input | 4.08 |
 | PPREV_N | input | 4.30 |
 | VDD | supply | |
@@ -34,7 +34,7 @@ The figures in the following table come from the Liberty files that `views all` 
 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | 376.0 | 363.7 | 377.9 |
-| slow_1p08V_125C | 554.2 | 537.3 | 2137.3 |
+| typ_1p20V_25C | 381.9 | 368.6 | 377.9 |
+| slow_1p08V_125C | 570.1 | 548.0 | 2137.3 |
 
 This page is written by `tclsh ogsparse.tcl views all`.

@@ -32,7 +32,7 @@ The figures in the following table come from the Liberty files that `views all` 
 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | 334.8 | 308.7 | 223.1 |
-| slow_1p08V_125C | 498.6 | 465.1 | 1316.1 |
+| typ_1p20V_25C | 336.9 | 309.3 | 223.1 |
+| slow_1p08V_125C | 505.9 | 470.0 | 1316.1 |
 
 This page is written by `tclsh ogsparse.tcl views all`.

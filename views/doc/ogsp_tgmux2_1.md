@@ -20,7 +20,7 @@ The pins and their capacitance at the typical corner are listed in the following
 |---|---|---|
 | X | output | |
 | A0 | input | 2.88 |
-| A1 | input | 2.95 |
+| A1 | input | 2.96 |
 | S | input | 4.65 |
 | VDD | supply | |
 | VSS | supply | |
@@ -31,7 +31,7 @@ The figures in the following table come from the Liberty files that `views all` 
 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | 389.3 | 373.7 | 191.9 |
-| slow_1p08V_125C | 569.3 | 553.9 | 1249.4 |
+| typ_1p20V_25C | 396.7 | 379.0 | 191.9 |
+| slow_1p08V_125C | 588.3 | 567.4 | 1249.4 |
 
 This page is written by `tclsh ogsparse.tcl views all`.
