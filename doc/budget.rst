@@ -24,15 +24,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - Characterise the library at both corners
      - 15 min (110 core-min for the nine cells, of which 60 for ogsp_csum4_1)
      - 55 min
-     - 63.1 core-minutes for the five cells (``make test`` in a clean clone of commit 3a8f90b, 8 cores) and 65.4 (``.ci/run``, 8 cores, clean clone of commit d397bbe), over the 50 core-minutes left for the eight cells other than ogsp_csum4_1. ogsp_fa_1's non-unate arcs take the most. The three older cells took 17.3 to 17.7 core-minutes (commits c091e0c, 4a1f3e6 and b77c338).
+     - 53.4 core-minutes for the five cells (``.ci/run``, 8 cores, clean clone of commit 3063058), over the 50 core-minutes left for the eight cells other than ogsp_csum4_1. ogsp_fa_1 takes the most, because the corner check of its side states doubled its grid sweeps. Before the driver edges and the truncation-controlled step, the five cells took 68.8 core-minutes (clean clone of commit 185ac83) and 65.4 (clean clone of commit d397bbe).
    * - Characterise the kit reference at both corners
      - 4 min (25 core-min with the twin's cells)
      - 13 min
-     - 26.0 and 26.2 core-minutes for the twelve kit cells, in the same pool (same two runs), over the budget before the twin's cells are added. The eight cells before took 10.4 to 11.1 core-minutes.
+     - 10.1 core-minutes for the twelve kit cells, in the same pool (same run), against 25.5 before (clean clone of commit 185ac83)
    * - ``views all``, library and kit reference together
-     - 12 min
+     - 8 min
      - 45 min
-     - 931.8 s on 8 cores (``make test`` in a clean clone of commit 3a8f90b) and 999 s (``.ci/run``, clean clone of commit d397bbe), over the budget of 12 min. 2,749.3 s held to two cores (``make test`` in a clean clone of commit d7c79ed), over the budget of 45 min, and 2,576 s (clean clone of commit d397bbe). The last jobs to finish are single non-unate arcs of ogsp_fa_1, each one session of 196 transients, so the pool runs on one core at its end.
+     - 510.6 s on 8 cores, of which 479.4 s characterisation (``.ci/run``, clean clone of commit 3063058), over the budget of 8 min. 2,005.0 s held to two cores (same commit), within the budget of 45 min.
    * - ``signoff run signoff/kitref.toml``
      - 1 min
      - 2 min
@@ -40,11 +40,11 @@ The steps and their budgets are listed in the following table. The library holds
    * - adder16, twin and pin-access array through ORFS
      - 8 min
      - 15 min
-     - adder16 93 s and the pin-access array 149 s on 8 cores, 111 s and 184 s on 2 cores (``.ci/run``, clean clones of commit d397bbe). The twin is not built yet.
+     - adder16 77 s and the pin-access array 139 s on 8 cores (``.ci/run``, clean clone of commit 3063058), 106 s and 184 s held to two cores (same commit). The twin is not built yet.
    * - Project tests
      - 6 min
      - 12 min
-     - 94 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit d397bbe)
+     - 89 s with the two Icarus runs of adder16's full bench (``.ci/run``, 8 cores, clean clone of commit 3063058) and 134 s held to two cores (same commit)
    * - ``signoff run signoff/ogsparse.toml``, whole
      - 5 min
      - 10 min
@@ -96,6 +96,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit d397bbe, held to two cores, empty HOME
      - 2
      - 3,160 s: ``views all`` 2,576 s (82.8 core-minutes of ngspice: library 58.5, kit reference 24.3), adder16 111 s, pin-access array 184 s, core path 8 s, tests 113 s
+   * - clean clone of commit 185ac83 (before the driver edges and the truncation-controlled step), empty HOME
+     - 8
+     - 1,469 s: ``views all`` 992.4 s (94.3 core-minutes of ngspice: library 68.8, kit reference 25.5), tests 104 s
+   * - clean clone of commit 3063058 (driver edges, truncation-controlled step, corner check of the side states), empty HOME
+     - 8
+     - 944 s: ``views all`` 510.6 s (63.6 core-minutes of ngspice: library 53.4, kit reference 10.1), adder16 77 s, pin-access array 139 s, core path 7 s, tests 89 s
+   * - clean clone of commit 3063058, held to two cores, empty HOME
+     - 2
+     - 2,681 s: ``views all`` 2,005.0 s (65.2 core-minutes of ngspice: library 53.9, kit reference 11.3), adder16 106 s, pin-access array 184 s, core path 6 s, tests 134 s
 
 3 First test run
 ================

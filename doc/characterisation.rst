@@ -9,7 +9,7 @@ Characterisation
 
 The kit's tables were made with an sg13g2_buf_1 driving each input (sg13g2_stdcell release notes, Rev0.1.0), so the library drives its inputs with that buffer's own edges. ``views all`` extracts the buffer with ``signoff extract signoff/kitref.toml sg13g2_buf_1`` and records its edges at each corner in a deck of two buffers in a chain. A ramp of 50 ps from rail to rail drives the first buffer, the first drives the second, and the second drives 30 fF. The first buffer gives the second the input edge of a real driver. The kit's release notes name the driver but not its load, so the load was chosen among those tried below as the one that brought the kit reference closest to the kit's shipped tables at both corners. Into 30 fF the buffer's own 20 to 80% time is 130 ps rising and 99 ps falling at the typical corner, between the kit's second and third slew indices, so the edge is that of a buffer in use rather than at its lightest load.
 
-An edge is taken from the second buffer's output. It starts where the output last leaves its first rail, after the dip of about 5% of the swing that the buffer's own switching couples onto it, and it ends where the output comes within 0.01% of the other rail, which point is written as share 1. The time is written at 17 shares of the swing, in units of the edge's own 20 to 80% time and counted from share 0, and is scaled to each slew index. The rising edge is used for every rising input and the falling edge for every falling one. The two differ in their tail, as the following table shows for the run of section 5.
+An edge is taken from the second buffer's output. It starts where the output last leaves its first rail, after the dip that the buffer's own switching couples onto it, and it ends where the output comes within 0.01% of the other rail, which point is written as share 1. The time is written at 17 shares of the swing, in units of the edge's own 20 to 80% time and counted from share 0, and is scaled to each slew index. The rising edge is used for every rising input and the falling edge for every falling one. The two differ in their tail, as the following table shows for the run of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ The kit reference was characterised under five input edges, and ``signoff run si
      - 1.14
      - 1.02
 
-Each try is one run of ``tclsh benches/driver_edges.tcl`` with the try's ``-edge`` and ``-load``, which characterises the kit reference alone as ``views all`` does, followed by ``signoff run signoff/kitref.toml``, on 8 cores with the characteriser and time step of this page. The straight ramp is the only try whose sign-off failed: its arcs check found sg13g2_inv_1's fall_transition at the slow corner 5.0% above ngspice between grid points (50.68 ps against 48.26 ps at 57.6 ps and 7.74 fF). The same ramp passed before the time step changed (median 2.68% at the typical corner and 2.29% at the slow corner in the CI run of commit 185ac83). With either buffer edge every try passed, and the medians fall as the buffer's load grows.
+Each try is one run of ``tclsh benches/driver_edges.tcl`` with the try's ``-edge`` and ``-load``, which characterises the kit reference alone as ``views all`` does, followed by ``signoff run signoff/kitref.toml``, on 8 cores with the characteriser and time step of this page. The try into 3 fF was ``views all`` itself with that load, and the chosen one was also reproduced to the digit by the CI runs of section 5. The straight ramp is the only try whose sign-off failed: its arcs check found sg13g2_inv_1's fall_transition at the slow corner 5.0% above ngspice between grid points (50.68 ps against 48.26 ps at 57.6 ps and 7.74 fF). The same ramp passed before the time step changed (median 2.68% at the typical corner and 2.29% at the slow corner in the CI run of commit 185ac83). With either buffer edge every try passed, and the medians fall as the buffer's load grows.
 
 The FO4 bench of ``benches/fo4_inv.tcl`` tells the other side. A chain of sg13g2_inv_1 in ngspice gives an FO4 delay of 60.4 ps at the typical corner, and the FO4 read from the kit reference's Liberty was 62.9 ps under the straight ramp, 69.0 ps under the buffer edges into 3 fF and 70.7 ps into 30 fF, against 61.4 ps from the kit's shipped Liberty. The chain's own edges are an inverter's, with a shorter tail than the buffer's, so a table made with the buffer's edge reads a chain about 17% slow at that point. The kit's shipped table sits closer to the chain there only because its FO4 load falls between its first two load indices, where it is read by interpolation. The test ``fo4-bench`` of ``tests/core_path.test``, which holds the kit reference's FO4 to within 10% of the chain, is a listed miss in ``signoff/pending`` for this reason.
 
@@ -158,4 +158,29 @@ A task holds the transients whose results are read together, such as one arc's g
 5 Runs
 ======
 
-RUNS
+The figures of sections 1 and 3 come from ``views all`` in the ``.ci/run`` of a clean clone of commit 3063058 on 8 cores with an empty ``HOME``, and were the same in ``views all`` on the working sources of that commit before it. The kit reference's median errors there were 1.14% at the typical corner and 1.02% at the slow corner, against 2.68% and 2.29% with the straight ramp and the fixed step in the CI run of commit 185ac83. The characterisation took the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Transients
+     - Core-minutes
+     - ``views all`` wall
+   * - commit 185ac83, ``.ci/run``, 8 cores
+     - 15,192
+     - 94.3 (library 68.8, kit reference 25.5)
+     - 992.4 s
+   * - commit 3063058, ``.ci/run``, 8 cores
+     - 19,026
+     - 63.6 (library 53.4, kit reference 10.1)
+     - 510.6 s
+   * - commit 3063058, ``.ci/run``, held to two cores
+     - 19,026
+     - 65.2 (library 53.9, kit reference 11.3)
+     - 2,005.0 s
+
+The core-minutes of a run depend on how loaded the machine is, so the two characterisers were also run side by side in one run of ``views all`` each, in clean clones of commits 185ac83 and 3063058 started together on the same machine, each held to three cores of its own (``taskset -c 2-4`` and ``taskset -c 5-7``). The earlier one took 89.2 core-minutes (library 66.8, kit reference 22.4) and 1,967.5 s, and the new one 67.2 core-minutes (library 54.1, kit reference 13.1) and 1,386.7 s.
+
+The corner check added a quarter to the transients, and each transient took a little over half the core time it took before, so the whole fell to 0.67 of the earlier core-minutes in the CI runs and to 0.75 side by side, and not to the half that was the aim. The kit reference, whose cells are small and mostly unate, fell to 0.40 and 0.59, and the library, led by ogsp_fa_1, to 0.78 and 0.81. ``signoff/pending`` lists the budget rows that these runs miss.

@@ -4,7 +4,7 @@ Kit comparison
 
 The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
-This document is written by the generator doc/kit_comparison.tcl from the run "views all on 8 cores, on the sources of commit 1ada407".
+This document is written by the generator doc/kit_comparison.tcl from the run "views all in the CI run of commit 3063058 on 8 cores (clean clone, empty HOME)".
 
 1 Equivalents
 =============
@@ -78,10 +78,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.00
    * - ogsp_pg_1
      - Worst delay (ns)
-     - 0.3348
+     - 0.3369
      - 0.3420
-     - 0.98
-     - 0.3343
+     - 0.99
+     - 0.3366
      - 1.00
    * - ogsp_pg_1
      - Mean leakage (pW)
@@ -92,10 +92,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.13
    * - ogsp_pg_1
      - Energy of the worst arc (fJ)
-     - 15.71
+     - 15.66
      - 26.37
-     - 0.60
-     - 25.84
+     - 0.59
+     - 25.74
      - 0.61
    * - ogsp_cm2_1
      - Area (um2)
@@ -106,10 +106,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 0.92
    * - ogsp_cm2_1
      - Worst delay (ns)
-     - 0.3558
+     - 0.3599
      - 0.3690
-     - 0.96
-     - 0.3595
+     - 0.98
+     - 0.3639
      - 0.99
    * - ogsp_cm2_1
      - Mean leakage (pW)
@@ -120,10 +120,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.03
    * - ogsp_cm2_1
      - Energy of the worst arc (fJ)
-     - 17.31
+     - 17.30
      - 29.67
      - 0.58
-     - 28.73
+     - 28.65
      - 0.60
    * - ogsp_cm2_2
      - Area (um2)
@@ -134,10 +134,10 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.43
    * - ogsp_cm2_2
      - Worst delay (ns)
-     - 0.2898
+     - 0.2944
      - 0.3261
-     - 0.89
-     - 0.2988
+     - 0.90
+     - 0.3037
      - 0.97
    * - ogsp_cm2_2
      - Mean leakage (pW)
@@ -151,7 +151,7 @@ The figures at typ_1p20V_25C are given in the following table.
      - 24.33
      - 43.45
      - 0.56
-     - 39.38
+     - 39.31
      - 0.62
    * - ogsp_tgmux2_1
      - Area (um2)
@@ -162,11 +162,11 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.00
    * - ogsp_tgmux2_1
      - Worst delay (ns)
-     - 0.3893
+     - 0.3967
      - 0.3844
+     - 1.03
+     - 0.3947
      - 1.01
-     - 0.3930
-     - 0.99
    * - ogsp_tgmux2_1
      - Mean leakage (pW)
      - 191.9
@@ -176,11 +176,11 @@ The figures at typ_1p20V_25C are given in the following table.
      - 1.03
    * - ogsp_tgmux2_1
      - Energy of the worst arc (fJ)
-     - 18.82
+     - 18.73
      - 19.22
-     - 0.98
-     - 28.28
-     - 0.67
+     - 0.97
+     - 28.23
+     - 0.66
 
 4 Corner slow_1p08V_125C
 ========================
@@ -207,10 +207,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.00
    * - ogsp_pg_1
      - Worst delay (ns)
-     - 0.4986
+     - 0.5059
      - 0.5158
-     - 0.97
-     - 0.4981
+     - 0.98
+     - 0.5059
      - 1.00
    * - ogsp_pg_1
      - Mean leakage (pW)
@@ -221,11 +221,11 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.16
    * - ogsp_pg_1
      - Energy of the worst arc (fJ)
-     - 12.37
+     - 12.35
      - 22.21
      - 0.56
-     - 21.21
-     - 0.58
+     - 20.19
+     - 0.61
    * - ogsp_cm2_1
      - Area (um2)
      - 19.96
@@ -235,10 +235,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 0.92
    * - ogsp_cm2_1
      - Worst delay (ns)
-     - 0.5264
+     - 0.5376
      - 0.5506
-     - 0.96
-     - 0.5276
+     - 0.98
+     - 0.5393
      - 1.00
    * - ogsp_cm2_1
      - Mean leakage (pW)
@@ -252,7 +252,7 @@ The figures at slow_1p08V_125C are given in the following table.
      - 13.96
      - 24.83
      - 0.56
-     - 23.57
+     - 23.55
      - 0.59
    * - ogsp_cm2_2
      - Area (um2)
@@ -263,10 +263,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.43
    * - ogsp_cm2_2
      - Worst delay (ns)
-     - 0.4152
+     - 0.4281
      - 0.4752
-     - 0.87
-     - 0.4324
+     - 0.90
+     - 0.4438
      - 0.96
    * - ogsp_cm2_2
      - Mean leakage (pW)
@@ -277,7 +277,7 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.11
    * - ogsp_cm2_2
      - Energy of the worst arc (fJ)
-     - 20.94
+     - 20.97
      - 37.31
      - 0.56
      - 33.86
@@ -291,11 +291,11 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.00
    * - ogsp_tgmux2_1
      - Worst delay (ns)
-     - 0.5693
+     - 0.5883
      - 0.5933
+     - 0.99
+     - 0.6098
      - 0.96
-     - 0.6032
-     - 0.94
    * - ogsp_tgmux2_1
      - Mean leakage (pW)
      - 1249.4
@@ -305,10 +305,10 @@ The figures at slow_1p08V_125C are given in the following table.
      - 1.20
    * - ogsp_tgmux2_1
      - Energy of the worst arc (fJ)
-     - 15.06
+     - 15.04
      - 15.71
      - 0.96
-     - 22.55
+     - 22.52
      - 0.67
 
 5 ogsp_fa_1 and its stand-in
@@ -387,18 +387,18 @@ The figures of ogsp_fa_1 are given in the following table.
      - 1.45
    * - typ_1p20V_25C
      - Worst delay to S_N (ns)
-     - 0.5917
+     - 0.5957
      - 0.6583
      - 0.90
-     - 0.6388
-     - 0.93
+     - 0.6511
+     - 0.91
    * - typ_1p20V_25C
      - Worst delay to CO_N (ns)
-     - 0.5705
+     - 0.5733
      - 0.4443
-     - 1.28
-     - 0.4351
-     - 1.31
+     - 1.29
+     - 0.4435
+     - 1.29
    * - slow_1p08V_125C
      - Area (um2)
      - 63.50
@@ -415,18 +415,18 @@ The figures of ogsp_fa_1 are given in the following table.
      - 1.42
    * - slow_1p08V_125C
      - Worst delay to S_N (ns)
-     - 0.9057
+     - 0.9180
      - 0.9943
-     - 0.91
-     - 0.9622
-     - 0.94
+     - 0.92
+     - 0.9859
+     - 0.93
    * - slow_1p08V_125C
      - Worst delay to CO_N (ns)
-     - 0.8666
+     - 0.8753
      - 0.6648
-     - 1.30
-     - 0.6365
-     - 1.36
+     - 1.32
+     - 0.6540
+     - 1.34
 
 The arc of ogsp_fa_1, and the stages of the stand-in's path, that set each delay are listed in the following table.
 
@@ -493,7 +493,7 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - ogsp_tgmux2_1
      - A0 to X, rise
      - sg13g2_mux2_1 S to X when (A0 * !A1), fall
-     - sg13g2_mux2_1 S to X when A0&!A1, rise
+     - sg13g2_mux2_1 S to X when A0&!A1, fall
    * - slow_1p08V_125C
      - ogsp_pg_1
      - B_N to P_N, rise
@@ -506,7 +506,7 @@ The arc that sets each worst delay, and whose energy is given, is listed in the 
      - sg13g2_a21o_1 A2 to X, rise
    * - slow_1p08V_125C
      - ogsp_cm2_2
-     - GPREV_N to GG_N, fall
+     - GPREV_N to GG_N, rise
      - sg13g2_a21o_2 A2 to X when !B1, fall
      - sg13g2_a21o_2 A2 to X, fall
    * - slow_1p08V_125C

@@ -1,6 +1,6 @@
 # ogsparse
 
-ogsparse is a cell library and a Tcl tool for the arithmetic cells of a sparse-tree adder in IHP SG13G2. The circuits follow "A 4-GHz 130-nm Address Generation Unit With 32-bit Sparse-Tree Adder Core" (sections III to V), re-sized for 1.2 V sg13_lv devices. The tool sizes each cell, draws it with a Magic Tcl script in `magic -dnull`, extracts it with parasitic resistance and capacitance, and characterises it with its own ngspice 45 runs, driving every input with the edges of the kit's sg13g2_buf_1 as the kit's own tables were made (`doc/characterisation.rst`). The cells abut sg13g2_stdcell in 3.78 um rows on the 0.48 um CoreSite, with rails and pins on Metal1, and tie their wells and substrate under the rails as the kit's cells do.
+ogsparse is a cell library and a Tcl tool for the arithmetic cells of a sparse-tree adder in IHP SG13G2. The circuits follow "A 4-GHz 130-nm Address Generation Unit With 32-bit Sparse-Tree Adder Core" (sections III to V), re-sized for 1.2 V sg13_lv devices. The tool sizes each cell, draws it with a Magic Tcl script in `magic -dnull`, extracts it with parasitic resistance and capacitance, and characterises it with its own ngspice 45 runs, driving every input with the edges of the kit's sg13g2_buf_1 as the kit's own tables were made (Characterisation, section 1). The cells abut sg13g2_stdcell in 3.78 um rows on the 0.48 um CoreSite, with rails and pins on Metal1, and tie their wells and substrate under the rails as the kit's cells do.
 
 ## 1 Cells
 
@@ -14,7 +14,7 @@ The library holds the cells in the following table. Carries travel active low, s
 | ogsp_fa_1 | S_N = !(A ^ B ^ CI), CO_N = !maj(A, B, CI), transmission-gate XORs | 16.80 x 3.78 |
 | ogsp_tgmux2_1 | X = S ? A1 : A0, transmission-gate select | 4.80 x 3.78 |
 
-The transmission-gate cells are described in `doc/transmission_gate_cells.rst`. The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
+The transmission-gate cells are described in the document Transmission-gate cells. The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.
 
 A device wider than one finger's room in the row (0.96 um n, 1.24 um p) is drawn as two equal fingers that share their diffusion, and a cell with such a device draws every device as two fingers. A finger narrower than a contact's 0.30 um is widened to it at its source and drain, so fingers down to 0.15 um are drawn, and every width from 0.30 um up to 1.92 um n and 2.48 um p can be built. The CDL keeps one line per device with its total width and `ng=2`. The two-finger plans join the halves of a folded stack with short Metal2 straps inside the cell, which the LEF lists as obstructions, so every pin is still reached on Metal1. ogsp_cm2_2 has drive 2, so its tables take the kit's doubled load index, as the kit's drive-2 cells do.
 
@@ -30,7 +30,7 @@ The tests run with:
 
     make test
 
-Some of the tests check benches against the built views, the kit reference and the routed adder16, so in a fresh clone `make test` first runs `views all` and ORFS. That first run took 1,124 s on 8 cores (clean clone of commit 3a8f90b, empty HOME) and 2,946 s held to two cores with `taskset -c 0,1` (clean clone of commit d7c79ed). Later runs reuse what was built, until a source of the views or of adder16 changes, and take only the tests themselves (94 s on 8 cores in the CI run of commit d397bbe).
+Some of the tests check benches against the built views, the kit reference and the routed adder16, so in a fresh clone `make test` first runs `views all` and ORFS. That first run took 1,124 s on 8 cores (clean clone of commit 3a8f90b, empty HOME) and 2,946 s held to two cores with `taskset -c 0,1` (clean clone of commit d7c79ed). Since commit 3063058 `views all` takes about half as long (511 s on 8 cores in CI, Budgets, section 2). Later runs reuse what was built, until a source of the views or of adder16 changes, and take only the tests themselves (94 s on 8 cores in the CI run of commit d397bbe).
 
 `.ci/run` does both, runs the sign-off and prints `signoff/pending`. Single cells are built with
 
@@ -40,9 +40,9 @@ which writes the sized CDL, layout, extracted netlist and LEF into `build/runs/<
 
 `make views` builds the views alone, and `make adder16` runs ORFS on the committed adder16 netlist into `build/orfs`. ORFS must be installed with its ihp-sg13g2 platform, in `FLOW_HOME` (`/opt/orfs/flow` by default), and OpenROAD, OpenSTA (`sta`) and Icarus Verilog must be on PATH.
 
-The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in `doc/kit_reference.rst`.
+The kind of extraction is one setting, `parasitics` in `signoff/parasitics.toml`, which both sign-off configurations include and `cell build` reads. It is `"rc"`. The choice is recorded in Kit reference, section 1.
 
-`views all` prints a line as each characterisation job finishes. It also characterises twelve kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes `doc/kit_comparison.rst`, which sets every ogsp cell beside its kit equivalent, and ogsp_fa_1 beside the five kit gates that stand in for it in adder16, once against the kit's shipped Liberty and once like for like.
+`views all` prints a line as each characterisation job finishes. It also characterises twelve kit cells (listed in `signoff/kitref.toml`) in the same pool of workers, from the netlists that `signoff extract` writes from the kit's layouts, and writes their Liberty to `build/kitref/lib`. These kit cells never enter `views/`. `make comparison` then writes the Kit comparison (`doc/kit_comparison.rst`), which sets every ogsp cell beside its kit equivalent, and ogsp_fa_1 beside the five kit gates that stand in for it in adder16, once against the kit's shipped Liberty and once like for like.
 
 ## 3 adder16
 
@@ -69,4 +69,4 @@ adder16 adds three 16-bit operands modulo 2^16 in two clock phases. Operands pas
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `benches/` | ngspice decks, the sizing study of ogsp_cm2_2, and the studies of the time step and the driver edge |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
-| `doc/` | design notes, the design review, the kit reference and the kit comparison |
+| `doc/` | design notes, the design review, the characterisation, the kit reference and the kit comparison |
