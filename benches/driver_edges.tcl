@@ -26,7 +26,6 @@ proc main {argv} {
     dict for {name corner} $::ogsp::corners {
         if {$edge eq "ramp"} {
             set edges [::ogsp::driver::ramp]
-            dict set edges cell ramp
         } else {
             set edges [::ogsp::driver::record [file join $extracted $::ogsp::driver::cell.spice] $corner \
                 [::ogsp::build_path driver_edges driver $name]]

@@ -292,19 +292,32 @@ proc ::ogsp::char::pool {tasks workers {progress {}}} {
 
     set fresh $tasks
     while 1 {
-        foreach task $fresh {
-            incr serial
-            if {[catch {split_task $task} jobs]} {
-                lappend failures "[dict get $task label]: $jobs"
-                continue
-            }
-            dict set waiting $serial [dict create task $task left [llength $jobs] measures {}]
-            foreach job $jobs {
-                lappend queue [dict merge $job [dict create task $serial \
-                    spawns [dict get $task spawns] label [dict get $task label]]]
+
+        # A task with no transients goes straight to its done command
+        while {[llength $fresh]} {
+            set tasks $fresh
+            set fresh {}
+            foreach task $tasks {
+                incr serial
+                if {[catch {split_task $task} jobs]} {
+                    lappend failures "[dict get $task label]: $jobs"
+                    continue
+                }
+                if {![llength $jobs]} {
+                    if {[catch {{*}[dict get $task done] $task {}} more]} {
+                        lappend failures "[dict get $task label]: $more"
+                    } else {
+                        lappend fresh {*}$more
+                    }
+                    continue
+                }
+                dict set waiting $serial [dict create task $task left [llength $jobs] measures {}]
+                foreach job $jobs {
+                    lappend queue [dict merge $job [dict create task $serial \
+                        spawns [dict get $task spawns] label [dict get $task label]]]
+                }
             }
         }
-        set fresh {}
         set queue [order $queue]
 
         while {$running < $workers && [llength $queue] && ![llength $failures]} {

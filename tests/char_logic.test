@@ -668,6 +668,17 @@ test workers-1 {one worker is the least a pool takes} -body {
     list [::ogsp::char::pool {} 1] [catch {::ogsp::char::pool {} 0}]
 } -result {{} 1}
 
+test workers-2 {a task without transients still reaches its done command} -body {
+    set info [dict merge $pg {prepared "" netlistPorts {G_N P_N A_N B_N VDD VSS}}]
+    set ::emptyDone none
+    set task [::ogsp::char::job $info $typical [file join [temporaryDirectory] empty] empty "no runs" \
+        [list [dict create kind state runs {}]] [list apply {{task measures} {
+            set ::emptyDone [llength $measures]
+            return {}
+        }}]]
+    list [::ogsp::char::pool [list $task] 1] $::emptyDone
+} -result {{} 0}
+
 test leakage-5 {a small positive supply current is accepted} -body {
     set runs [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]
     lset runs 2 [dict replace [lindex $runs 2] supply 1e-15]
