@@ -103,8 +103,52 @@ The setting was chosen with ``benches/step_control.tcl``, which runs a fixed sam
      - 0.45
      - 0.248
      - pass
+   * - ``trtol=0.1 chgtol=1e-16``, window over 50, at most 60 ps
+     - 0.51
+     - 0.65
+     - 0.56
+     - 0.156
+     - pass
+   * - ``trtol=0.1 chgtol=1e-16 method=gear``, window over 100, at most 60 ps
+     - 0.35
+     - 0.44
+     - 1.48
+     - 0.180
+     - fail
+   * - ``trtol=0.1 chgtol=1e-16 klu``, window over 100, at most 60 ps
+     - 0.51
+     - 0.65
+     - 0.56
+     - 0.160
+     - pass, but see below
+   * - ``trtol=0.2 chgtol=1e-16 klu``, window over 100, at most 60 ps
+     - 0.62
+     - 1.01
+     - 1.25
+     - 0.149
+     - fail
+   * - ``trtol=0.3 chgtol=1e-16 klu``, window over 100, at most 60 ps
+     - 0.83
+     - 1.37
+     - 0.88
+     - 0.151
+     - fail
+   * - ``trtol=0.3 chgtol=1e-16 klu``, window over 150, at most 60 ps
+     - 0.83
+     - 1.37
+     - 0.72
+     - 0.153
+     - fail
+   * - ``trtol=1 chgtol=1e-16 klu``, window over 100, at most 60 ps
+     - 1.62
+     - 2.87
+     - 0.88
+     - 0.139
+     - fail
 
-The core time is the chosen setting's share of the reference's, summed over the jobs of each (53.7 s against 330.3 s for the chosen setting). Every setting kept its delays and slews within the limits, and the energy decided. A setting fails where a load of 0.6 pF (the largest of a drive-2 cell) is reached with a largest step above about 100 ps, where the internal energy read up to 11.5% low, so the chosen setting caps the step at 60 ps. Its worst delay error was -0.26% (sg13g2_nand2_1, slow corner, rising output, 2.507 ns and 1 fF), its worst slew error +0.65% (ogsp_tgmux2_1, slow corner, falling output, 2.507 ns and 1 fF) and its worst energy error -1.89% (-0.11 fJ, sg13g2_and2_2, slow corner, rising output, 0.329 ns and 129.6 fF). The bench ran on 4 workers beside another characterisation, which loads both settings alike.
+The first four rows were run at commit 3063058 and the rest at commit b917885, where the chosen setting's own figures were the same. The core time is the chosen setting's share of the reference's, summed over the jobs of each (53.7 s against 330.3 s for the chosen setting). Every setting kept its delays and slews within the limits, and the energy decided. A setting fails where a load of 0.6 pF (the largest of a drive-2 cell) is reached with a largest step above about 100 ps, where the internal energy read up to 11.5% low, so the chosen setting caps the step at 60 ps. Its worst delay error was -0.26% (sg13g2_nand2_1, slow corner, rising output, 2.507 ns and 1 fF), its worst slew error +0.65% (ogsp_tgmux2_1, slow corner, falling output, 2.507 ns and 1 fF) and its worst energy error -1.89% (-0.11 fJ, sg13g2_and2_2, slow corner, rising output, 0.329 ns and 129.6 fF). The bench ran on 4 workers beside another characterisation, which loads both settings alike; the later rows ran on 8 workers with nothing beside them.
+
+The later rows looked for a cheaper setting. Every looser ``trtol`` failed the slew limit at the largest slew and the smallest load, where a slow input moves the output's crossing between coarse steps, and Gear integration read the internal energy at 0.13 pF 3.7% low. A window over 50 changed no figure of the sample and saved less than the spread of repeated runs of one setting, so the chosen setting was kept. ngspice's KLU solver also changed no figure of the sample, and on ogsp_fa_1's decks it cut the user time of a 49-transient job from 28.4 s to 21.3 s (medians of three runs), because the factoring of its matrix of about 200 nodes took about a third of the analysis time with the Sparse solver (ngspice's ``rusage``). In ``views all``, though, KLU found the matrix singular in the operating points of two of ogsp_fa_1's side-state jobs at the typical corner (node ``sum_ci_n__a_2475_504n1``, between two transistors that are both off) and fell back to gmin stepping, which the characteriser counts as an error, so the Sparse solver stays. The kit's own ngspice set-up warns that KLU does not yet work for every simulation.
 
 3 Side states
 =============
@@ -154,6 +198,8 @@ A table here is one output edge of one timing group, so an arc with ``when`` gro
 ======
 
 A task holds the transients whose results are read together, such as one arc's grid sweeps, and the pool cuts it into jobs of at most 49 transients, one 7 x 7 sweep, in run order, so that the joined results are the same whatever the cut. The jobs that lead to further tasks, which are the side-state searches, run first, and the rest run longest first by their count of transients times the size of the cell's netlist. Each job is one ngspice session that loads the models once and sets every run's sources and loads with ``alter``, because a ``reset`` between runs cost 0.19 s a run on ogsp_fa_1's netlist, a quarter of its transient. ``views all`` prints a line as each job finishes with the jobs done out of those known, the core-minutes so far, and the cell, corner and arc.
+
+Two kinds of transient are not run twice. The middle and corner points that the side-state check measured for a state are taken into that state's grid sweep as they are, so a sweep runs 44 of its 49 points when its state was checked. A run is defined by its slew, load, input levels and window, and the sweep takes a measure only for a run equal to the checked one in all of them. ``views all`` wrote Liberty files identical to the byte with and without this, in a run of commit b917885 and a run of the working sources with this change alone, and the test ``known-kit-1`` of ``tests/characterise.test`` compares the tables of both ways on ogsp_cm2_1. Second, a run whose output or internal node has not reached its rail by the end of its window (within 2% of the supply) is run again with a window twice as long, up to eight times, and the other runs of its job keep their measures. Before, the whole task ran again: at the slow corner one run of ogsp_fa_1 at the smallest slew and load, with A low and CI high, left the internal node ``sum`` at 1.03 V when B fell, and so its two arcs from B and their side-state checks ran twice, about 7 core-minutes. Pin capacitance tasks still run again whole, which no run of ``views all`` has needed.
 
 5 Runs
 ======

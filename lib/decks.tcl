@@ -64,14 +64,21 @@ proc ::ogsp::char::window {slew load {stretch 1} {length 1.6666667} {stepping ""
     return [list $stop $step]
 }
 
-# one grid point
+# one grid point, with the stretch of its window
 proc ::ogsp::char::run {info slew loads levels {stretch 1} {length 1.6666667} {stepping ""}} {
     lassign [window $slew [tcl::mathfunc::max 0 {*}[dict values $loads]] $stretch $length $stepping] stop step
     set full {}
     foreach output [dict get $info outputs] {
         dict set full $output [expr {[dict exists $loads $output] ? [dict get $loads $output] : 0}]
     }
-    return [dict create slew $slew stop $stop step $step loads $full levels $levels]
+    return [dict create slew $slew stop $stop step $step loads $full levels $levels stretch $stretch]
+}
+
+# the same grid point with a window twice as long
+proc ::ogsp::char::lengthen {info corner run} {
+    set stretch [longer $info [expr {[dict exists $run stretch] ? [dict get $run stretch] : 1}]]
+    return [run $info [dict get $run slew] [dict get $run loads] [dict get $run levels] $stretch \
+        [edge_length $corner] [stepping $corner]]
 }
 
 # ---- decks -------------------------------------------------------------------

@@ -47,7 +47,7 @@ proc ::ogsp::char::levels {info input edge side} {
 
 # Side states at the middle point, where the picks are made, and at the
 # grid's four corner points, where they are checked
-proc ::ogsp::char::select_job {info corner workdir arc {stretch 1}} {
+proc ::ogsp::char::select_job {info corner workdir arc} {
     set points [list [select_point $info] {*}[corner_points $info]]
     set length [edge_length $corner]
     set input [dict get $arc related_pin]
@@ -63,19 +63,20 @@ proc ::ogsp::char::select_job {info corner workdir arc {stretch 1}} {
             set levels [levels $info $input $edge [dict get $candidate side]]
             set runs [lmap point $points {
                 lassign $point slew load
-                run $info $slew [list $output $load] $levels $stretch $length
+                run $info $slew [list $output $load] $levels 1 $length [stepping $corner]
             }]
             lappend groups [dict create kind arc input $input output $output edge $edge \
                 outEdge $outEdge runs $runs]
         }
     }
     return [job $info $corner $workdir select_[arc_name $arc] "side states of [arc_name $arc]" \
-        $groups [list ::ogsp::char::select_done $info $corner $workdir $arc $stretch] 1]
+        $groups [list ::ogsp::char::select_done $info $corner $workdir $arc] 1]
 }
 
-proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
-    if {[unsettled $info $corner $arc $measures [dict get $job groups]]} {
-        return [list [select_job $info $corner $workdir $arc [longer $info $stretch]]]
+proc ::ogsp::char::select_done {info corner workdir arc job measures} {
+    set again [settle_again $info $corner $job $measures]
+    if {$again ne ""} {
+        return [list $again]
     }
     set groups [dict get $job groups]
     set index 0
@@ -118,6 +119,9 @@ proc ::ogsp::char::select_done {info corner workdir arc stretch job measures} {
         dict set arc extras $outEdge $extras
         dict set arc delays $outEdge $delays
     }
+
+    # the middle and corner points of a side state swept later are not run again
+    dict set arc measured [measured_runs $groups $measures]
     return [list [arc_job $info $corner $workdir $arc]]
 }
 
@@ -136,7 +140,7 @@ proc ::ogsp::char::arc_extras {arc outEdge} {
 }
 
 # full grid of one arc, a group for each side state that a timing group holds
-proc ::ogsp::char::arc_job {info corner workdir arc {stretch 1}} {
+proc ::ogsp::char::arc_job {info corner workdir arc} {
     lassign [grid $info] slews loads
     set length [edge_length $corner]
     set input [dict get $arc related_pin]
@@ -150,15 +154,19 @@ proc ::ogsp::char::arc_job {info corner workdir arc {stretch 1}} {
             set runs {}
             foreach slew $slews {
                 foreach load $loads {
-                    lappend runs [run $info $slew [list $output $load] $levels $stretch $length [stepping $corner]]
+                    lappend runs [run $info $slew [list $output $load] $levels 1 $length [stepping $corner]]
                 }
             }
-            lappend groups [dict create kind arc input $input output $output edge $edge \
+            set group [dict create kind arc input $input output $output edge $edge \
                 outEdge $outEdge roles $roles candidate $candidate runs $runs]
+            if {[dict exists $arc measured]} {
+                dict set group known [known_runs $runs [dict get $arc measured]]
+            }
+            lappend groups $group
         }
     }
     return [job $info $corner $workdir arc_[arc_name $arc] "arc [arc_name $arc]" $groups \
-        [list ::ogsp::char::arc_done $info $corner $workdir $arc $stretch]]
+        [list ::ogsp::char::arc_done $info $corner $workdir $arc]]
 }
 
 # pin capacitance over every side state
@@ -209,7 +217,8 @@ proc ::ogsp::char::split_task {task} {
     set current {}
     set count 0
     foreach group [dict get $task groups] {
-        set runs [dict get $group runs]
+        set runs [unmeasured $group]
+        set group [dict remove $group known]
         while {[llength $runs]} {
             set room [expr {$jobRuns - $count}]
             lappend current [dict replace $group runs [lrange $runs 0 $room-1]]
@@ -254,6 +263,76 @@ proc ::ogsp::char::split_task {task} {
             cost [expr {$runs * $size}]]
     }
     return $jobs
+}
+
+# ---- runs measured before ----------------------------------------------------
+
+# A group may carry known, a list beside its runs that holds the measures of a
+# run already measured by an earlier task, or an empty element for a run still
+# to be simulated. Its jobs hold only the runs still to be simulated.
+proc ::ogsp::char::unmeasured {group} {
+    set runs [dict get $group runs]
+    if {![dict exists $group known]} {
+        return $runs
+    }
+    set known [dict get $group known]
+    if {[llength $known] != [llength $runs]} {
+        error "a group holds [llength $runs] runs but [llength $known] known measures"
+    }
+    set left {}
+    foreach run $runs measures $known {
+        if {$measures eq ""} {
+            lappend left $run
+        }
+    }
+    return $left
+}
+
+# The measures of every run of a task in run order, from the known ones and
+# those its jobs simulated
+proc ::ogsp::char::join_known {task simulated} {
+    set measures {}
+    set next 0
+    foreach group [dict get $task groups] {
+        set count [llength [dict get $group runs]]
+        set known [expr {[dict exists $group known] ? [dict get $group known] : [lrepeat $count ""]}]
+        foreach item $known {
+            if {$item ne ""} {
+                lappend measures $item
+                continue
+            }
+            if {$next >= [llength $simulated]} {
+                error "[dict get $task label]: its jobs measured [llength $simulated] runs, too few for its groups"
+            }
+            lappend measures [lindex $simulated $next]
+            incr next
+        }
+    }
+    if {$next != [llength $simulated]} {
+        error "[dict get $task label]: its jobs measured [llength $simulated] runs, but $next were to be simulated"
+    }
+    return $measures
+}
+
+# The measures of runs by the run they were measured on, for a later task to
+# take as known
+proc ::ogsp::char::measured_runs {groups measures} {
+    set measured {}
+    set index 0
+    foreach group $groups {
+        foreach run [dict get $group runs] {
+            dict set measured $run [lindex $measures $index]
+            incr index
+        }
+    }
+    return $measured
+}
+
+# The known list of runs, from measures of earlier runs found by their run
+proc ::ogsp::char::known_runs {runs measured} {
+    return [lmap run $runs {
+        expr {[dict exists $measured $run] ? [dict get $measured $run] : ""}
+    }]
 }
 
 # Jobs that lead to further tasks go first, then the longest
@@ -304,7 +383,7 @@ proc ::ogsp::char::pool {tasks workers {progress {}}} {
                     continue
                 }
                 if {![llength $jobs]} {
-                    if {[catch {{*}[dict get $task done] $task {}} more]} {
+                    if {[catch {{*}[dict get $task done] $task [join_known $task {}]} more]} {
                         lappend failures "[dict get $task label]: $more"
                     } else {
                         lappend fresh {*}$more
@@ -372,7 +451,7 @@ proc ::ogsp::char::pool {tasks workers {progress {}}} {
             foreach part [lsort -integer [dict keys [dict get $state measures]]] {
                 lappend measures {*}[dict get $state measures $part]
             }
-            if {[catch {{*}[dict get $task done] $task $measures} more]} {
+            if {[catch {{*}[dict get $task done] $task [join_known $task $measures]} more]} {
                 lappend failures "$label: $more"
                 continue
             }

@@ -66,29 +66,71 @@ proc ::ogsp::char::nodes_off {info vdd state values prefix} {
 
 # ---- run checks --------------------------------------------------------------
 
-# window length check, on the output and on the internal nodes
-proc ::ogsp::char::unsettled {info corner arc measures groups} {
+# window length check of one run, on the output and on the internal nodes
+proc ::ogsp::char::run_unsettled {info vdd group run values} {
     variable settled
+    set rail [expr {[dict get $group outEdge] eq "rise" ? $vdd : 0.0}]
+    if {[dict exists $values short]} {
+        return 1
+    }
+    if {abs([dict get $values level_end] - $rail) > $settled * $vdd} {
+        return 1
+    }
+    if {[llength [nodes $info]]
+            && [llength [nodes_off $info $vdd [run_state $run end] $values node_end]]} {
+        return 1
+    }
+    return 0
+}
+
+# window length check of every run of an arc's groups
+proc ::ogsp::char::unsettled {info corner arc measures groups} {
     set vdd [dict get $corner vdd]
     set index 0
     foreach group $groups {
-        set rail [expr {[dict get $group outEdge] eq "rise" ? $vdd : 0.0}]
         foreach run [dict get $group runs] {
-            set values [lindex $measures $index]
+            if {[run_unsettled $info $vdd $group $run [lindex $measures $index]]} {
+                return 1
+            }
             incr index
-            if {[dict exists $values short]} {
-                return 1
-            }
-            if {abs([dict get $values level_end] - $rail) > $settled * $vdd} {
-                return 1
-            }
-            if {[llength [nodes $info]]
-                    && [llength [nodes_off $info $vdd [run_state $run end] $values node_end]]} {
-                return 1
-            }
         }
     }
     return 0
+}
+
+# The task again with a window twice as long for each run that has not
+# settled, and the measures of the others kept as known, or nothing when
+# every run has settled
+proc ::ogsp::char::settle_again {info corner task measures} {
+    set vdd [dict get $corner vdd]
+    set index 0
+    set again 0
+    set groups {}
+    foreach group [dict get $task groups] {
+        set runs {}
+        set known {}
+        foreach run [dict get $group runs] {
+            set values [lindex $measures $index]
+            incr index
+            if {[run_unsettled $info $vdd $group $run $values]} {
+                lappend runs [lengthen $info $corner $run]
+                lappend known {}
+                incr again
+            } else {
+                lappend runs $run
+                lappend known $values
+            }
+        }
+        lappend groups [dict replace $group runs $runs known $known]
+    }
+    if {!$again} {
+        return {}
+    }
+    set label [dict get $task label]
+    if {![string match "*, longer windows" $label]} {
+        append label ", longer windows"
+    }
+    return [dict replace $task groups $groups runs $again label $label]
 }
 
 proc ::ogsp::char::longer {info stretch} {
@@ -198,11 +240,12 @@ proc ::ogsp::char::greatest {tablesList} {
     return $result
 }
 
-proc ::ogsp::char::arc_done {info corner workdir arc stretch job measures} {
+proc ::ogsp::char::arc_done {info corner workdir arc job measures} {
     variable store
     set groups [dict get $job groups]
-    if {[unsettled $info $corner $arc $measures $groups]} {
-        return [list [arc_job $info $corner $workdir $arc [longer $info $stretch]]]
+    set again [settle_again $info $corner $job $measures]
+    if {$again ne ""} {
+        return [list $again]
     }
     set cell [dict get $info name]
 

@@ -224,7 +224,7 @@ proc swept {figures} {
     global xor typical
     set arc [lindex [::ogsp::char::arcs $xor] 0]
     set task [::ogsp::char::select_job $xor $typical work $arc]
-    set next [lindex [::ogsp::char::select_done $xor $typical work $arc 1 $task [select_measures $figures]] 0]
+    set next [lindex [::ogsp::char::select_done $xor $typical work $arc $task [select_measures $figures]] 0]
     set result {}
     foreach group [dict get $next groups] {
         if {[dict get $group outEdge] eq "rise"} {
@@ -349,6 +349,36 @@ test settle-4 {a short window is noticed and stretched up to its limit} -body {
         [::ogsp::char::unsettled $pg $typical $arc $high $groups] \
         [::ogsp::char::longer $pg [expr {$::ogsp::char::maxStretch / 2}]]
 } -result {1 0 8}
+
+# three runs of a rising G_N, the second ending off its rail
+proc settle_task {{stretch 1}} {
+    global pg typical
+    set runs [lmap slew {0.1 0.2 0.3} {
+        ::ogsp::char::run $pg $slew {G_N 0.01} {A_N {1 0} B_N {0 0}} $stretch
+    }]
+    return [dict create label "ogsp_pg_1 typ_1p20V_25C arc A_N_to_G_N" runs 3 \
+        groups [list [dict create outEdge rise runs $runs]]]
+}
+set settleMeasures [list [arc_run 0.0 1.2] [arc_run 0.0 1.0] [arc_run 0.0 1.2]]
+
+test settle-6 {only a run that has not settled is run again, with a window twice as long} -body {
+    set again [::ogsp::char::settle_again $pg $typical [settle_task] $settleMeasures]
+    set group [lindex [dict get $again groups] 0]
+    set before [dict get [lindex [dict get [lindex [dict get [settle_task] groups] 0] runs] 1] stop]
+    list [dict get $again label] [dict get $again runs] \
+        [lmap run [dict get $group runs] {dict get $run stretch}] \
+        [lmap known [dict get $group known] {expr {$known eq "" ? "run" : [dict get $known level_end]}}] \
+        [expr {[dict get [lindex [dict get $group runs] 1] stop] > $before}] \
+        [expr {[::ogsp::char::unmeasured $group] eq [list [lindex [dict get $group runs] 1]]}]
+} -result {{ogsp_pg_1 typ_1p20V_25C arc A_N_to_G_N, longer windows} 1 {1 2 1} {1.2 run 1.2} 1 1}
+
+test settle-7 {a task whose runs have all settled is not run again} -body {
+    ::ogsp::char::settle_again $pg $typical [settle_task] [list [arc_run 0.0 1.2] [arc_run 0.0 1.2] [arc_run 0.0 1.2]]
+} -result {}
+
+test settle-8 {a run that has not settled in the longest window fails} -body {
+    ::ogsp::char::settle_again $pg $typical [settle_task $::ogsp::char::maxStretch] $settleMeasures
+} -returnCodes error -result {ogsp_pg_1: an output has not settled within a window 8 times the usual length}
 
 test settle-5 {a window at its longest is not stretched again} -body {
     ::ogsp::char::longer $pg $::ogsp::char::maxStretch
@@ -678,6 +708,53 @@ test workers-2 {a task without transients still reaches its done command} -body 
         }}]]
     list [::ogsp::char::pool [list $task] 1] $::emptyDone
 } -result {{} 0}
+
+# ---- runs measured before --------------------------------------------------------
+
+# a task of two groups over runs named r1 to r5, r2 and r4 measured before
+proc known_task {} {
+    return [dict create label "known test" groups [list \
+        [dict create runs {r1 r2 r3} known {{} {delay 2} {}}] \
+        [dict create runs {r4 r5} known {{delay 4} {}}]]]
+}
+
+test known-1 {only the runs not measured before are simulated} -body {
+    lmap group [dict get [known_task] groups] {::ogsp::char::unmeasured $group}
+} -result {{r1 r3} r5}
+
+test known-2 {the known and the simulated measures join in run order} -body {
+    ::ogsp::char::join_known [known_task] {{delay 1} {delay 3} {delay 5}}
+} -result {{delay 1} {delay 2} {delay 3} {delay 4} {delay 5}}
+
+test known-3 {a task whose runs were all measured before takes its known measures} -body {
+    set task [dict create label all groups [list [dict create runs {r1 r2} known {{delay 1} {delay 2}}]]]
+    list [::ogsp::char::unmeasured [lindex [dict get $task groups] 0]] [::ogsp::char::join_known $task {}]
+} -result {{} {{delay 1} {delay 2}}}
+
+test known-4 {too few or too many simulated measures fail} -body {
+    list [catch {::ogsp::char::join_known [known_task] {{delay 1} {delay 3}}} one] $one \
+        [catch {::ogsp::char::join_known [known_task] {{delay 1} {delay 3} {delay 5} {delay 6}}} two] $two
+} -result {1 {known test: its jobs measured 2 runs, too few for its groups} 1 {known test: its jobs measured 4 runs, but 3 were to be simulated}}
+
+test known-5 {a known list of another length than the runs fails} -body {
+    ::ogsp::char::unmeasured [dict create runs {r1 r2 r3} known {{} {delay 2}}]
+} -returnCodes error -result {a group holds 3 runs but 2 known measures}
+
+test known-6 {earlier measures are found by their run and no other} -body {
+    set measured [::ogsp::char::measured_runs [list [dict create runs {r2 r4}]] {{delay 2} {delay 4}}]
+    ::ogsp::char::known_runs {r1 r2 r3 r4} $measured
+} -result {{} {delay 2} {} {delay 4}}
+
+test known-7 {a task cut into jobs holds only the runs still to be simulated} -body {
+    set info [dict merge $pg {prepared "" netlistPorts {G_N P_N A_N B_N VDD VSS}}]
+    set levels {A_N {0 0} B_N {0 0}}
+    set runs [lmap slew {0.1 0.2 0.3} {::ogsp::char::run $info $slew {} $levels}]
+    set task [::ogsp::char::job $info $typical [file join [temporaryDirectory] known] known "known" \
+        [list [dict create kind state runs $runs known [list {} {supply 1} {}]]] {}]
+    set jobs [::ogsp::char::split_task $task]
+    list [llength $jobs] [dict get [lindex $jobs 0] runs] \
+        [regexp -all {let run = run \+ 1} [dict get [lindex $jobs 0] deck]]
+} -result {1 2 2}
 
 test leakage-5 {a small positive supply current is accepted} -body {
     set runs [state_runs {0 0 1.2 0 1.2 0 1.2 1.2}]

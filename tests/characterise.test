@@ -291,6 +291,42 @@ test split-1 {an arc cut into several jobs gives the tables of one job, number f
     list {*}$parts [string equal {*}$tables]
 } -result {1 3 1}
 
+# The side states' middle and corner points are not run again in the sweeps;
+# the second run takes every point from the sweeps, as before the reuse
+test known-kit-1 {points measured in the side-state check give the sweeps' own tables} -constraints kit -body {
+    set cell [dict create name ogsp_cm2_1 footprint ogsp_cm2 inputs {G_N P_N GPREV_N PPREV_N} \
+        outputs {GG_N GP_N} function {GG_N {G_N & (P_N | GPREV_N)} GP_N {P_N | PPREV_N}} \
+        ports {GG_N GP_N G_N P_N GPREV_N PPREV_N VDD VSS} area 12.0 \
+        netlist [file join $cases ogsp_cm2_1.spice]]
+    set tables {}
+    set counts {}
+    foreach reuse {1 0} {
+        if {!$reuse} {
+            rename ::ogsp::char::measured_runs ::ogsp::char::measured_runs_kept
+            proc ::ogsp::char::measured_runs {groups measures} { return {} }
+        }
+        set status [catch {
+            on_grid {0.0966 0.3294 1.0} {0.0648 0.3} 1 {
+                ::ogsp::char::library [list $cell] $typical [work known$reuse] $workers
+            }
+        } results]
+        if {!$reuse} {
+            rename ::ogsp::char::measured_runs {}
+            rename ::ogsp::char::measured_runs_kept ::ogsp::char::measured_runs
+        }
+        if {$status} {
+            error $results
+        }
+        lappend tables [dict get $results cells ogsp_cm2_1 arcs]
+        set count 0
+        foreach job [dict get $results jobs] {
+            incr count [lindex $job 2]
+        }
+        lappend counts $count
+    }
+    list [string equal {*}$tables] [expr {[lindex $counts 0] < [lindex $counts 1]}]
+} -result {1 1}
+
 # ---- window stretch --------------------------------------------------------------
 
 test stretch-1 {a window too short for the output is doubled until it settles} -constraints kit -body {
@@ -309,8 +345,8 @@ test stretch-1 {a window too short for the output is doubled until it settles} -
         }
     } stretched]
     lassign $saved ::ogsp::char::settleBase ::ogsp::char::settlePerPf
-    set tries [llength [lsearch -all -exact [lmap job [dict get $stretched jobs] {lindex $job 0}] \
-        "ogsp_pg_1 typ_1p20V_25C arc A_N_to_G_N"]]
+    set tries [llength [lsearch -all -glob [lmap job [dict get $stretched jobs] {lindex $job 0}] \
+        "ogsp_pg_1 typ_1p20V_25C arc A_N_to_G_N*"]]
     set before [table_value $usual ogsp_pg_1 A_N G_N cell_rise]
     set after [table_value $stretched ogsp_pg_1 A_N G_N cell_rise]
     list $status [expr {$tries > 1}] [expr {abs($after - $before) < 0.0005}]

@@ -34,6 +34,6 @@ The figures in the following table come from the Liberty files that `views all` 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
 | typ_1p20V_25C | 595.7 | 581.9 | 728.4 |
-| slow_1p08V_125C | 918.0 | 901.7 | 4391.9 |
+| slow_1p08V_125C | 917.7 | 901.7 | 4391.9 |
 
 This page is written by `tclsh ogsparse.tcl views all`.
