@@ -83,21 +83,6 @@ proc ::ogsp::char::run_unsettled {info vdd group run values} {
     return 0
 }
 
-# window length check of every run of an arc's groups
-proc ::ogsp::char::unsettled {info corner arc measures groups} {
-    set vdd [dict get $corner vdd]
-    set index 0
-    foreach group $groups {
-        foreach run [dict get $group runs] {
-            if {[run_unsettled $info $vdd $group $run [lindex $measures $index]]} {
-                return 1
-            }
-            incr index
-        }
-    }
-    return 0
-}
-
 # The task again with a window twice as long for each run that has not
 # settled, and the measures of the others kept as known, or nothing when
 # every run has settled

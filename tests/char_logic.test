@@ -342,11 +342,11 @@ test settle-3 {an output that starts off its rail is refused} -body {
 } -returnCodes error -result {ogsp_pg_1: G_N starts at 1 V, not at 1.2 V, for the fall edge of A_N_to_G_N}
 
 test settle-4 {a short window is noticed and stretched up to its limit} -body {
-    set groups [list [dict create outEdge rise runs {{}}]]
-    set low [list [arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]]
-    set high [list [arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]]
-    list [::ogsp::char::unsettled $pg $typical $arc $low $groups] \
-        [::ogsp::char::unsettled $pg $typical $arc $high $groups] \
+    set group [dict create outEdge rise]
+    set low [arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]
+    set high [arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]
+    list [::ogsp::char::run_unsettled $pg 1.2 $group {} $low] \
+        [::ogsp::char::run_unsettled $pg 1.2 $group {} $high] \
         [::ogsp::char::longer $pg [expr {$::ogsp::char::maxStretch / 2}]]
 } -result {1 0 8}
 
@@ -541,12 +541,12 @@ set faRun {levels {A {0 1} B {0 0} CI {0 0}} stop 1.0 step 0.001 slew 0.1}
 set faArc [find_arc [::ogsp::char::arcs $fa] A S_N]
 
 test nodes-6 {a node that has not reached its rail by the window end asks for a longer window} -body {
-    set groups [list [dict create outEdge fall runs [list $faRun]]]
-    list [::ogsp::char::unsettled $fa $typical $faArc [list [fa_arc_run 0.0 1.2]] $groups] \
-        [::ogsp::char::unsettled $fa $typical $faArc \
-            [list [fa_arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]] $groups] \
-        [::ogsp::char::unsettled $fa $typical $faArc \
-            [list [fa_arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]] $groups]
+    set group [dict create outEdge fall]
+    list [::ogsp::char::run_unsettled $fa 1.2 $group $faRun [fa_arc_run 0.0 1.2]] \
+        [::ogsp::char::run_unsettled $fa 1.2 $group $faRun \
+            [fa_arc_run 0.0 [expr {1.2 * (1 - 1.01 * $::ogsp::char::settled)}]]] \
+        [::ogsp::char::run_unsettled $fa 1.2 $group $faRun \
+            [fa_arc_run 0.0 [expr {1.2 * (1 - 0.99 * $::ogsp::char::settled)}]]]
 } -result {0 1 0}
 
 test nodes-7 {a node off its rail at the start of a run is refused} -body {
