@@ -24,15 +24,15 @@ The steps and their budgets are listed in the following table. The library holds
    * - Characterise the library at both corners
      - 15 min (110 core-min for the nine cells, of which 60 for ogsp_csum4_1)
      - 55 min
-     - 53.4 core-minutes for the five cells (``.ci/run``, 8 cores, clean clone of commit 3063058), over the 50 core-minutes left for the eight cells other than ogsp_csum4_1. ogsp_fa_1 takes the most, because the corner check of its side states doubled its grid sweeps. Before the driver edges and the truncation-controlled step, the five cells took 68.8 core-minutes (clean clone of commit 185ac83) and 65.4 (clean clone of commit d397bbe).
+     - 29.4 core-minutes for the five cells (``.ci/run``, 8 cores, clean clone of commit 3c6fb03), 41.6 held to two cores (clean clone of commit 7bee20a) and 42.4 on three cores beside another characterisation (Characterisation, section 5), within the 50 core-minutes left for the eight cells other than ogsp_csum4_1. ogsp_fa_1 takes about three quarters, because the corner check of its side states sweeps nearly every state its groups allow. The five cells took 53.4 core-minutes at commit 3063058, and before the driver edges and the truncation-controlled step 68.8 (clean clone of commit 185ac83) and 65.4 (clean clone of commit d397bbe).
    * - Characterise the kit reference at both corners
      - 4 min (25 core-min with the twin's cells)
      - 13 min
-     - 10.1 core-minutes for the twelve kit cells, in the same pool (same run), against 25.5 before (clean clone of commit 185ac83)
+     - 6.4 core-minutes for the twelve kit cells, in the same pool (``.ci/run``, 8 cores, clean clone of commit 3c6fb03), and 9.6 held to two cores (clean clone of commit 7bee20a), against 10.1 at commit 3063058 and 25.5 before the driver edges (clean clone of commit 185ac83)
    * - ``views all``, library and kit reference together
      - 8 min
      - 45 min
-     - 510.6 s on 8 cores, of which 479.4 s characterisation (``.ci/run``, clean clone of commit 3063058), over the budget of 8 min. 2,005.0 s held to two cores (same commit), within the budget of 45 min.
+     - 292.9 s on 8 cores, of which 270.4 s characterisation (``.ci/run``, clean clone of commit 3c6fb03), and 419.2 s in a run of the working sources of commit 7bee20a earlier the same day, both within the budget of 8 min. 1,583.2 s held to two cores (``.ci/run``, clean clone of commit 7bee20a), within the budget of 45 min. At commit 3063058 it took 510.6 s and 2,005.0 s.
    * - ``signoff run signoff/kitref.toml``
      - 1 min
      - 2 min
@@ -105,6 +105,12 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit 3063058, held to two cores, empty HOME
      - 2
      - 2,681 s: ``views all`` 2,005.0 s (65.2 core-minutes of ngspice: library 53.9, kit reference 11.3), adder16 106 s, pin-access array 184 s, core path 6 s, tests 134 s
+   * - clean clone of commit 7bee20a (checked points taken into the sweeps, only unsettled runs run again), held to two cores, empty HOME, beside two ``views all`` runs on the other six cores
+     - 2
+     - 2,232 s: ``views all`` 1,583.2 s (51.2 core-minutes of ngspice: library 41.6, kit reference 9.6), adder16 106 s, pin-access array 175 s, core path 8 s, tests 151 s
+   * - clean clone of commit 3c6fb03 (the tests of commit 7bee20a's per-run settle check), empty HOME
+     - 8
+     - 642 s: ``views all`` 292.9 s (35.8 core-minutes of ngspice: library 29.4, kit reference 6.4), adder16 52 s, pin-access array 131 s, core path 7 s, tests 86 s
 
 3 First test run
 ================

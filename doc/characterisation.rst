@@ -199,7 +199,7 @@ A table here is one output edge of one timing group, so an arc with ``when`` gro
 
 A task holds the transients whose results are read together, such as one arc's grid sweeps, and the pool cuts it into jobs of at most 49 transients, one 7 x 7 sweep, in run order, so that the joined results are the same whatever the cut. The jobs that lead to further tasks, which are the side-state searches, run first, and the rest run longest first by their count of transients times the size of the cell's netlist. Each job is one ngspice session that loads the models once and sets every run's sources and loads with ``alter``, because a ``reset`` between runs cost 0.19 s a run on ogsp_fa_1's netlist, a quarter of its transient. ``views all`` prints a line as each job finishes with the jobs done out of those known, the core-minutes so far, and the cell, corner and arc.
 
-Two kinds of transient are not run twice. The middle and corner points that the side-state check measured for a state are taken into that state's grid sweep as they are, so a sweep runs 44 of its 49 points when its state was checked. A run is defined by its slew, load, input levels and window, and the sweep takes a measure only for a run equal to the checked one in all of them. ``views all`` wrote Liberty files identical to the byte with and without this, in a run of commit b917885 and a run of the working sources with this change alone, and the test ``known-kit-1`` of ``tests/characterise.test`` compares the tables of both ways on ogsp_cm2_1. Second, a run whose output or internal node has not reached its rail by the end of its window (within 2% of the supply) is run again with a window twice as long, up to eight times, and the other runs of its job keep their measures. Before, the whole task ran again: at the slow corner one run of ogsp_fa_1 at the smallest slew and load, with A low and CI high, left the internal node ``sum`` at 1.03 V when B fell, and so its two arcs from B and their side-state checks ran twice, about 7 core-minutes. Pin capacitance tasks still run again whole, which no run of ``views all`` has needed.
+Two kinds of transient are not run twice. The middle and corner points that the side-state check measured for a state are taken into that state's grid sweep as they are, so a sweep runs 44 of its 49 points when its state was checked. A run is defined by its slew, load, input levels and window, and the sweep takes a measure only for a run equal to the checked one in all of them. ``views all`` wrote Liberty files identical to the byte with and without this, in a run of commit b917885 and a run of the working sources with this change alone, and the test ``known-kit-1`` of ``tests/characterise.test`` compares the tables of both ways on ogsp_cm2_1. Second, a run whose output or internal node has not reached its rail by the end of its window (within 2% of the supply) is run again with a window twice as long, up to eight times, and the other runs of its job keep their measures. Before, the whole task ran again: at the slow corner one run of ogsp_fa_1 at the smallest slew and load, with A low and CI high, left the internal node ``sum`` at 1.03 V when B fell, and so its two arcs from B and their side-state checks ran twice, about 7 core-minutes. Pin capacitance tasks still run again whole, which none of the runs of section 5 needed.
 
 5 Runs
 ======
@@ -226,7 +226,17 @@ The figures of sections 1 and 3 come from ``views all`` in the ``.ci/run`` of a 
      - 19,026
      - 65.2 (library 53.9, kit reference 11.3)
      - 2,005.0 s
+   * - commit 7bee20a, ``.ci/run``, held to two cores
+     - 17,818
+     - 51.2 (library 41.6, kit reference 9.6)
+     - 1,583.2 s
+   * - commit 3c6fb03, ``.ci/run``, 8 cores
+     - 17,818
+     - 35.8 (library 29.4, kit reference 6.4)
+     - 292.9 s
 
-The core-minutes of a run depend on how loaded the machine is, so the two characterisers were also run side by side in one run of ``views all`` each, in clean clones of commits 185ac83 and 3063058 started together on the same machine, each held to three cores of its own (``taskset -c 2-4`` and ``taskset -c 5-7``). The earlier one took 89.2 core-minutes (library 66.8, kit reference 22.4) and 1,967.5 s, and the new one 67.2 core-minutes (library 54.1, kit reference 13.1) and 1,386.7 s.
+The transients of the last two rows were counted from the decks that the run left, with the first decks of the two side-state tasks that ran again. Commit 3c6fb03 changes only tests after commit 7bee20a. The Liberty of both corners was the same to the byte in the two runs, and the kit reference's median errors stayed at 1.14% and 1.02%. Against a run of ``views all`` at commit b917885 the typical Liberty was the same to the byte, and the slow one differs in the arcs from B of ogsp_fa_1, whose runs now keep the usual window where before all of them took the doubled one (at most 0.34%).
 
-The corner check added a quarter to the transients, and each transient took a little over half the core time it took before, so the whole fell to 0.67 of the earlier core-minutes in the CI runs and to 0.75 side by side, and not to the half that was the aim. The kit reference, whose cells are small and mostly unate, fell to 0.40 and 0.59, and the library, led by ogsp_fa_1, to 0.78 and 0.81. ``signoff/pending`` lists the budget rows that these runs miss.
+The core-minutes of a run depend on how loaded the machine is, and the sources of commit 7bee20a took from 35.8 to 52.9 core-minutes in the runs of this section, all on the same day, so the characterisers were also run side by side in one run of ``views all`` each, started together on the same machine and each held to three cores of its own (``taskset -c 2-4`` and ``taskset -c 5-7``). In the first such run, of clean clones of commits 185ac83 and 3063058, the earlier one took 89.2 core-minutes (library 66.8, kit reference 22.4) and 1,967.5 s, and the new one 67.2 core-minutes (library 54.1, kit reference 13.1) and 1,386.7 s. In the second, of commit 185ac83 against commit 7bee20a while the ``.ci/run`` of commit 7bee20a held the other two cores, the earlier one took 85.5 core-minutes (library 63.2, kit reference 22.3) and 1,901.6 s, and the new one 52.9 core-minutes (library 42.4, kit reference 10.5) and 1,098.2 s.
+
+The corner check added a quarter to the transients, and each transient took a little over half the core time it took before, so at commit 3063058 the whole fell to 0.75 of the earlier core-minutes side by side. Taking the checked points into the sweeps and running again only the runs that had not settled brought it to 0.62 (library 0.67, kit reference 0.47), and not to the half that was the aim. ogsp_fa_1 takes about three quarters of the library's time (21.6 of 29.4 core-minutes in the 8-core run): the corner check finds a greater state in 17 of its 24 timing tables at the typical corner, so nearly every side state that its groups allow is swept, and none of the time-step settings of section 2 that were cheaper held the bench's limits. ``signoff/pending`` lists the budget rows that these runs miss.

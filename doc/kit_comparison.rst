@@ -4,7 +4,7 @@ Kit comparison
 
 The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
-This document is written by the generator doc/kit_comparison.tcl from the run "views all in the CI run of commit 3063058 on 8 cores (clean clone, empty HOME)".
+This document is written by the generator doc/kit_comparison.tcl from the run "views all in the CI run of commit 3c6fb03 on 8 cores (clean clone, empty HOME)".
 
 1 Equivalents
 =============
@@ -415,7 +415,7 @@ The figures of ogsp_fa_1 are given in the following table.
      - 1.42
    * - slow_1p08V_125C
      - Worst delay to S_N (ns)
-     - 0.9180
+     - 0.9177
      - 0.9943
      - 0.92
      - 0.9859

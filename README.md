@@ -30,7 +30,7 @@ The tests run with:
 
     make test
 
-Some of the tests check benches against the built views, the kit reference and the routed adder16, so in a fresh clone `make test` first runs `views all` and ORFS. That first run took 1,124 s on 8 cores (clean clone of commit 3a8f90b, empty HOME) and 2,946 s held to two cores with `taskset -c 0,1` (clean clone of commit d7c79ed). Since commit 3063058 `views all` takes about half as long (511 s on 8 cores in CI, Budgets, section 2). Later runs reuse what was built, until a source of the views or of adder16 changes, and take only the tests themselves (94 s on 8 cores in the CI run of commit d397bbe).
+Some of the tests check benches against the built views, the kit reference and the routed adder16, so in a fresh clone `make test` first runs `views all` and ORFS. That first run took 1,124 s on 8 cores (clean clone of commit 3a8f90b, empty HOME) and 2,946 s held to two cores with `taskset -c 0,1` (clean clone of commit d7c79ed). `views all` has since become much faster (293 s on 8 cores in the CI run of commit 3c6fb03, against 931.8 s in that first run; Budgets, section 2). Later runs reuse what was built, until a source of the views or of adder16 changes, and take only the tests themselves (94 s on 8 cores in the CI run of commit d397bbe).
 
 `.ci/run` does both, runs the sign-off and prints `signoff/pending`. Single cells are built with
 
