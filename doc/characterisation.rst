@@ -199,7 +199,7 @@ A table here is one output edge of one timing group, so an arc with ``when`` gro
 
 A task holds the transients whose results are read together, such as one arc's grid sweeps, and the pool cuts it into jobs of at most 49 transients, one 7 x 7 sweep, in run order, so that the joined results are the same whatever the cut. The jobs that lead to further tasks, which are the side-state searches, run first, and the rest run longest first by their count of transients times the size of the cell's netlist. Each job is one ngspice session that loads the models once and sets every run's sources and loads with ``alter``, because a ``reset`` between runs cost 0.19 s a run on ogsp_fa_1's netlist, a quarter of its transient. ``views all`` prints a line as each job finishes with the jobs done out of those known, the core-minutes so far, and the cell, corner and arc.
 
-Two kinds of transient are not run twice. The middle and corner points that the side-state check measured for a state are taken into that state's grid sweep as they are, so a sweep runs 44 of its 49 points when its state was checked. A run is defined by its slew, load, input levels and window, and the sweep takes a measure only for a run equal to the checked one in all of them. ``views all`` wrote Liberty files identical to the byte with and without this, in a run of commit b917885 and a run of the working sources with this change alone, and the test ``known-kit-1`` of ``tests/characterise.test`` compares the tables of both ways on ogsp_cm2_1. Second, a run whose output or internal node has not reached its rail by the end of its window (within 2% of the supply) is run again with a window twice as long, up to eight times, and the other runs of its job keep their measures. Before, the whole task ran again: at the slow corner one run of ogsp_fa_1 at the smallest slew and load, with A low and CI high, left the internal node ``sum`` at 1.03 V when B fell, and so its two arcs from B and their side-state checks ran twice, about 7 core-minutes. Pin capacitance tasks still run again whole, which none of the runs of section 5 needed.
+Two kinds of transient are not run twice. The middle and corner points that the side-state check measured for a state are taken into that state's grid sweep as they are, so a sweep runs 44 of its 49 points when its state was checked. A run is defined by its slew, load, input levels and window, and the sweep takes a measure only for a run equal to the checked one in all of them. ``views all`` wrote Liberty files identical to the byte with and without this, in a run of commit b917885 and a run of the working sources with this change alone, and the test ``known-kit-1`` of ``tests/characterise.test`` compares the tables of both ways on ogsp_cm2_1. Second, a run whose output or internal node has not reached its rail by the end of its window (within 2% of the supply) is run again with a window twice as long, up to eight times, and the other runs of its job keep their measures. Before, the whole task ran again: at the slow corner one run of ogsp_fa_1 at the smallest slew and load, with A low and CI high, left the internal node ``sum`` at 1.03 V when B fell, and so its two arcs from B and their side-state checks ran twice, about 7 core-minutes. Pin capacitance runs, whose outputs must end on the rails that their functions give, are run again in the same way.
 
 5 Runs
 ======

@@ -170,7 +170,7 @@ proc ::ogsp::char::arc_job {info corner workdir arc} {
 }
 
 # pin capacitance over every side state
-proc ::ogsp::char::pin_job {info corner workdir input {stretch 1}} {
+proc ::ogsp::char::pin_job {info corner workdir input} {
     variable pinSlew
     variable pinLoad
     set length [edge_length $corner]
@@ -183,13 +183,13 @@ proc ::ogsp::char::pin_job {info corner workdir input {stretch 1}} {
     foreach edge {rise fall} {
         set runs {}
         foreach side [states $others] {
-            lappend runs [run $info $pinSlew $loads [levels $info $input $edge $side] $stretch $length [stepping $corner]]
+            lappend runs [run $info $pinSlew $loads [levels $info $input $edge $side] 1 $length [stepping $corner]]
         }
         lappend groups [dict create kind pin input $input outputs [dict get $info outputs] \
             edge $edge runs $runs]
     }
     return [job $info $corner $workdir pin_$input "pin $input" $groups \
-        [list ::ogsp::char::pin_done $info $corner $workdir $input $stretch]]
+        [list ::ogsp::char::pin_done $info $corner $workdir $input]]
 }
 
 # leakage of every input state

@@ -83,10 +83,29 @@ proc ::ogsp::char::run_unsettled {info vdd group run values} {
     return 0
 }
 
+# window length check of one pin capacitance run: every output on the rail
+# that its function gives at the inputs' final levels
+proc ::ogsp::char::pin_unsettled {info vdd group run values} {
+    variable settled
+    set final {}
+    dict for {name levels} [dict get $run levels] {
+        dict set final $name [lindex $levels 1]
+    }
+    foreach output [dict get $info outputs] {
+        set expected [::ogsp::liberty::evaluate \
+            [::ogsp::liberty::parse [dict get $info function $output]] $final]
+        set level [dict get $values [string tolower final_$output]]
+        if {abs($level - $expected * $vdd) > $settled * $vdd} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # The task again with a window twice as long for each run that has not
-# settled, and the measures of the others kept as known, or nothing when
-# every run has settled
-proc ::ogsp::char::settle_again {info corner task measures} {
+# settled by the check given, and the measures of the others kept as known,
+# or nothing when every run has settled
+proc ::ogsp::char::settle_again {info corner task measures {check ::ogsp::char::run_unsettled}} {
     set vdd [dict get $corner vdd]
     set index 0
     set again 0
@@ -97,7 +116,7 @@ proc ::ogsp::char::settle_again {info corner task measures} {
         foreach run [dict get $group runs] {
             set values [lindex $measures $index]
             incr index
-            if {[run_unsettled $info $vdd $group $run $values]} {
+            if {[{*}$check $info $vdd $group $run $values]} {
                 lappend runs [lengthen $info $corner $run]
                 lappend known {}
                 incr again
@@ -277,30 +296,13 @@ proc ::ogsp::char::arc_done {info corner workdir arc job measures} {
 
 # ---- pins and leakage --------------------------------------------------------
 
-proc ::ogsp::char::pin_done {info corner workdir input stretch job measures} {
+proc ::ogsp::char::pin_done {info corner workdir input job measures} {
     variable store
-    variable settled
     set vdd [dict get $corner vdd]
     set groups [dict get $job groups]
-
-    # every output on the rail its function gives
-    set index 0
-    foreach group $groups {
-        foreach run [dict get $group runs] {
-            set final {}
-            dict for {name levels} [dict get $run levels] {
-                dict set final $name [lindex $levels 1]
-            }
-            foreach output [dict get $info outputs] {
-                set expected [::ogsp::liberty::evaluate \
-                    [::ogsp::liberty::parse [dict get $info function $output]] $final]
-                set level [dict get [lindex $measures $index] [string tolower final_$output]]
-                if {abs($level - $expected * $vdd) > $settled * $vdd} {
-                    return [list [pin_job $info $corner $workdir $input [longer $info $stretch]]]
-                }
-            }
-            incr index
-        }
+    set again [settle_again $info $corner $job $measures ::ogsp::char::pin_unsettled]
+    if {$again ne ""} {
+        return [list $again]
     }
 
     set index 0

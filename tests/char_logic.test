@@ -432,25 +432,27 @@ proc pin_measures {charges {finals {1.2 0 1.2 1.2 0 0 1.2 0}}} {
 test pin-1 {rise and fall capacitance from the charge through the input} -body {
     set ::ogsp::char::store {}
     set job [::ogsp::char::pin_job $prepared $typical work A_N]
-    ::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+    ::ogsp::char::pin_done $prepared $typical work A_N $job \
         [pin_measures {-6e-15 -8e-15 9e-15 9e-15}]
     lmap value [dict values [dict get $::ogsp::char::store typ_1p20V_25C ogsp_pg_1 pins A_N]] {format %.4g $value}
 } -result {0.005833 0.0075 0.006667}
 
 test pin-2 {charge of the wrong sign is refused} -body {
     set job [::ogsp::char::pin_job $prepared $typical work A_N]
-    ::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+    ::ogsp::char::pin_done $prepared $typical work A_N $job \
         [pin_measures {1e-15 -8e-15 9e-15 9e-15}]
 } -returnCodes error -result {ogsp_pg_1: input A_N draws charge of the wrong sign (-1e-15 C) on a rise edge}
 
-test pin-3 {an output off its final rail asks for a longer window} -body {
+test pin-3 {an output off its final rail asks for a longer window for that run alone} -body {
     set job [::ogsp::char::pin_job $prepared $typical work A_N]
-    set more [::ogsp::char::pin_done $prepared $typical work A_N 1 $job \
+    set more [::ogsp::char::pin_done $prepared $typical work A_N $job \
         [pin_measures {-6e-15 -8e-15 9e-15 9e-15} {1.2 0 1.2 1.2 0 0 1.1 0}]]
-    set first [dict get [lindex [dict get [lindex [dict get $job groups] 0] runs] 0] stop]
-    set second [dict get [lindex [dict get [lindex [dict get [lindex $more 0] groups] 0] runs] 0] stop]
-    list [llength $more] [expr {$second > $first}]
-} -result {1 1}
+    set again [lindex $more 0]
+    set first [dict get [lindex [dict get [lindex [dict get $job groups] 1] runs] 1] stop]
+    set second [dict get [lindex [dict get [lindex [dict get $again groups] 1] runs] 1] stop]
+    list [llength $more] [dict get $again runs] [expr {$second > $first}] \
+        [lmap group [dict get $again groups] {llength [::ogsp::char::unmeasured $group]}]
+} -result {1 1 1 {0 1}}
 
 # ---- netlists ------------------------------------------------------------------
 
