@@ -148,3 +148,23 @@ A third round read the driver edge, the time step, the measurement of leakage an
      - medium
      - The temperature is set after every reset, or the leakage at ``-temp`` runs in a deck of its own.
      - To come with ``cell measure``, which is the command that measures at ``-temp``: the comparison of its leakage at 110 C with an operating-point deck written apart (pending row ``commands:cell_measure``). The characteriser of ``views all`` measures each corner at the deck's own ``.temp`` and sets no other temperature.
+
+4 Found in the built library
+============================
+
+A finding made on a built cell after it landed is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - ogsp_fa_1's carry mux passed a rising B before its select switched, so CO_N pulsed to ground with A and CI low.
+     - high
+     - A static mirror carry on a_n, b_n, ci_n.
+     - Row ``fa_1_co_n_hold`` on bench ``fa_1_hold``; fault ``fa_1_carry_mux``.

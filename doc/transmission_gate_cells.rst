@@ -39,30 +39,32 @@ Each gate column of the row holds the NMOS of one transmission gate and the PMOS
 2 ogsp_fa_1
 ============
 
-The full adder gives S_N = !(A ^ B ^ CI) and CO_N = !maj(A, B, CI), the active-low pair that ogsp_pg_1 takes as A_N and B_N. It is built from two input inverters and three mux regions, each the circuit of ogsp_tgmux2_1, as listed in the following table.
+The full adder gives S_N = !(A ^ B ^ CI) and CO_N = !maj(A, B, CI), the active-low pair that ogsp_pg_1 takes as A_N and B_N. Its sum comes from two mux regions, each the circuit of ogsp_tgmux2_1, and its carry from a static mirror gate, as listed in the following table. Two input inverters give b_n and ci_n, and the select inverter of the half-sum region gives a_n.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 30 30
+   :widths: 22 26 26 26
 
-   * - Region
-     - Select
-     - Data passed
-     - Internal node (mix) and output
-   * - Half sum
-     - A
-     - !B while A is high, B while A is low
-     - half = A ^ B, output half_n
-   * - Carry
+   * - Stage
+     - Inputs
+     - Function
+     - Output
+   * - Half sum, mux region
+     - select A, data !B and B
+     - half = A ^ B
      - half_n
-     - B while half_n is high, CI while it is low
-     - carry = maj(A, B, CI), output CO_N
-   * - Sum
-     - half_n
-     - CI while half_n is high, !CI while it is low
-     - sum = A ^ B ^ CI, output S_N
+   * - Carry, mirror gate
+     - a_n, b_n and ci_n
+     - carry = maj(A, B, CI)
+     - CO_N, through an inverter
+   * - Sum, mux region
+     - select half_n, data CI and !CI
+     - sum = A ^ B ^ CI
+     - S_N
 
-The regions sit side by side in one row, each drawn as ogsp_tgmux2_1 with its own Metal2 straps. The nets between regions (b_n, ci_n and half_n) run on Metal2 at the heights of tracks 4 and 5, which no region strap uses. The cell has 40 devices and is 16.80 x 3.78 um, wider than the five kit gates that it replaces in adder16 (54.4 um2 in all). The layout draws one finger per device and builds only near its library sizing (a row in ``signoff/pending``). A layout of the 28-device form, with the three transmission-gate pairs sharing their inverters, was tried first and could not be wired, because every pair leaves its two data nets crossing and the compact row had no room for the Metal2 that three pairs need.
+The carry is a static gate, so CO_N stays at its rail through every input edge that keeps the majority. The sign-off holds it there with the project's bench ``fa_1_hold`` and its row ``fa_1_co_n_hold`` (at most 10% of VDD away from the rail). Each input rises and falls while the other two are both low and then both high, driven by transparent sg13g2_dllrq_1 latches whose D takes a 50 ps ramp, and each output drives the D pin of a closed sg13g2_dlhq_1 and 0, 2, 5 or 10 fF of wire, as in adder16.
+
+The stages sit in one row. The mirror gate is split in two around its output inverter, which is drawn as two halves (MN13 with MP13 and MN14 with MP14) either side of CO_N. Each half of the mirror ends on a carry contact beside the gate of one inverter half, and the inverter's gate poly joins the two. b_n runs on Metal2 at the height of track 4, a_n at the height of track 3 and half_n at track 5, over the carry to the gates that take them. The parallel b_n and ci_n gates of the mirror take their inputs through the gate poly of the neighbouring inverters of the mux regions. The cell has 42 devices and is 17.28 x 3.78 um, wider than the five kit gates that it replaces in adder16 (54.4 um2 in all). The layout draws one finger per device and builds only near its library sizing (a row in ``signoff/pending``).
 
 3 Characterisation
 ==================

@@ -2,5 +2,5 @@
 # pinaccess.mk : die and core, written by blocks/pinaccess/pinaccess.tcl
 # ------------------------------------------------------------------------------
 
-export DIE_AREA  = 0 0 242.88 317.52
-export CORE_AREA = 17.76 18.90 225.12 298.62
+export DIE_AREA  = 0 0 248.16 302.40
+export CORE_AREA = 17.76 18.90 230.40 283.50

@@ -11,7 +11,7 @@ The library holds the cells in the following table. Carries travel active low, s
 | ogsp_pg_1 | G_N = A_N \| B_N, P_N = A_N & B_N | 4.80 x 3.78 |
 | ogsp_cm2_1 | GG_N = G_N & (P_N \| GPREV_N), GP_N = P_N \| PPREV_N | 5.28 x 3.78 |
 | ogsp_cm2_2 | as ogsp_cm2_1, twice the output drive | 9.60 x 3.78 |
-| ogsp_fa_1 | S_N = !(A ^ B ^ CI), CO_N = !maj(A, B, CI), transmission-gate XORs | 16.80 x 3.78 |
+| ogsp_fa_1 | S_N = !(A ^ B ^ CI), CO_N = !maj(A, B, CI), transmission-gate XORs and a mirror carry | 17.28 x 3.78 |
 | ogsp_tgmux2_1 | X = S ? A1 : A0, transmission-gate select | 4.80 x 3.78 |
 
 The transmission-gate cells are described in the document Transmission-gate cells. The remaining cells of the first release and the commands `cell measure`, `loop cell` and `loop block` are not built yet. Each is a row in `signoff/pending`.

@@ -1,6 +1,6 @@
 # ogsp_fa_1
 
-Full adder, transmission-gate XOR, active-low sum and carry. The cell is 16.80 um wide and 3.78 um high on CoreSite, an area of 63.5040 um2. Its rails and pins are on Metal1.
+Full adder, transmission-gate XOR, active-low sum and carry. The cell is 17.28 um wide and 3.78 um high on CoreSite, an area of 65.3184 um2. Its rails and pins are on Metal1.
 
 ![ogsp_fa_1 layout](ogsp_fa_1.png)
 
@@ -21,7 +21,7 @@ The pins and their capacitance at the typical corner are listed in the following
 |---|---|---|
 | CO_N | output | |
 | S_N | output | |
-| A | input | 4.64 |
+| A | input | 4.66 |
 | B | input | 5.02 |
 | CI | input | 5.01 |
 | VDD | supply | |
@@ -33,7 +33,7 @@ The figures in the following table come from the Liberty files that `views all` 
 
 | Corner | Worst rise delay (ps) | Worst fall delay (ps) | Leakage (pW) |
 |---|---|---|---|
-| typ_1p20V_25C | 595.7 | 581.9 | 728.4 |
-| slow_1p08V_125C | 917.7 | 901.7 | 4391.9 |
+| typ_1p20V_25C | 603.3 | 589.9 | 669.2 |
+| slow_1p08V_125C | 919.7 | 905.5 | 3832.4 |
 
 This page is written by `tclsh ogsparse.tcl views all`.
