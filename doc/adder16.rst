@@ -121,7 +121,7 @@ The platform's config.mk builds its Liberty list from its own corner lists and d
 
 The first route stopped in pin access with no access point for P_N of ogsp_cm2_2. The two-finger carry merge joined P_N's pads with a Metal2 strap that covered its whole Metal1 pin, and the LEF lists that strap as an obstruction. The strap now lands at the left end of the pin, and a Via1 on the 0.48 um track grid fits on the pin clear of it.
 
-ORFS writes the KLayout technology file that merges the GDS on its first run, with the library's LEF files of that time, and keeps it. When ogsp_tgmux2_1 joined the library, its flipped instances reached the GDS one row height too low, and the sign-off's DRC and LVS of the block failed. ``make adder16`` therefore clears the block's work folder before each run. The results of the route with ogsp_fa_1 and ogsp_tgmux2_1 are listed in the following table (``make adder16`` on the sources of commit 1ada407).
+ORFS writes the KLayout technology file that merges the GDS on its first run, with the library's LEF files of that time, and keeps it. When ogsp_tgmux2_1 joined the library, its flipped instances reached the GDS one row height too low, and the sign-off's DRC and LVS of the block failed. ``make adder16`` therefore clears the block's work folder before each run. The results of the route are listed in the following table (``make adder16 NUM_CORES=4`` on the sources of commit 6db73db).
 
 .. list-table::
    :header-rows: 1
@@ -130,21 +130,21 @@ ORFS writes the KLayout technology file that merges the GDS on its first run, wi
    * - Figure
      - Value
    * - Die
-     - 143.45 x 143.45 um
+     - 143.74 x 143.74 um
    * - Core area
-     - 11,430.7 um2
+     - 11,481.5 um2
    * - Cell area, fill left out
-     - 6,731.4 um2 (59% of the core)
+     - 6,760.5 um2 (59% of the core)
    * - Instances
-     - 370, and 578 fill and decap cells
+     - 370, and 573 fill and decap cells
    * - Detailed route violations
      - 0
    * - Wire length
-     - 6,203 um
+     - 6,240 um
    * - Worst setup slack at the slow corner
      - 0.58 ns
 
-The cell area by group is listed in the following table. It is summed from the routed DEF by ``blocks/adder16/area.tcl``, and its block total equals the design area that ORFS reports. The core holds the pg cells, half sums, tree, conditional sums, selects and low sums. Tie cells that the flow adds beside a latch are counted with that latch's row. The compressor row of sixteen ogsp_fa_1 takes 1,016.1 um2, where the 77 kit gates that stood in for it took 845.5 um2.
+The cell area by group is listed in the following table. It is summed from the routed DEF by ``blocks/adder16/area.tcl``, and its block total equals the design area that ORFS reports. The core holds the pg cells, half sums, tree, conditional sums, selects and low sums. Tie cells that the flow adds beside a latch are counted with that latch's row. The compressor row of sixteen ogsp_fa_1 takes 1,045.1 um2, where the 77 kit gates that stood in for it took 845.5 um2.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,7 @@ The cell area by group is listed in the following table. It is summed from the r
      - 1,741.8
    * - compressors
      - 16
-     - 1,016.1
+     - 1,045.1
    * - output latches
      - 32
      - 580.6
@@ -179,7 +179,7 @@ The cell area by group is listed in the following table. It is summed from the r
      - 464.5
    * - block
      - 370
-     - 6,731.4
+     - 6,760.5
 
 ``signoff run signoff/ogsparse.toml`` takes the routed database and GDS in its ``[routed]`` entry. Its routed check found that the block uses every row cell as now drawn, and that the GDS passes the kit's DRC deck and LVS.
 
@@ -191,7 +191,7 @@ The cell area by group is listed in the following table. It is summed from the r
 4 Core path
 ===========
 
-The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results with ogsp_tgmux2_1 as the select are listed in the following table (``make core_path`` on the route of section 2, sources of commit 1ada407). Before, with sg13g2_mux2_1 as the select, the path took 816.5 ps (12.99 FO4) at typ and 1,298.5 ps (13.31 FO4) at slow, in the CI run of a clean clone of commit e73eba5.
+The core path runs from the positive latches' Q to the output latches' D, so no latch arc enters it. ``make core_path`` times it with OpenSTA at both corners on the routed netlist and the SPEF that ORFS extracts, with the kit's shipped Liberty for kit cells and the library's Liberty for ogsp cells. It takes the greatest difference of arrival between a Q and a D over every path, which at the slow corner is not the worst-slack path. The results are listed in the following table (``make core_path`` on the route of section 2, sources of commit 6db73db). The FO4 delay of the table is that of sg13g2_inv_1 in the kit reference's Liberty, so it carries the same input-edge convention as the library's tables, the edges of the kit's sg13g2_buf_1.
 
 .. list-table::
    :header-rows: 1
@@ -201,24 +201,24 @@ The core path runs from the positive latches' Q to the output latches' D, so no 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - Core path delay
-     - 766.2 ps
-     - 1,224.9 ps
-   * - FO4 delay of sg13g2_inv_1
-     - 62.8 ps
-     - 97.6 ps
-   * - Core path in FO4
-     - 12.19
-     - 12.55
+     - 798.9 ps
+     - 1,283.2 ps
+   * - FO4 delay of sg13g2_inv_1, kit reference Liberty
+     - 70.7 ps
+     - 113.4 ps
+   * - Core path in those FO4
+     - 11.30
+     - 11.32
    * - Sum of OpenSTA's cell delays
-     - 758.7 ps
-     - 1,217.6 ps
+     - 789.5 ps
+     - 1,274.1 ps
    * - Sum of the Liberty delays
-     - 763.7 ps
-     - 1,222.4 ps
+     - 794.7 ps
+     - 1,279.0 ps
    * - Wire share
-     - 1.0%
-     - 0.6%
+     - 1.2%
+     - 0.7%
 
-The path runs from core_latch_co_2 through pg_3, merge_3_2, merge_3_0, merge_7_0 and merge_11_0 to the select of bit 15 (ogsp_tgmux2_1, S to X), the critical path of the plan. The sum of the Liberty delays is computed apart from OpenSTA, by looking up each cell's arc at the input slew and the total load that OpenSTA reports. It must agree with OpenSTA's cell delays within 5% in all and 10% for each cell, and it agrees within 0.7% and 1.6%. OpenSTA reduces the routed load to an effective capacitance, so its delays are slightly smaller.
+The path runs from core_latch_co_2 through pg_3, merge_3_2, merge_3_0, merge_7_0 and merge_11_0 to the select of bit 14 (ogsp_tgmux2_1, S to X), the critical path of the plan. The sum of the Liberty delays is computed apart from OpenSTA, by looking up each cell's arc at the input slew and the total load that OpenSTA reports. It must agree with OpenSTA's cell delays within 5% in all and 10% for each cell, and it agrees within 0.7% and 1.1%. OpenSTA reduces the routed load to an effective capacitance, so its delays are slightly smaller.
 
-The FO4 delay is read from the project's own characterisation of sg13g2_inv_1 in the kit reference, driving four times its own input capacitance at the slew it produces itself. ``tclsh benches/fo4_inv.tcl`` simulates a chain of the kit's extracted inverter, each stage loaded by four, and gives 60.4 ps at typ, 4.1% below the figure from the kit reference.
+The FO4 delay of the kit reference's Liberty is that of sg13g2_inv_1 driving four times its own input capacitance at the slew it produces itself. ``tclsh benches/fo4_inv.tcl`` simulates a chain of the kit's extracted inverter, each stage loaded by four, whose stages see the edges of inverters rather than of the buffer. At typ it gives 60.4 ps, 14.6% below the kit reference's 70.7 ps and 1.7% below the 61.4 ps of the kit's shipped Liberty (run on the sources of commit 6db73db). The kit reference's figure misses the bench's 10% and stays a listed miss in ``signoff/pending``.

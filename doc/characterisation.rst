@@ -155,7 +155,7 @@ The later rows looked for a cheaper setting. Every looser ``trtol`` failed the s
 
 The side states of an arc are the states of the other inputs under which the output follows the input. Every state is run at the grid's middle point, and each timing group takes the slowest of the states it allows: the group without ``when`` allows all of them, and each ``when`` group of a non-unate arc the states of its sense. Ties within 0.1 ps go to the first state in order, which puts first the states that leave the other outputs still.
 
-Each group's pick is then checked at the grid's four corner points against every other state that the group allows. A state whose delay or transition is greater than the pick's at any corner, by more than 0.5% and 0.5 ps (the step bench's own limit on delay), is run over the whole grid as well, and each table of the group takes the greatest value at each point, delay, transition and internal energy apart. The side state named for the group stays the pick. The tables of the following cells take the greatest of several states in the run of section 5.
+Each group's pick is then checked at the grid's four corner points against every other state that the group allows. A state whose delay or transition is greater than the pick's at any corner, by more than 0.5% and 0.5 ps (the step bench's own limit on delay), is run over the whole grid as well, and each table of the group takes the greatest value at each point, delay, transition and internal energy apart. The side state named for the group stays the pick. The tables of the following cells take the greatest of several states in the run of section 5, and those of ogsp_fa_1, whose carry is a mirror gate, in ``views all`` on the sources of commit 6db73db.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,8 @@ Each group's pick is then checked at the grid's four corner points against every
      - 1 of 10
      - 1 of 10
    * - ogsp_fa_1
-     - 17 of 24
      - 16 of 24
+     - 15 of 24
    * - ogsp_tgmux2_1
      - 2 of 10
      - 2 of 10
@@ -192,7 +192,7 @@ Each group's pick is then checked at the grid's four corner points against every
      - 6 of 10
      - 6 of 10
 
-A table here is one output edge of one timing group, so an arc with ``when`` groups counts six and any other arc two. ogsp_pg_1 and the other kit cells have one side state to each group, or none that the corner check found greater. In ogsp_fa_1 nearly every group of the sum arcs and every group of the carry arcs takes two states, so its grid sweeps doubled, from 950 transients a corner to about 1,700.
+A table here is one output edge of one timing group, so an arc with ``when`` groups counts six and any other arc two. ogsp_pg_1 and the other kit cells have one side state to each group, or none that the corner check found greater. In ogsp_fa_1 two thirds of the tables take more than one state, so most of its groups are swept over the grid more than once.
 
 4 Jobs
 ======

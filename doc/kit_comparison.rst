@@ -4,7 +4,7 @@ Kit comparison
 
 The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
-This document is written by the generator doc/kit_comparison.tcl from the run "views all in the CI run of commit 3c6fb03 on 8 cores (clean clone, empty HOME)".
+This document is written by the generator doc/kit_comparison.tcl from the run "views all at commit 6db73db on 8 cores".
 
 1 Equivalents
 =============
@@ -373,60 +373,60 @@ The figures of ogsp_fa_1 are given in the following table.
      - Ratio
    * - typ_1p20V_25C
      - Area (um2)
-     - 63.50
+     - 65.32
      - 54.43
-     - 1.17
+     - 1.20
      - 54.43
-     - 1.17
+     - 1.20
    * - typ_1p20V_25C
      - Mean leakage (pW)
-     - 728.4
+     - 669.2
      - 725.1
-     - 1.00
+     - 0.92
      - 503.2
-     - 1.45
+     - 1.33
    * - typ_1p20V_25C
      - Worst delay to S_N (ns)
-     - 0.5957
+     - 0.6033
      - 0.6583
-     - 0.90
+     - 0.92
      - 0.6511
-     - 0.91
+     - 0.93
    * - typ_1p20V_25C
      - Worst delay to CO_N (ns)
-     - 0.5733
+     - 0.4949
      - 0.4443
-     - 1.29
+     - 1.11
      - 0.4435
-     - 1.29
+     - 1.12
    * - slow_1p08V_125C
      - Area (um2)
-     - 63.50
+     - 65.32
      - 54.43
-     - 1.17
+     - 1.20
      - 54.43
-     - 1.17
+     - 1.20
    * - slow_1p08V_125C
      - Mean leakage (pW)
-     - 4391.9
+     - 3832.4
      - 3163.8
-     - 1.39
+     - 1.21
      - 3098.2
-     - 1.42
+     - 1.24
    * - slow_1p08V_125C
      - Worst delay to S_N (ns)
-     - 0.9177
+     - 0.9197
      - 0.9943
-     - 0.92
+     - 0.93
      - 0.9859
      - 0.93
    * - slow_1p08V_125C
      - Worst delay to CO_N (ns)
-     - 0.8753
+     - 0.7378
      - 0.6648
-     - 1.32
+     - 1.11
      - 0.6540
-     - 1.34
+     - 1.13
 
 The arc of ogsp_fa_1, and the stages of the stand-in's path, that set each delay are listed in the following table.
 
@@ -456,7 +456,7 @@ The arc of ogsp_fa_1, and the stages of the stand-in's path, that set each delay
      - sg13g2_xor2_1 A to X when !B, rise, then sg13g2_xnor2_1 A to Y when !B, rise
    * - slow_1p08V_125C
      - CO_N
-     - B to CO_N, rise
+     - B to CO_N, fall
      - sg13g2_o21ai_1 A1 to Y, rise, then sg13g2_and2_1 B to X, rise
      - sg13g2_o21ai_1 A1 to Y, rise, then sg13g2_and2_1 B to X, rise
 

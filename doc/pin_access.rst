@@ -39,58 +39,58 @@ The rows of the array are listed in the following table. Bands of two rows are t
      - Orientations
      - Instances of the cell
      - Width (sites)
-   * - 28
+   * - 26
      - ogsp_pg_1
      - N, FN
      - 6 N, 5 FN
      - 137
-   * - 29
+   * - 27
      - ogsp_pg_1
      - FS, S
      - 6 FS, 5 S
      - 137
-   * - 32
+   * - 30
      - ogsp_cm2_1
      - N, FN
      - 6 N, 5 FN
      - 148
-   * - 33
+   * - 31
      - ogsp_cm2_1
      - FS, S
      - 6 FS, 5 S
      - 148
-   * - 36
+   * - 34
      - ogsp_cm2_2
      - N, FN
      - 6 N, 5 FN
      - 247
-   * - 37
+   * - 35
      - ogsp_cm2_2
      - FS, S
      - 6 FS, 5 S
      - 247
-   * - 40
+   * - 38
      - ogsp_fa_1
      - N, FN
      - 6 N, 5 FN
-     - 412
-   * - 41
+     - 423
+   * - 39
      - ogsp_fa_1
      - FS, S
      - 6 FS, 5 S
-     - 412
-   * - 44
+     - 423
+   * - 42
      - ogsp_tgmux2_1
      - N, FN
      - 6 N, 5 FN
      - 137
-   * - 45
+   * - 43
      - ogsp_tgmux2_1
      - FS, S
      - 6 FS, 5 S
      - 137
 
-The array holds 180 instances and 730 ports (462 inputs and 268 outputs) on a die of 242.88 x 317.52 um. The core starts at (17.76, 18.90) um, a point on both the site grid and the track grid, so each cell meets the block's tracks as its own layout meets the template's grid.
+The array holds 180 instances and 730 ports (462 inputs and 268 outputs) on a die of 248.16 x 302.40 um. The core starts at (17.76, 18.90) um, a point on both the site grid and the track grid, so each cell meets the block's tracks as its own layout meets the template's grid.
 
 A double-height cell on DoubleCoreSite takes one band on an unflipped row pair, in N and FN only. Its kit neighbours are stacked two high, the upper one flipped, and ``pinaccess.mk`` then sets ``ADDITIONAL_SITES``. The generator's test covers such a band, but no double-height cell has been routed yet. Neither the platform's technology LEF nor the kit's defines DoubleCoreSite, so a LEF read by the flow must define it first.
 
@@ -126,7 +126,7 @@ The block is run by ``tclsh blocks/pinaccess/run.tcl``, which clears the last ru
    * - ``SKIP_ANTENNA_REPAIR``, ``SKIP_ANTENNA_REPAIR_POST_DRT``
      - 1, since a repair diode on a held net stops the flow (ODB-0373)
 
-OpenROAD's ``global_connect`` passes over dont_touch instances, so the supplies are joined before the cells are held, as in adder16. Once ogsp_fa_1 joined the array, the die grew to 242.88 um and the global router found antenna violations on two long port wires. Its repair added a jumper to one and then tried a diode on the other, which OpenROAD refuses on a held net, so antenna repair is off in the array. The array does not judge antennas, and adder16 keeps the platform's repair. The supply nets themselves stay free, because the PDN adds their pins.
+OpenROAD's ``global_connect`` passes over dont_touch instances, so the supplies are joined before the cells are held, as in adder16. With antenna repair on, the global router found antenna violations on two long port wires of the array. Its repair added a jumper to one and then tried a diode on the other, which OpenROAD refuses on a held net, so antenna repair is off in the array. The array does not judge antennas, and adder16 keeps the platform's repair. The supply nets themselves stay free, because the PDN adds their pins.
 
 The placement hook checks that each row has the flip that its index implies (R0 for even rows and MX for odd ones), that each instance stands on a row that allows its orientation, and that no instance is left out. With every instance fixed, global placement finds no movable instance and detailed placement keeps every cell where it stands.
 
@@ -159,7 +159,7 @@ The router stores the access points of each pin once for each class of instances
 4 Results
 =========
 
-The figures in this section come from ``tclsh blocks/pinaccess/run.tcl`` on the sources of commit 1ada407, on the 8-core machine with ``NUM_CORES=4``, the first run with ogsp_fa_1 and ogsp_tgmux2_1 in the array. The route ended with no violation (533 after the first iteration, then 340, 223, 52, 9 and 0), an empty route DRC report and no pin without an access point. The router found 32 classes of instances, which is the eight masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 170 s of wall time, 102 s of it in the detailed route, and the whole run with the check took 172 s. The earlier array of the three older cells (commit 3e88346, and the CI run of a clean clone of commit e73eba5) gave the same access points for those cells.
+The figures in this section come from ``make pinaccess NUM_CORES=4`` (``tclsh blocks/pinaccess/run.tcl``) on the sources of commit 6db73db, on the 8-core machine. The route ended with no violation (512 after the first iteration, then 281, 187, 72, 4, 3, 3 and 0), an empty route DRC report and no pin without an access point. The router found 32 classes of instances, which is the eight masters in four orientations each, so every instance of a master in one orientation met the tracks at the same offset. ORFS took 111 s of wall time, 69 s of it in the detailed route. The four cells other than ogsp_fa_1 have the same access points as in the run on the sources of commit 1ada407, and the three oldest cells as in the runs of commit 3e88346 and of the CI on a clean clone of commit e73eba5.
 
 The access points of each pin of each ogsp cell, as the router stored them in that run, are listed in the following table. Each orientation gives the same count. Every cell width is a whole number of 0.48 um sites and the row height is nine 0.42 um tracks, so a mirrored cell meets the tracks at the same offset as an unmirrored one.
 
@@ -277,16 +277,16 @@ The access points of each pin of each ogsp cell, as the router stored them in th
      - 4
    * - ogsp_fa_1
      - S_N
-     - 6
-     - 6
-     - 6
-     - 6
+     - 4
+     - 4
+     - 4
+     - 4
    * - ogsp_fa_1
      - A
-     - 8
-     - 8
-     - 8
-     - 8
+     - 4
+     - 4
+     - 4
+     - 4
    * - ogsp_fa_1
      - B
      - 3
@@ -295,10 +295,10 @@ The access points of each pin of each ogsp cell, as the router stored them in th
      - 3
    * - ogsp_fa_1
      - CI
-     - 3
-     - 3
-     - 3
-     - 3
+     - 5
+     - 5
+     - 5
+     - 5
    * - ogsp_tgmux2_1
      - X
      - 8

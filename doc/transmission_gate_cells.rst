@@ -62,7 +62,7 @@ The full adder gives S_N = !(A ^ B ^ CI) and CO_N = !maj(A, B, CI), the active-l
      - sum = A ^ B ^ CI
      - S_N
 
-The carry is a static gate, so CO_N stays at its rail through every input edge that keeps the majority. The sign-off holds it there with the project's bench ``fa_1_hold`` and its row ``fa_1_co_n_hold`` (at most 10% of VDD away from the rail). Each input rises and falls while the other two are both low and then both high, driven by transparent sg13g2_dllrq_1 latches whose D takes a 50 ps ramp, and each output drives the D pin of a closed sg13g2_dlhq_1 and 0, 2, 5 or 10 fF of wire, as in adder16.
+The carry is a static gate, so CO_N stays at its rail through every input edge that keeps the majority. The sign-off holds it there with the project's bench ``fa_1_hold`` and its row ``fa_1_co_n_hold`` (at most 10% of VDD away from the rail). Each input rises and falls while the other two are both low and then both high, driven by transparent sg13g2_dllrq_1 latches whose D takes a 50 ps ramp, and each output drives the D pin of a closed sg13g2_dlhq_1 and 0, 2, 5 or 10 fF of wire, as in adder16. In ``signoff run signoff/ogsparse.toml`` on the sources of commit 6db73db, CO_N departed from its rail by at most 0.23% of VDD (typ_1p20V_25C, no wire). The planted fault ``fa_1_carry_mux`` draws the carry as a transmission-gate mux that passes B while half_n is high, and the same row then reads 102.8% (slow_1p08V_125C, no wire), because B reaches the mux before the select has switched.
 
 The stages sit in one row. The mirror gate is split in two around its output inverter, which is drawn as two halves (MN13 with MP13 and MN14 with MP14) either side of CO_N. Each half of the mirror ends on a carry contact beside the gate of one inverter half, and the inverter's gate poly joins the two. b_n runs on Metal2 at the height of track 4, a_n at the height of track 3 and half_n at track 5, over the carry to the gates that take them. The parallel b_n and ci_n gates of the mirror take their inputs through the gate poly of the neighbouring inverters of the mux regions. The cell has 42 devices and is 17.28 x 3.78 um, wider than the five kit gates that it replaces in adder16 (54.4 um2 in all). The layout draws one finger per device and builds only near its library sizing (a row in ``signoff/pending``).
 
