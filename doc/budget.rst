@@ -48,7 +48,7 @@ The steps and their budgets are listed in the following table. The library holds
    * - ``signoff run signoff/ogsparse.toml``, whole
      - 5 min
      - 10 min
-     - about 80 s for both configurations with the routed block and five faults (``.ci/run``, 8 cores, clean clone of commit d397bbe, its wall time less the timed steps)
+     - 212 s on 8 cores and 339 s held to two cores for both configurations, with the routed block, the held-majority row of ogsp_fa_1 and six faults (``.ci/run``, clean clone of commit 7fd867f, its wall time less the timed steps)
    * - ``.ci/run`` from a clean clone
      - 45 min
      - 110 min
@@ -111,6 +111,12 @@ The steps and their budgets are listed in the following table. The library holds
    * - clean clone of commit 3c6fb03 (the tests of commit 7bee20a's per-run settle check), empty HOME
      - 8
      - 642 s: ``views all`` 292.9 s (35.8 core-minutes of ngspice: library 29.4, kit reference 6.4), adder16 52 s, pin-access array 131 s, core path 7 s, tests 86 s
+   * - clean clone of commit 7fd867f (ogsp_fa_1 with a mirror carry, its held-majority row and fault), empty HOME
+     - 8
+     - 777 s: ``views all`` 299.7 s (36.9 core-minutes of ngspice: library 30.4, kit reference 6.5), adder16 61 s, pin-access array 108 s, core path 5 s, tests 91 s
+   * - clean clone of commit 7fd867f, held to two cores, empty HOME
+     - 2
+     - 1,686 s: ``views all`` 1,036.3 s (33.7 core-minutes of ngspice: library 27.4, kit reference 6.2), adder16 76 s, pin-access array 126 s, core path 4 s, tests 105 s
 
 3 First test run
 ================
