@@ -67,6 +67,6 @@ adder16 adds three 16-bit operands modulo 2^16 in two clock phases. Operands pas
 | `views/` | committed LEF, Liberty, Verilog and datasheets |
 | `blocks/adder16/` | netlist generator and netlist, ORFS configuration, SDC, testbench, path and area reports |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `benches/` | ngspice decks, the sizing study of ogsp_cm2_2, and the studies of the time step and the driver edge |
+| `benches/` | ngspice decks, the held-majority bench of ogsp_fa_1 that the sign-off runs, the sizing study of ogsp_cm2_2, and the studies of the time step and the driver edge |
 | `tests/` | tcltest files, `cases/`, `fixtures/` and planted `faults/` |
 | `doc/` | design notes, the design review, the characterisation, the kit reference and the kit comparison |
