@@ -62,6 +62,9 @@ namespace eval ::ogsp::fa_1 {
     set pad_y      [frame_value pad_y]
     set low_y      [strap_y low]
     set high_y     [strap_y high]
+
+    # A Via1 beside a contact column, its landing flush with the column's edge
+    set via_shift  [expr {([rule V1_a] + 2 * [rule V1_c] - [rule Cnt_a]) / 2}]
     if {$pad_track != 4} {
         error "$::cellname expects gate contacts on track 4, not $pad_track"
     }
@@ -102,7 +105,7 @@ namespace eval ::ogsp::fa_1 {
     # the carry to the select contacts of the sum region. The via is set off
     # the column centre, away from the mix wire beside it.
     set lane_5 [track_y 5]
-    set x_out [expr {[dict get $h out] + ([rule V1_a] + 2 * [rule V1_c] - [rule Cnt_a]) / 2}]
+    set x_out [expr {[dict get $h out] + $via_shift}]
     via half_n $x_out $lane_5 y
     set x1 [expr {[dict get $s select_n] + $pitch}]
     set x2 [expr {[dict get $s select] + [rule M1_c1]}]
@@ -154,7 +157,7 @@ namespace eval ::ogsp::fa_1 {
     # carry's a_n gate. The via sits left of the select_n column, clear of
     # the A pin on track 3 to its right.
     set lane_3 [track_y 3]
-    set x_an [expr {[dict get $h select_n] - ([rule V1_a] + 2 * [rule V1_c] - [rule Cnt_a]) / 2}]
+    set x_an [expr {[dict get $h select_n] - $via_shift}]
     via    a_n $x_an $lane_3 y
     set x_gate [pad a_n c_carry_a [lindex [pad_limits c_carry_a] 0]]
     via    a_n $x_gate $lane_3 y
