@@ -168,3 +168,8 @@ A finding made on a built cell after it landed is listed in the following table.
      - high
      - A static mirror carry on a_n, b_n, ci_n.
      - Row ``fa_1_co_n_hold`` on bench ``fa_1_hold``; fault ``fa_1_carry_mux``.
+   * - F2
+     - ogsp_fa_1's S_N and CO_N power groups each hold an edge that switches both, and a two-cell kit energy adds a cell that the worst arc's edge leaves still.
+     - low
+     - Both documents say so.
+     - ``tests/compare.test``: generate-15.

@@ -2,7 +2,7 @@
 Kit comparison
 ==============
 
-The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
+The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay. Where the input edge of the worst arc switches only one of the two kit cells' outputs, as in ogsp_pg_1, ogsp_cm2_1 and ogsp_cm2_2, the kit figure still adds both cells' energies, so that energy ratio does not compare the same input edge. ogsp_fa_1 is set against the kit gates that stand in for it in adder16, with path delays through gates in series. Every figure of the kit is given twice. The shipped figures come from the kit's own Liberty, and the like-for-like figures from the Liberty that the project's characteriser writes for the kit cells, with the same decks and extraction as the ogsparse cells. A ratio is the ogsparse figure over the kit figure, so a ratio below 1 favours ogsparse.
 
 This document is written by the generator doc/kit_comparison.tcl from the run "views all at commit 6db73db on 8 cores".
 

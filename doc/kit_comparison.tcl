@@ -17,6 +17,14 @@ set pairs {
     ogsp_tgmux2_1  {sg13g2_mux2_1}
 }
 
+# Two-cell equivalents whose worst arc takes an input edge that switches one
+# of the two outputs only. Any one input of ogsp_pg_1 turns either its OR or
+# its AND, never both. GP_N does not take GPREV_N, the input of the worst arc
+# of ogsp_cm2_1 at both corners and of ogsp_cm2_2 at slow_1p08V_125C. The
+# characteriser drives ogsp_cm2_2's P_N to GG_N arc with PPREV_N high, which
+# holds GP_N.
+set oneOutput {ogsp_pg_1 ogsp_cm2_1 ogsp_cm2_2}
+
 # Gates list their input pins and nets, then the output pin and net. A path
 # stage is {cell entry output}, and an empty entry takes any input.
 set adders {
@@ -94,7 +102,7 @@ proc figures_of {library key cell} {
 }
 
 proc main {arguments} {
-    global options pairs adders corners slew load
+    global options pairs adders oneOutput corners slew load
     set options [::ogsp::parse_options $arguments $options]
     if {[string trim [dict get $options -run]] eq ""} {
         error "-run must name the run that made the Liberty files"
@@ -129,7 +137,13 @@ proc main {arguments} {
         }
     }
 
-    set text [::ogsp::compare::document [dict get $options -run] $pairs $adders $corners $figures $sources $slew $load]
+    set single {}
+    foreach cell $cells {
+        if {$cell in $oneOutput} {
+            lappend single $cell
+        }
+    }
+    set text [::ogsp::compare::document [dict get $options -run] $pairs $adders $single $corners $figures $sources $slew $load]
     ::ogsp::write_file [dict get $options -out] $text
 }
 

@@ -69,7 +69,7 @@ The stages sit in one row. The mirror gate is split in two around its output inv
 3 Characterisation
 ==================
 
-The XOR and select paths are non-unate. For each such arc the characteriser finds the slowest side state of each sense at the middle grid point, and writes one timing group and one internal_power group per sense with a ``when`` that allows exactly the side states of that sense, followed by a group without ``when`` that holds the slowest side state of all. The sum of ogsp_fa_1 from A is therefore positive when ``!B&CI|B&!CI`` and negative when ``!B&!CI|B&CI``, as the kit's own sg13g2_xor2_1 is split by ``B`` and ``!B``.
+The XOR and select paths are non-unate. For each such arc the characteriser finds the slowest side state of each sense at the middle grid point, and writes one timing group and one internal_power group per sense with a ``when`` that allows exactly the side states of that sense, followed by a group without ``when`` that holds the slowest side state of all. The sum of ogsp_fa_1 from A is therefore positive when ``!B&CI|B&!CI`` and negative when ``!B&!CI|B&CI``, as the kit's own sg13g2_xor2_1 is split by ``B`` and ``!B``. Where one input edge switches both S_N and CO_N, the internal_power groups of both outputs each hold the energy of the whole edge, so a power tool that adds them counts that energy twice.
 
 A cell may name internal nodes with their functions of the inputs (``nodes`` in its ``cell.tcl``). ogsp_tgmux2_1 names mix, and ogsp_fa_1 names half, sum and carry. Each named node must sit within 2% of VDD of the rail that its function gives in every leakage state, and at the start and end of every transient, so a node that floats, loses a threshold drop through a single pass device, or has not settled when the energy window closes stops the characterisation or lengthens the window. A named node that is not a net of the extracted netlist stops the run before any deck is written.
 

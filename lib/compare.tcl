@@ -316,8 +316,14 @@ proc ::ogsp::compare::series {names} {
 # The document from the figures of every corner. Figures are held per corner
 # and cell as a dict of ours, shipped and like. Pairs give the kit cells of
 # one-stage equivalents, and adders the gates and paths of each stand-in in
-# series.
-proc ::ogsp::compare::document {run pairs adders corners figures sources slew load} {
+# series. Single names the two-cell equivalents whose worst arc takes an input
+# edge that switches one of the two kit outputs only.
+proc ::ogsp::compare::document {run pairs adders single corners figures sources slew load} {
+    foreach cell $single {
+        if {![dict exists $pairs $cell] || [llength [dict get $pairs $cell]] != 2} {
+            error "$cell is named as a two-cell equivalent, but has no kit equivalent of two cells"
+        }
+    }
     set units {area um2 delay ns leakage pW energy fJ}
     set names {area Area delay {Worst delay} leakage {Mean leakage} energy {Energy of the worst arc}}
     set cells {}
@@ -332,6 +338,9 @@ proc ::ogsp::compare::document {run pairs adders corners figures sources slew lo
     set parts [list [heading "Kit comparison" = 1]]
 
     set text "The ogsparse cells are set here against the sg13g2_stdcell cells that do the same logic. A kit equivalent of two cells counts both areas, both leakages and both energies, and the slower of the two sets its delay."
+    if {[llength $single]} {
+        append text " Where the input edge of the worst arc switches only one of the two kit cells' outputs, as in [series $single], the kit figure still adds both cells' energies, so that energy ratio does not compare the same input edge."
+    }
     foreach cell $stacks {
         append text " $cell is set against the kit gates that stand in for it in adder16, with path delays through gates in series."
     }

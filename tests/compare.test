@@ -423,6 +423,25 @@ test generate-14 {a cell without kit equivalent is named with the cells that hav
     dict get [generate -cells ogsp_csum4_1] stderr
 } -result {{kit_comparison: ogsp_csum4_1 has no kit equivalent, expected one of ogsp_pg_1, ogsp_cm2_1, ogsp_cm2_2, ogsp_tgmux2_1, ogsp_fa_1}}
 
+test generate-15 {the two-cell equivalents whose worst edge switches one kit output are named} -body {
+    set text [dict get [generate] text]
+    list [string match {*switches only one of the two kit cells' outputs, as in ogsp_pg_1 and ogsp_cm2_1, the kit figure still adds both cells' energies*} $text] \
+        [string match {*both energies, and the slower of the two sets its delay. Where the input edge*} $text]
+} -result {1 1}
+
+test generate-16 {a document without such an equivalent has no such sentence} -body {
+    set result [generate_adders]
+    list [dict get $result code] [string match {*switches only one*} [dict get $result text]]
+} -result {0 0}
+
+test document-1 {an equivalent of one kit cell named as one of two stops the document} -body {
+    ::ogsp::compare::document run {ogsp_tgmux2_1 {sg13g2_mux2_1}} {} ogsp_tgmux2_1 {} {} {} 0.3 0.06
+} -returnCodes error -result {ogsp_tgmux2_1 is named as a two-cell equivalent, but has no kit equivalent of two cells}
+
+test document-2 {a cell without a pair named as a two-cell equivalent stops the document} -body {
+    ::ogsp::compare::document run {ogsp_pg_1 {sg13g2_or2_1 sg13g2_and2_1}} {} ogsp_fa_1 {} {} {} 0.3 0.06
+} -returnCodes error -result {ogsp_fa_1 is named as a two-cell equivalent, but has no kit equivalent of two cells}
+
 # ---- benches -------------------------------------------------------------------
 
 # The benches are checked against the figures of a finished views all.
